@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# Makefile : build, test and sign-off of wigsettle-cells
+# ------------------------------------------------------------------------------
+
+SHELL       := bash
+BUILD       := build
+MAGIC_BATCH := tools/magic-batch
+LIBRARY     := $(wildcard lib/*.tcl)
+
+SAMPLES     := mirror_n14 mirror_p11 ring_p_small ring_p_large ring_n_small ring_n_large
+LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
+
+.PHONY: all layouts test check-rings signoff check bench-generators clean
+
+all: layouts
+
+# ==============================================================================
+# Layouts
+# ==============================================================================
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/mag/%.mag: samples/build.tcl samples/samples.tcl $(LIBRARY) $(MAGIC_BATCH)
+	@mkdir -p $(BUILD)/log
+	@echo "draw $*"
+	@$(MAGIC_BATCH) samples/build.tcl $* $(BUILD) > $(BUILD)/log/$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+
+# ==============================================================================
+# Tests and checks
+# ==============================================================================
+
+test: layouts
+	tclsh tests/all.tcl
+
+check-rings: layouts
+	$(MAGIC_BATCH) tools/check_rings.tcl $(LAYOUTS)
+
+signoff: layouts
+	signoff run signoff/primitives.toml
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+
+# ==============================================================================
+# Benchmarks
+# ==============================================================================
+
+bench-generators:
+	$(MAGIC_BATCH) tools/bench_generators.tcl $(SAMPLES)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# wigsettle.tcl : generator library core, parameters and drawing
+# ------------------------------------------------------------------------------
+
+namespace eval wigsettle {
+    variable here [file dirname [file normalize [info script]]]
+    variable devices {
+        sky130_fd_pr__nfet_01v8 {kind n diff ndiff gate nfet contact ndc}
+        sky130_fd_pr__pfet_01v8 {kind p diff pdiff gate pfet contact pdc}
+    }
+}
+
+source [file join $wigsettle::here rules.tcl]
+
+# ==============================================================================
+# Parameters
+# ==============================================================================
+
+# Each spec entry is {name check default}; a default of - makes it required.
+# Checks: length (um, positive, on grid), count (integer >= 1), counts (list of
+# counts), dummies (integer >= 0), rect, device, kind, net, nets, flag.
+proc wigsettle::parameters {generator spec arguments} {
+    if {[llength $arguments] % 2} {
+        error "wigsettle $generator: parameters must be name value pairs"
+    }
+    set known {}
+    foreach entry $spec {
+        lappend known [lindex $entry 0]
+    }
+    foreach {name value} $arguments {
+        if {$name ni $known} {
+            error "wigsettle $generator: unknown parameter $name (known: [join $known {, }])"
+        }
+    }
+
+    set result [dict create]
+    foreach entry $spec {
+        lassign $entry name check default
+        if {[dict exists $arguments $name]} {
+            set value [dict get $arguments $name]
+        } elseif {$default ne "-"} {
+            set value $default
+        } else {
+            error "wigsettle $generator: parameter $name is missing"
+        }
+        dict set result $name [check_value $generator $name $check $value]
+    }
+    return $result
+}
+
+proc wigsettle::check_value {generator name check value} {
+    variable devices
+    set where "wigsettle $generator: parameter $name = '$value'"
+    switch -- $check {
+        length {
+            if {![string is double -strict $value]} {
+                error "$where is not a number"
+            }
+            if {$value <= 0} {
+                error "$where must be positive"
+            }
+            set units [expr {$value / [rule grid]}]
+            if {abs($units - round($units)) > 1e-6} {
+                error "$where is off the [rule grid] um grid"
+            }
+            return [format %.3f $value]
+        }
+        count - dummies {
+            if {![string is integer -strict $value]} {
+                error "$where is not an integer"
+            }
+            set least [expr {$check eq "count" ? 1 : 0}]
+            if {$value < $least} {
+                error "$where must be at least $least"
+            }
+            return [expr {int($value)}]
+        }
+        counts {
+            if {[catch {llength $value} size] || $size == 0} {
+                error "$where is not a list of counts"
+            }
+            foreach count $value {
+                if {![string is integer -strict $count] || $count < 1} {
+                    error "$where holds '$count', which is not a count of 1 or more"
+                }
+            }
+            return $value
+        }
+        device {
+            if {![dict exists $devices $value]} {
+                error "$where is not a known device ([join [dict keys $devices] {, }])"
+            }
+            return $value
+        }
+        rect {
+            if {[catch {llength $value} size] || $size != 4} {
+                error "$where is not a box of four coordinates"
+            }
+            set rect {}
+            foreach coordinate $value {
+                if {![string is double -strict $coordinate]} {
+                    error "$where holds '$coordinate', which is not a number"
+                }
+                set units [expr {$coordinate / [rule grid]}]
+                if {abs($units - round($units)) > 1e-6} {
+                    error "$where is off the [rule grid] um grid"
+                }
+                lappend rect [format %.3f $coordinate]
+            }
+            lassign $rect x1 y1 x2 y2
+            if {$x2 <= $x1 || $y2 <= $y1} {
+                error "$where is empty"
+            }
+            return $rect
+        }
+        kind {
+            if {$value ni {p n}} {
+                error "$where must be p or n"
+            }
+            return $value
+        }
+        net {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$where is not a net name"
+            }
+            return $value
+        }
+        nets {
+            if {[catch {llength $value} size] || $size == 0} {
+                error "$where is not a list of net names"
+            }
+            foreach net $value {
+                if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                    error "$where holds '$net', which is not a net name"
+                }
+            }
+            return $value
+        }
+        flag {
+            if {![string is boolean -strict $value]} {
+                error "$where is not a boolean"
+            }
+            return [expr {$value ? 1 : 0}]
+        }
+        default {
+            error "wigsettle $generator: no check named $check"
+        }
+    }
+}
+
+proc wigsettle::device {type field} {
+    variable devices
+    return [dict get $devices $type $field]
+}
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+proc wigsettle::snap {value} {
+    set step [rule grid]
+    return [format %.3f [expr {round($value / $step) * $step}]]
+}
+
+proc wigsettle::paint {layer x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [snap [set $name]]
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "wigsettle: empty $layer box $x1 $y1 $x2 $y2"
+    }
+    magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+    magic::paint $layer
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Magic draws via1 as the cut with its metal enclosure, 0.26 um square.
+proc wigsettle::via1_at {x y} {
+    set half [expr {[rule via.size] / 2.0 + [rule m1.via]}]
+    set along [expr {$half + [rule m1.via.dir] - [rule m1.via]}]
+    paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint metal1 [expr {$x - $half}] [expr {$y - $along}] [expr {$x + $half}] [expr {$y + $along}]
+    paint metal2 [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
+}
+
+proc wigsettle::terminal {net layer rect} {
+    return [dict create net $net layer $layer box $rect]
+}
+
+# Label and port on a terminal; ports are numbered in the order they are made.
+proc wigsettle::pin {name layer rect} {
+    lassign [lmap value $rect {snap $value}] x1 y1 x2 y2
+    magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+    magic::label $name FreeSans 0.1 0 0 0 c $layer
+    magic::port make
+}
+
+proc wigsettle::bounds {} {
+    magic::select top cell
+    set step [rule grid]
+    return [lmap value [magic::box values] {format %.3f [expr {$value * $step}]}]
+}
+
+source [file join $wigsettle::here row.tcl]
+source [file join $wigsettle::here ring.tcl]
+source [file join $wigsettle::here mirror.tcl]
+
+package provide wigsettle 0.1

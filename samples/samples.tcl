@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# samples.tcl : sample cells of the generator library
+# ------------------------------------------------------------------------------
+
+namespace eval samples {
+    variable cells {
+        mirror_n14 {
+            mirror type sky130_fd_pr__nfet_01v8 w 2.0 l 1.0 ratio {1 4}
+                   gate g source vss drains {da db}
+        }
+        mirror_p11 {
+            mirror type sky130_fd_pr__pfet_01v8 w 4.0 l 0.5 ratio {1 1}
+                   gate g source vdd drains {da db} ring 0.5
+        }
+        ring_p_small {
+            ringed kind p width 0.34 net vss
+                   type sky130_fd_pr__nfet_01v8 w 1.0 l 0.15 units 1
+        }
+        ring_p_large {
+            ringed kind p width 0.6 net vss
+                   type sky130_fd_pr__nfet_01v8 w 5.0 l 0.5 units 2
+        }
+        ring_n_small {
+            ringed kind n width 0.34 net vdd
+                   type sky130_fd_pr__pfet_01v8 w 1.0 l 0.15 units 1
+        }
+        ring_n_large {
+            ringed kind n width 0.6 net vdd
+                   type sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 units 2
+        }
+    }
+}
+
+# One plain device with a ring of its own net around it.
+proc samples::ringed {args} {
+    set type  [dict get $args type]
+    set units [dict get $args units]
+    set row [wigsettle::row ringed $type [dict get $args w] [dict get $args l] \
+        [lrepeat $units 0] 0 g s d]
+    lassign [dict get $row bbox] x1 y1 x2 y2
+    set gap 0.34
+    set guard [wigsettle::ring kind [dict get $args kind] width [dict get $args width] \
+        net [dict get $args net] \
+        box [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]]
+    set terminals [dict get $row terminals]
+    dict set terminals ring [dict get $guard terminals bottom]
+    return [dict create terminals $terminals bbox [dict get $guard bbox]]
+}
+
+proc samples::draw {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "samples: no sample cell named $name"
+    }
+    set call [dict get $cells $name]
+    set generator [lindex $call 0]
+    if {$generator eq "ringed"} {
+        return [ringed {*}[lrange $call 1 end]]
+    }
+    return [wigsettle::$generator {*}[lrange $call 1 end]]
+}

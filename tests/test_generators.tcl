@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# test_generators.tcl : generator parameters, unit order and bad input
+# ------------------------------------------------------------------------------
+source [file join $harness::root lib wigsettle.tcl]
+
+# ==============================================================================
+# Unit order
+# ==============================================================================
+
+harness::test "mirror order 1:4 spreads the output around the reference" {
+    expr {[wigsettle::mirror_order {1 4}] eq {1 1 0 1 1}}
+}
+harness::test "mirror order 1:1 is ABBA" {
+    expr {[wigsettle::mirror_order {1 1}] eq {0 1 1 0}}
+}
+harness::test "mirror order 4:1 mirrors 1:4" {
+    expr {[wigsettle::mirror_order {4 1}] eq {0 0 1 0 0}}
+}
+harness::test "mirror order 1:2 is symmetric" {
+    expr {[wigsettle::mirror_order {1 2}] eq {1 0 1}}
+}
+harness::test "mirror order keeps the ratio for 2:3" {
+    set order [wigsettle::mirror_order {2 3}]
+    expr {[llength [lsearch -all $order 0]] == 2 && [llength [lsearch -all $order 1]] == 3
+          && $order eq [lreverse $order]}
+}
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+
+set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
+set lines [dict create]
+foreach line [split [lindex $result 1] \n] {
+    if {[regexp {^CASE (\S+) code=(\d) empty=(\d) message=(.*)$} $line -> name code empty message]} {
+        dict set lines $name [list $code $empty $message]
+    }
+}
+harness::test "bad input script ran" {
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 16}
+}
+harness::test "a good call draws" {
+    lassign [dict get $lines mirror_good] code empty message
+    expr {$code == 0 && $empty == 0}
+}
+
+foreach {name pattern} {
+    mirror_missing_w    "*mirror: parameter w is missing"
+    mirror_negative_l   "*mirror: parameter l = '-0.5' must be positive"
+    mirror_offgrid_w    "*mirror: parameter w = '2.003' is off the 0.005 um grid"
+    mirror_garbled_l    "*mirror: parameter l = 'abc' is not a number"
+    mirror_nokit_type   "*mirror: parameter type = 'nokit_fd_pr__nfet_01v8' is not a known device*"
+    mirror_zero_ratio   "*mirror: parameter ratio = '1 0' holds '0'*"
+    mirror_short_w      "*mirror: parameter w = '0.300' is below 0.42 um"
+    mirror_unknown_key  "*mirror: unknown parameter fingers*"
+    mirror_drain_count  "*mirror: parameter drains names 1 nets for 2 devices"
+    ring_missing_net    "*ring: parameter net is missing"
+    ring_wrong_kind     "*ring: parameter kind = 'x' must be p or n"
+    ring_garbled_box    "*ring: parameter box = '0 0 two 2' holds 'two'*"
+    ring_offgrid_box    "*ring: parameter box = '0 0 2.001 2' is off the 0.005 um grid"
+    ring_narrow         "*ring: parameter width = '0.200' must be at least 0.290 um"
+    ring_small_box      "*ring: parameter box is 0.300 um in width*"
+} {
+    harness::test "bad input $name stops, names it and draws nothing" {
+        if {![dict exists $lines $name]} {
+            error "no result line"
+        }
+        lassign [dict get $lines $name] code empty message
+        if {![string match $pattern $message]} {
+            error "message '$message'"
+        }
+        expr {$code == 1 && $empty == 1}
+    }
+}
+
+# ==============================================================================
+# No cell written
+# ==============================================================================
+
+set out [file join [harness::scratch] bad_sample]
+set result [harness::magic [file join $harness::root samples build.tcl] bad_mirror $out \
+    [file join $harness::root tests cases generators bad_samples.tcl]]
+harness::test "a bad sample fails the build and writes no cell" {
+    set written [glob -nocomplain -directory $out */bad_mirror.*]
+    if {[llength $written]} {
+        error "written: $written"
+    }
+    expr {[lindex $result 0] != 0 && [string match "*parameter l = '0.100' is below 0.15 um*" [lindex $result 1]]}
+}
+harness::test "an unknown sample fails the build" {
+    set result [harness::magic [file join $harness::root samples build.tcl] no_such_cell $out]
+    expr {[lindex $result 0] != 0 && [string match "*no sample cell named no_such_cell*" [lindex $result 1]]}
+}

@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# bench_generators.tcl : time and peak memory to draw the samples
+# ------------------------------------------------------------------------------
+package require wigsettle
+source [file join $::wigsettle_root samples samples.tcl]
+
+proc status_kb {field} {
+    set file [open /proc/self/status]
+    set text [read $file]
+    close $file
+    if {![regexp -line "^$field:\\s+(\\d+) kB" $text -> value]} {
+        error "bench_generators: no $field in /proc/self/status"
+    }
+    return $value
+}
+
+set names $::argv
+if {![llength $names]} {
+    set names [dict keys $samples::cells]
+}
+
+drc off
+set base [status_kb VmRSS]
+set total 0
+foreach name $names {
+    load bench_$name -silent
+    set start [::tcl::clock::microseconds]
+    samples::draw $name
+    set seconds [expr {([::tcl::clock::microseconds] - $start) / 1e6}]
+    set total [expr {$total + $seconds}]
+    puts [format "%-14s %8.3f s" $name $seconds]
+}
+puts [format "%-14s %8.3f s for %d cells" total $total [llength $names]]
+puts [format "peak memory    %8.1f MB (Magic alone %.1f MB)" \
+    [expr {[status_kb VmHWM] / 1024.0}] [expr {$base / 1024.0}]]
