@@ -39,9 +39,17 @@ check-rings: layouts
 signoff: layouts
 	signoff run signoff/primitives.toml
 
-check: all
-	$(MAKE) test
-	$(MAKE) signoff
+# Every part runs even after one fails, so CI shows all of them. Minutes per
+# part go to build/check-times.
+check:
+	@mkdir -p $(BUILD); : > $(BUILD)/check-times; status=0; \
+	for part in all test signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$part || { status=1; echo "make $$part failed"; }; \
+	    awk -v part=$$part -v seconds=$$(( $$(date +%s) - start )) \
+	        'BEGIN { printf "%-8s %5.1f min\n", part, seconds / 60 }' >> $(BUILD)/check-times; \
+	done; \
+	echo "== minutes per part"; cat $(BUILD)/check-times; exit $$status
 
 # ==============================================================================
 # Benchmarks
