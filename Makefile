@@ -56,7 +56,10 @@ check:
 # ==============================================================================
 
 bench-generators:
-	$(MAGIC_BATCH) tools/bench_generators.tcl $(SAMPLES)
+	@mkdir -p $(BUILD)/log
+	@$(MAGIC_BATCH) tools/bench_generators.tcl $(BUILD)/bench-generators.txt $(SAMPLES) \
+	    > $(BUILD)/log/bench-generators.log 2>&1 || { tail -20 $(BUILD)/log/bench-generators.log; exit 1; }
+	@cat $(BUILD)/bench-generators.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -14,12 +14,14 @@ proc status_kb {field} {
     return $value
 }
 
-set names $::argv
+# Magic prints every box it sets, so the table goes to a file of its own.
+set names [lassign $::argv report]
 if {![llength $names]} {
     set names [dict keys $samples::cells]
 }
 
 drc off
+set table [open $report w]
 set base [status_kb VmRSS]
 set total 0
 foreach name $names {
@@ -28,8 +30,9 @@ foreach name $names {
     samples::draw $name
     set seconds [expr {([::tcl::clock::microseconds] - $start) / 1e6}]
     set total [expr {$total + $seconds}]
-    puts [format "%-14s %8.3f s" $name $seconds]
+    puts $table [format "%-14s %8.3f s" $name $seconds]
 }
-puts [format "%-14s %8.3f s for %d cells" total $total [llength $names]]
-puts [format "peak memory    %8.1f MB (Magic alone %.1f MB)" \
+puts $table [format "%-14s %8.3f s for %d cells" total $total [llength $names]]
+puts $table [format "peak memory    %8.1f MB (Magic alone %.1f MB)" \
     [expr {[status_kb VmHWM] / 1024.0}] [expr {$base / 1024.0}]]
+close $table
