@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# test_rings.tcl : ring continuity check on drawn cases
+# ------------------------------------------------------------------------------
+
+set cases [file join $harness::root tests cases rings]
+set check [file join $harness::root tools check_rings.tcl]
+set folder [file join [harness::scratch] rings]
+
+# Runs the check; returns {exit_code lines} with only its own lines kept.
+proc check_rings {args} {
+    lassign [harness::magic $::check {*}$args] code output
+    set lines [lsearch -all -inline -regexp [split $output \n] {^(PASS|FAIL|check-rings)}]
+    return [list $code $lines]
+}
+
+proc failures_of {lines cell} {
+    return [lsearch -all -inline -glob $lines "FAIL cell=$cell *"]
+}
+
+# ==============================================================================
+# Drawn cases
+# ==============================================================================
+
+set passing {p_ring n_ring both_kinds}
+set failing {side_gap metal_gap missing_side wrong_kind no_ring corner_touch two_devices no_well}
+lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing no_device] code output
+harness::test "ring cases drawn" {
+    expr {$code == 0}
+}
+
+foreach name $passing {
+    harness::test "ring check passes $name" {
+        lassign [check_rings [file join $folder $name.mag]] code lines
+        expr {$code == 0 && [llength [lsearch -all -glob $lines "PASS cell=$name devices=*"]] == 1
+              && [llength [failures_of $lines $name]] == 0}
+    }
+}
+
+foreach name $failing {
+    harness::test "ring check fails $name naming cell, device and box" {
+        lassign [check_rings [file join $folder $name.mag]] code lines
+        set found [failures_of $lines $name]
+        set named [lsearch -all -regexp $found {device=[np]fet\d+ box=\(-?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+\) um: }]
+        expr {$code != 0 && [llength $found] > 0 && [llength $named] == [llength $found]}
+    }
+}
+
+harness::test "ring check names only the unringed one of two devices" {
+    lassign [check_rings [file join $folder two_devices.mag]] code lines
+    set found [failures_of $lines two_devices]
+    expr {[llength $found] == 1 && [string match "*device=nfet2 box=(5.000 *" [lindex $found 0]]}
+}
+
+harness::test "ring check says why a pfet fails outside its well" {
+    lassign [check_rings [file join $folder no_well.mag]] code lines
+    expr {[llength [lsearch -all -glob [failures_of $lines no_well] "*not inside n-well*"]] > 0}
+}
+
+harness::test "ring check fails a cell with no device" {
+    lassign [check_rings [file join $folder no_device.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *no_device*no MOS device*"]] == 1}
+}
+
+# Finger l 0.15 um by w 1.0 um from the drawing parameters of case::row.
+harness::test "ring check box matches the drawn gate" {
+    lassign [check_rings [file join $folder side_gap.mag]] code lines
+    set line [lindex [failures_of $lines side_gap] 0]
+    regexp {box=\((\S+) (\S+) (\S+) (\S+)\)} $line -> x1 y1 x2 y2
+    expr {abs(($x2 - $x1) - 0.15) < 1e-6 && abs(($y2 - $y1) - 1.0) < 1e-6 && $y1 == 0}
+}
+
+harness::test "ring check fails when one of several cells fails" {
+    lassign [check_rings [file join $folder p_ring.mag] [file join $folder no_ring.mag]] code lines
+    expr {$code != 0 && [lindex $lines end] eq "check-rings: 2 cells, 4 devices, 2 failures"}
+}
+harness::test "ring check fails in the other order too" {
+    lassign [check_rings [file join $folder no_ring.mag] [file join $folder p_ring.mag]] code lines
+    expr {$code != 0 && [lindex $lines end] eq "check-rings: 2 cells, 4 devices, 2 failures"}
+}
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+
+harness::test "ring check fails a missing file" {
+    lassign [check_rings [file join $folder nothing_here.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *nothing_here.mag*"]] == 1}
+}
+harness::test "ring check fails a garbled file" {
+    lassign [check_rings [file join $cases garbled.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *garbled.mag*"]] == 1}
+}
+harness::test "ring check fails a file cut short" {
+    lassign [check_rings [file join $cases cut_short.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *cut_short*"]] == 1}
+}
+harness::test "ring check fails with no file given" {
+    lassign [check_rings] code lines
+    expr {$code != 0}
+}
+
+# ==============================================================================
+# Sample cells
+# ==============================================================================
+
+harness::test "ring check passes every sample cell" {
+    set layouts [glob -nocomplain -directory [file join $harness::root build mag] *.mag]
+    lassign [check_rings {*}$layouts] code lines
+    expr {$code == 0 && [llength $layouts] >= 6
+          && [llength [lsearch -all -glob $lines "PASS cell=*"]] == [llength $layouts]}
+}
