@@ -1,0 +1,165 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : review findings, fixes and covering tests
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings accepted
+===================
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. The accepted findings are listed below with the
+test or run that covers each. A covering test that is not built yet is named
+by the row of signoff/pending that lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - Transmission gates for S1 (vin to C1) and S6 (vo to Cn) have tens of
+       kOhm near mid-rail at ss, 1.62 V, -40 C, so S1 leaves about 9 % of the
+       step in the phase and a slow S6 flatters eps_o.
+     - blocks eps_g, eps_o
+     - S1 and S6 are bootstrapped nfet_01v8 switches. S2, S3 and S7 pass only
+       references and stay gates.
+     - Not built yet: switch bench and settle bench (``build:generator:bootswitch``,
+       ``build:cell:sc_integrator``).
+   * - R2
+     - A constant-gm bias on res_xhigh_po spreads its current by 3.4 or more
+       over the corners, so Io = It breaks the 400 uA current row at the hot
+       corner.
+     - blocks current
+     - Slewing current is decoupled from quiescent current (recycling stage or
+       slew-rate enhancement, chosen by the OTA study). The model takes gm and
+       Io from the measured OTA at each corner.
+     - Not built yet (``build:study:ota``, ``build:cell:fc_ota``).
+   * - R3
+     - At vicm = 0.3 V a long PMOS input pair leaves the tail about 0.1 V at
+       ss, -40 C, 1.62 V, and Io falls.
+     - costs margin
+     - vicm is set from a headroom sweep, the pair's well is tied to its
+       source, and the tail Vsd is kept 50 mV above saturation.
+     - Not built yet: ``supply.tail_vsd_mv`` (``build:cell:fc_ota``) and the
+       well tie option of ``diffpair`` (``build:generator:diffpair``).
+   * - R4
+     - Halving the input pair may lower gm by only 3.5 % in weak inversion, so
+       the halved-pair fault may not push eps_g past its limit.
+     - uncaught fault
+     - The sizing predicts the faulted eps_g from gm tables. The OTA is never
+       sized to catch the fault, and an uncaught fault stays listed.
+     - Not built yet (``build:fault:halved_input_pair``).
+   * - R5
+     - Offset and supply benches in follower connection put the OTA output at
+       0.3 V, outside its range, so the gain collapses and offset is wrong.
+     - wrong result
+     - A 0.6 V source from out to inn holds the output near 0.9 V.
+     - Not built yet (``build:cell:fc_ota``).
+   * - R6
+     - 0.29 fF of coupling onto C1 is already 0.057 % of gain, and C1's leads
+       cross a 17 um unit pitch in the array.
+     - costs margin
+     - A 0.05 % budget line for ratio and coupling, shielded C1 leads, and an
+       own check of the extracted ratio and coupling.
+     - Not built yet (``build:generator:caparray``, ``build:check:ratio``).
+   * - R7
+     - A ring check that walks only the rings that exist cannot see a dropped
+       ring.
+     - uncaught fault
+     - Expected rings are derived from the devices of the flattened layout.
+       Every MOS device must lie inside a closed tap ring of the right kind
+       with metal1 over its whole length, and a pfet inside n-well.
+     - ``make check-rings`` on every sample cell, the drawn cases of
+       tests/test_rings.tcl, and fault ``missing_guard_ring`` of
+       signoff/primitives.toml. The fault is planted in the mirror
+       generator, because the diffpair generator is not built yet.
+   * - R8
+     - Standard-threshold mux switches do not conduct near mid-rail at slow
+       and cold, and low-threshold ones leak far above 5 nA when hot.
+     - blocks ron or leakage
+     - The mux study starts from gate-boosted switches, and the series
+       resistor is drawn wide.
+     - Not built yet (``build:study:mux``, ``build:cell:mux4``).
+   * - R9
+     - The CI budget left out fault re-runs, library loads and builds, and
+       reached about 60 minutes serial on 2 cores.
+     - blocks CI
+     - Four locked corners, benches timed before they join CI, parasitics at
+       "c" unless a row needs R.
+     - ``.ci/run`` prints the minutes of each part of ``make check``. Only the
+       primitives configuration exists so far.
+
+2 Finding not accepted
+======================
+
+One finding was checked during the review and not accepted. It was not rerun
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Finding
+     - Check made in the review
+     - Result
+   * - A 4 um2 ``diode_pd2nw_05v5`` clamp forward-biased by 0.18 V (pad at
+       1.8 V, supply 1.62 V, ff, 125 C) draws 17.8 nA and breaks the leakage
+       row.
+     - ngspice with ``area=4e-12 perim=8e-6``. The reported case had left
+       ``perim`` at its default of 1 m.
+     - 2.0 pA, so the row is not blocked by the clamp.
+
+3 Cases of the second review
+============================
+
+A second reading of the plan gave the cases below. Their state is given for
+the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 20 40
+
+   * - No.
+     - Case
+     - State
+     - Rule and listing
+   * - 1
+     - Cn is a dummy tied to vicm inside the block, so a user adds the real
+       1 pF next stage on vo, which doubles the p1 charge (1.7 pC at 80 uA
+       takes 21 ns of the 22 ns window).
+     - not built yet
+     - The settle bench must drive a real 1 pF next-stage capacitor on vo,
+       with Cn, S6 and S7 in the bench or Cn's right plate brought out as a
+       pin. Listed as ``integrator:spec:eps_g_next_stage``.
+   * - 2
+     - The p1 and p2 charge steps take a node near the summing node below
+       ground, where an off nfet (S4 or S5) leaks at 125 C. 1 fC lost is
+       0.2 % of a 0.5 pC step, and the settling budget has no share for it.
+     - still open
+     - Not simulated yet. Before the OTA study, both steps are run with real
+       S4 and S5 at ff, 125 C, then vicm and the switch type or off level
+       are set, the lost charge gets a budget line, and the settle bench
+       forces both steps. Listed as ``integrator:spec:summing_node_charge``.
+   * - 3
+     - A DC sweep of the mux never runs ``clk``, so a boosted gate is never
+       boosted, and ron passes only with forced internal nodes.
+     - not built yet
+     - ron and leak are measured in a transient with ``clk`` running and the
+       boost settled, without forcing internal nodes, and the worst value
+       over the clock period is taken at each pad voltage. Listed as
+       ``mux:spec:ron_clocked``.
+
+4 Left open
+===========
+
+Start-up of the bias loop at each corner and the first clock cycles after
+power-up were not worked through. Every bench starts from a supply ramp with
+no ``.nodeset`` or ``.ic`` on bias nodes, so a start-up failure fails a row.
+The mirror bench does so. The other benches are not built yet.
