@@ -7,7 +7,8 @@ BUILD       := build
 MAGIC_BATCH := tools/magic-batch
 LIBRARY     := $(wildcard lib/*.tcl)
 
-SAMPLES     := mirror_n14 mirror_p11 ring_p_small ring_p_large ring_n_small ring_n_large
+SAMPLES     := mirror_n14 mirror_p11 pair_p44 pair_p22 pair_n24 tgate_small tgate_large \
+               ring_p_small ring_p_large ring_n_small ring_n_large
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 
 .PHONY: all layouts test check-rings signoff check bench-generators clean

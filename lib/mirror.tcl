@@ -74,7 +74,7 @@ proc wigsettle::mirror {args} {
     lassign [dict get $row bbox] x1 y1 x2 y2
     set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
     set guard [ring kind [expr {$kind eq "n" ? "p" : "n"}] box $inner width $ring net $source]
-    lassign [dict get $terminals source box] bx1 by1 bx2 by2
+    lassign [dict get $terminals $source box] bx1 by1 bx2 by2
     paint metal1 $bx1 [lindex $inner 1] $bx2 $by1
     dict set terminals ring [dict get $guard terminals bottom]
 

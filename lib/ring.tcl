@@ -77,7 +77,7 @@ proc wigsettle::ring {args} {
 
     set terminals [dict create]
     foreach name {bottom top left right} side $sides {
-        dict set terminals $name [terminal $net metal1 [lmap value $side {snap $value}]]
+        dict set terminals $name [terminal $net metal1 [shifted $side]]
     }
-    return [dict create terminals $terminals bbox [list [snap $X1] [snap $Y1] [snap $X2] [snap $Y2]] kind $kind net $net]
+    return [dict create terminals $terminals bbox [shifted [list $X1 $Y1 $X2 $Y2]] kind $kind net $net]
 }

@@ -18,7 +18,7 @@ source [file join $wigsettle::here rules.tcl]
 
 # Each spec entry is {name check default}; a default of - makes it required.
 # Checks: length (um, positive, on grid), count (integer >= 1), counts (list of
-# counts), dummies (integer >= 0), rect, device, kind, net, nets, flag.
+# counts), dummies (integer >= 0), rect, device, kind, tie, net, nets, flag.
 proc wigsettle::parameters {generator spec arguments} {
     if {[llength $arguments] % 2} {
         error "wigsettle $generator: parameters must be name value pairs"
@@ -113,6 +113,12 @@ proc wigsettle::check_value {generator name check value} {
             }
             return $rect
         }
+        tie {
+            if {$value ni {source supply}} {
+                error "$where must be source or supply"
+            }
+            return $value
+        }
         kind {
             if {$value ni {p n}} {
                 error "$where must be p or n"
@@ -162,10 +168,32 @@ proc wigsettle::snap {value} {
     return [format %.3f [expr {round($value / $step) * $step}]]
 }
 
-proc wigsettle::paint {layer x1 y1 x2 y2} {
-    foreach name {x1 y1 x2 y2} {
-        set $name [snap [set $name]]
+# Drawing offset, so that a generator can place another at a point
+proc wigsettle::origin {} {
+    variable origin
+    if {![info exists origin]} {
+        set origin {0 0}
     }
+    return $origin
+}
+
+proc wigsettle::at {dx dy body} {
+    variable origin
+    set saved [origin]
+    set origin [list [expr {[lindex $saved 0] + $dx}] [expr {[lindex $saved 1] + $dy}]]
+    set code [catch {uplevel 1 $body} result options]
+    set origin $saved
+    return -options $options $result
+}
+
+proc wigsettle::shifted {rect} {
+    lassign [origin] dx dy
+    lassign $rect x1 y1 x2 y2
+    return [list [snap [expr {$x1 + $dx}]] [snap [expr {$y1 + $dy}]] [snap [expr {$x2 + $dx}]] [snap [expr {$y2 + $dy}]]]
+}
+
+proc wigsettle::paint {layer x1 y1 x2 y2} {
+    lassign [shifted [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "wigsettle: empty $layer box $x1 $y1 $x2 $y2"
     }
@@ -204,5 +232,7 @@ proc wigsettle::bounds {} {
 source [file join $wigsettle::here row.tcl]
 source [file join $wigsettle::here ring.tcl]
 source [file join $wigsettle::here mirror.tcl]
+source [file join $wigsettle::here diffpair.tcl]
+source [file join $wigsettle::here tgate.tcl]
 
 package provide wigsettle 0.1

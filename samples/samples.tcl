@@ -12,6 +12,24 @@ namespace eval samples {
             mirror type sky130_fd_pr__pfet_01v8 w 4.0 l 0.5 ratio {1 1}
                    gate g source vdd drains {da db} ring 0.5
         }
+        pair_p44 {
+            diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4
+                     tail tail gates {ga gb} drains {da db} well source
+        }
+        pair_p22 {
+            diffpair type sky130_fd_pr__pfet_01v8 w 1.0 l 0.15 fingers 4 rows 2
+                     tail tail gates {ga gb} drains {da db} well supply supply vdd
+        }
+        pair_n24 {
+            diffpair type sky130_fd_pr__nfet_01v8 w 2.0 l 0.5 fingers 8 rows 2
+                     tail tail gates {ga gb} drains {da db} supply vss
+        }
+        tgate_small {
+            tgate wn 1.0 ln 0.15 wp 2.0 lp 0.15 fingers 2
+        }
+        tgate_large {
+            tgate wn 2.0 ln 0.15 wp 4.0 lp 0.15 fingers 4 ring 0.5
+        }
         ring_p_small {
             ringed kind p width 0.34 net vss
                    type sky130_fd_pr__nfet_01v8 w 1.0 l 0.15 units 1

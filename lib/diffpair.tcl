@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# diffpair.tcl : common-centroid differential pair in rows
+# ------------------------------------------------------------------------------
+
+# Device of each unit in a row: ABBA from the left in even rows, BAAB in odd
+# rows, so both devices share one centroid over an even number of rows.
+proc wigsettle::diffpair_order {rows columns} {
+    set grid {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set order {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend order [expr {(($column + 1) / 2 + $row) % 2}]
+        }
+        lappend grid $order
+    }
+    return $grid
+}
+
+proc wigsettle::diffpair {args} {
+    set p [parameters diffpair {
+        {type    device  -}
+        {w       length  -}
+        {l       length  -}
+        {fingers count   -}
+        {rows    count   2}
+        {dummies count   1}
+        {gates   nets    {ga gb}}
+        {drains  nets    {da db}}
+        {tail    net     tail}
+        {well    tie     -}
+        {supply  net     -}
+        {ring    length  0.34}
+    } [diffpair_defaults $args]]
+    dict with p {}
+    set kind [device $type kind]
+
+    foreach name {gates drains} {
+        if {[llength [set $name]] != 2} {
+            error "wigsettle diffpair: parameter $name = '[set $name]' must name two nets"
+        }
+    }
+    if {$fingers % 2} {
+        error "wigsettle diffpair: parameter fingers = '$fingers' is odd, and a common centroid needs an even count"
+    }
+    if {$rows % 2} {
+        error "wigsettle diffpair: parameter rows = '$rows' is odd, and a common centroid needs an even count"
+    }
+    if {$fingers % (2 * $rows)} {
+        error "wigsettle diffpair: parameter fingers = '$fingers' does not fill $rows rows of two-finger units on each side; use a multiple of [expr {2 * $rows}]"
+    }
+    if {$kind eq "n" && $well eq "source"} {
+        error "wigsettle diffpair: parameter well = 'source' needs an isolated well, which an nfet pair in the substrate does not have"
+    }
+    set columns [expr {$fingers / $rows}]
+    set body [expr {$well eq "source" ? $tail : $supply}]
+    set tracks [concat $drains $gates]
+
+    # rows of units between a dummy row below and above
+    set grid [diffpair_order $rows $columns]
+    set plain [lrepeat [expr {2 * $dummies + 2 * $columns}] $tail]
+    set lines [list [list [concat $plain [list $tail]] $plain {}]]
+    foreach order $grid {
+        lappend lines [concat [unit_nets $order $dummies $gates $tail $drains] [list $tracks]]
+    }
+    lappend lines [lindex $lines 0]
+
+    set y 0.0
+    set placed {}
+    foreach line $lines {
+        lassign $line nets gates_of tracks_of
+        set drawn [at 0 $y {
+            fingers diffpair $type $w $l $nets $gates_of $tail split $tracks_of
+        }]
+        lappend placed $drawn
+        lassign [dict get $drawn bbox] x1 y1 x2 y2
+        set y [expr {$y + ($y2 - $y1) + 0.30}]
+    }
+    set joined [diffpair_join $placed $tail $tracks]
+
+    # guard ring
+    set gap 0.34
+    lassign [dict get $joined box] x1 y1 x2 y2
+    set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
+    set guard [ring kind [expr {$kind eq "n" ? "p" : "n"}] box $inner width $ring net $body]
+
+    set terminals [dict create $tail [dict get [lindex $placed 0] terminals $tail]]
+    foreach net [concat $gates $drains] {
+        dict set terminals $net [dict get $joined terminals $net]
+    }
+    if {$body eq $tail} {
+        lassign [dict get $terminals $tail box] bx1 by1 bx2 by2
+        paint metal1 $bx1 [lindex $inner 1] [expr {$bx1 + 0.26}] $by1
+    }
+    dict set terminals ring [dict get $guard terminals bottom]
+    return [dict create terminals $terminals bbox [dict get $guard bbox] grid $grid]
+}
+
+# Tail buses joined on the left, like tracks of every row joined on the right
+proc wigsettle::diffpair_join {placed tail tracks} {
+    set joined [dict create]
+    lassign [dict get [lindex $placed 0] bbox] x1 y1 x2 y2
+    set top [lindex [dict get [lindex $placed end] bbox] 3]
+    set xa [expr {$x1 + 0.015}]
+    set xb [expr {$x2 - 0.015}]
+
+    set left [expr {$xa - 0.50}]
+    set buses {}
+    foreach drawn $placed {
+        lassign [dict get $drawn terminals $tail box] bx1 by1 bx2 by2
+        paint metal1 [expr {$left - 0.13}] $by1 $bx1 $by2
+        lappend buses $by1 $by2
+    }
+    set buses [lsort -real $buses]
+    paint metal1 [expr {$left - 0.13}] [lindex $buses 0] [expr {$left + 0.13}] [lindex $buses end]
+
+    foreach net $tracks index [lsearch -all $tracks *] {
+        set x [expr {$xb + 0.50 + $index * 0.50}]
+        set levels {}
+        foreach drawn $placed {
+            if {![dict exists $drawn levels $net]} {
+                continue
+            }
+            set ty [dict get $drawn levels $net]
+            paint metal2 $xb [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
+            via1_at $x $ty
+            lappend levels $ty
+        }
+        set levels [lsort -real $levels]
+        set rect [paint metal1 [expr {$x - 0.13}] [expr {[lindex $levels 0] - 0.16}] \
+            [expr {$x + 0.13}] [expr {[lindex $levels end] + 0.16}]]
+        dict set joined $net [terminal $net metal1 $rect]
+    }
+    set right [expr {$xb + 0.50 + ([llength $tracks] - 1) * 0.50 + 0.16}]
+    return [dict create terminals $joined box [list [expr {$left - 0.13}] $y1 $right $top]]
+}
+
+# Well tie and supply default by device kind
+proc wigsettle::diffpair_defaults {arguments} {
+    if {[llength $arguments] % 2 == 0 && [dict exists $arguments type]} {
+        set pfet [string match *pfet* [dict get $arguments type]]
+        if {![dict exists $arguments well]} {
+            dict set arguments well [expr {$pfet ? "source" : "supply"}]
+        }
+        if {![dict exists $arguments supply]} {
+            dict set arguments supply [expr {$pfet ? "vdd" : "vss"}]
+        }
+    }
+    return $arguments
+}
