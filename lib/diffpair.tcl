@@ -34,6 +34,7 @@ proc wigsettle::diffpair {args} {
     dict with p {}
     set kind [device $type kind]
 
+    mos_size diffpair w $w l $l
     foreach name {gates drains} {
         if {[llength [set $name]] != 2} {
             error "wigsettle diffpair: parameter $name = '[set $name]' must name two nets"

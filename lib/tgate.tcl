@@ -24,6 +24,7 @@ proc wigsettle::tgate {args} {
     if {$fingers % 2} {
         error "wigsettle tgate: parameter fingers = '$fingers' is odd, and the half-size dummy needs an even count"
     }
+    mos_size tgate wn $wn ln $ln wp $wp lp $lp
     set nets [list $a $b $clk $clkb $vdd $vss]
     if {[llength [lsort -unique $nets]] != [llength $nets]} {
         error "wigsettle tgate: parameters a, b, clk, clkb, vdd and vss must be six different nets"

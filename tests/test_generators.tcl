@@ -25,6 +25,38 @@ harness::test "mirror order keeps the ratio for 2:3" {
           && $order eq [lreverse $order]}
 }
 
+# Centroid of each device over a grid of unit rows, in unit pitches
+proc centroids {grid} {
+    set sums [dict create 0 {0 0 0} 1 {0 0 0}]
+    foreach order $grid row [lsearch -all $grid *] {
+        foreach device $order column [lsearch -all $order *] {
+            lassign [dict get $sums $device] count x y
+            dict set sums $device [list [incr count] [expr {$x + $column}] [expr {$y + $row}]]
+        }
+    }
+    dict map {device sum} $sums {
+        lassign $sum count x y
+        list $count [expr {double($x) / $count}] [expr {double($y) / $count}]
+    }
+}
+
+harness::test "pair order 2x4 is ABBA over BAAB" {
+    expr {[wigsettle::diffpair_order 2 4] eq {{0 1 1 0} {1 0 0 1}}}
+}
+harness::test "pair order 2x2 is AB over BA" {
+    expr {[wigsettle::diffpair_order 2 2] eq {{0 1} {1 0}}}
+}
+foreach {rows columns} {2 2 2 4 2 6 4 4 4 2 2 8} {
+    harness::test "pair order $rows x $columns shares one centroid" {
+        set both [centroids [wigsettle::diffpair_order $rows $columns]]
+        expr {[dict get $both 0] eq [dict get $both 1]}
+    }
+}
+harness::test "unit nets put each drain between its fingers and dummies on the tail" {
+    lassign [wigsettle::unit_nets {0 1} 1 {ga gb} t {da db}] columns gates
+    expr {$columns eq {t t da t db t t} && $gates eq {t ga ga gb gb t}}
+}
+
 # ==============================================================================
 # Bad input
 # ==============================================================================
@@ -37,11 +69,13 @@ foreach line [split [lindex $result 1] \n] {
     }
 }
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 16}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 32}
 }
-harness::test "a good call draws" {
-    lassign [dict get $lines mirror_good] code empty message
-    expr {$code == 0 && $empty == 0}
+foreach name {mirror_good pair_good tgate_good} {
+    harness::test "a good call draws ($name)" {
+        lassign [dict get $lines $name] code empty message
+        expr {$code == 0 && $empty == 0}
+    }
 }
 
 foreach {name pattern} {
@@ -60,6 +94,20 @@ foreach {name pattern} {
     ring_offgrid_box    "*ring: parameter box = '0 0 2.001 2' is off the 0.005 um grid"
     ring_narrow         "*ring: parameter width = '0.200' must be at least 0.290 um"
     ring_small_box      "*ring: parameter box is 0.300 um in width*"
+    pair_odd_fingers    "*diffpair: parameter fingers = '7' is odd*"
+    pair_unfilled       "*diffpair: parameter fingers = '6' does not fill 2 rows*"
+    pair_odd_rows       "*diffpair: parameter rows = '3' is odd*"
+    pair_missing_l      "*diffpair: parameter l is missing"
+    pair_garbled_w      "*diffpair: parameter w = '2,5' is not a number"
+    pair_nfet_source    "*diffpair: parameter well = 'source' needs an isolated well*"
+    pair_bad_well       "*diffpair: parameter well = 'body' must be source or supply"
+    pair_one_gate       "*diffpair: parameter gates = 'ga' must name two nets"
+    pair_nokit_type     "*diffpair: parameter type = 'nokit_fd_pr__pfet_01v8' is not a known device*"
+    tgate_odd_fingers   "*tgate: parameter fingers = '3' is odd*"
+    tgate_missing_wp    "*tgate: parameter wp is missing"
+    tgate_garbled_ln    "*tgate: parameter ln = '0.1.5' is not a number"
+    tgate_short_lp      "*tgate: parameter lp = '0.100' is below 0.15 um"
+    tgate_same_nets     "*tgate: parameters a, b, clk, clkb, vdd and vss must be six different nets"
 } {
     harness::test "bad input $name stops, names it and draws nothing" {
         if {![dict exists $lines $name]} {

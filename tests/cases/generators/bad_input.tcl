@@ -4,6 +4,7 @@
 package require wigsettle
 
 set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
 set cases [list \
     mirror_good         [list mirror type $nfet w 2 l 1 ratio {1 4}] \
     mirror_missing_w    [list mirror type $nfet l 1 ratio {1 4}] \
@@ -21,6 +22,22 @@ set cases [list \
     ring_offgrid_box    [list ring kind p box {0 0 2.001 2} net vss] \
     ring_narrow         [list ring kind n box {0 0 2 2} net vdd width 0.2] \
     ring_small_box      [list ring kind n box {0 0 0.3 2} net vdd] \
+    pair_good           [list diffpair type $pfet w 1 l 0.5 fingers 4] \
+    pair_odd_fingers    [list diffpair type $pfet w 1 l 0.5 fingers 7] \
+    pair_unfilled       [list diffpair type $pfet w 1 l 0.5 fingers 6] \
+    pair_odd_rows       [list diffpair type $pfet w 1 l 0.5 fingers 12 rows 3] \
+    pair_missing_l      [list diffpair type $pfet w 1 fingers 4] \
+    pair_garbled_w      [list diffpair type $pfet w 2,5 l 0.5 fingers 4] \
+    pair_nfet_source    [list diffpair type $nfet w 1 l 0.5 fingers 4 well source] \
+    pair_bad_well       [list diffpair type $pfet w 1 l 0.5 fingers 4 well body] \
+    pair_one_gate       [list diffpair type $pfet w 1 l 0.5 fingers 4 gates ga] \
+    pair_nokit_type     [list diffpair type nokit_fd_pr__pfet_01v8 w 1 l 0.5 fingers 4] \
+    tgate_good          [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2] \
+    tgate_odd_fingers   [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 3] \
+    tgate_missing_wp    [list tgate wn 1 ln 0.15 lp 0.15 fingers 2] \
+    tgate_garbled_ln    [list tgate wn 1 ln 0.1.5 wp 2 lp 0.15 fingers 2] \
+    tgate_short_lp      [list tgate wn 1 ln 0.15 wp 2 lp 0.1 fingers 2] \
+    tgate_same_nets     [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2 a x b x] \
 ]
 
 drc off
