@@ -47,8 +47,12 @@ by the row of signoff/pending that lists it.
      - costs margin
      - vicm is set from a headroom sweep, the pair's well is tied to its
        source, and the tail Vsd is kept 50 mV above saturation.
-     - Not built yet: ``supply.tail_vsd_mv`` (``build:cell:fc_ota``) and the
-       well tie option of ``diffpair`` (``build:generator:diffpair``).
+     - The ``well`` option of ``diffpair`` ties the pair's n-well ring to the
+       tail (sample ``pair_p44``, the OTA's size) or to the supply (sample
+       ``pair_p22``). Both pass LVS with the body net of the schematic in the
+       ``signoff run`` of signoff/primitives.toml, and an nfet pair asking for
+       a source tie is refused (tests/test_generators.tcl). Not built yet:
+       ``supply.tail_vsd_mv`` (``build:cell:fc_ota``).
    * - R4
      - Halving the input pair may lower gm by only 3.5 % in weak inversion, so
        the halved-pair fault may not push eps_g past its limit.
@@ -78,8 +82,8 @@ by the row of signoff/pending that lists it.
        with metal1 over its whole length, and a pfet inside n-well.
      - ``make check-rings`` on every sample cell, the drawn cases of
        tests/test_rings.tcl, and fault ``missing_guard_ring`` of
-       signoff/primitives.toml. The fault is planted in the mirror
-       generator, because the diffpair generator is not built yet.
+       signoff/primitives.toml, whose patch drops the ring of the
+       ``diffpair`` generator.
    * - R8
      - Standard-threshold mux switches do not conduct near mid-rail at slow
        and cold, and low-threshold ones leak far above 5 nA when hot.
