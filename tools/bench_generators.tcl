@@ -33,6 +33,18 @@ foreach name $names {
     puts $table [format "%-14s %8.3f s" $name $seconds]
 }
 puts $table [format "%-14s %8.3f s for %d cells" total $total [llength $names]]
+
+# larger arrays, timed apart from the samples
+set arrays {
+    pair_4x4 {diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4}
+}
+foreach {name call} $arrays {
+    load bench_$name -silent
+    set start [::tcl::clock::microseconds]
+    wigsettle::[lindex $call 0] {*}[lrange $call 1 end]
+    set seconds [expr {([::tcl::clock::microseconds] - $start) / 1e6}]
+    puts $table [format "%-14s %8.3f s" $name $seconds]
+}
 puts $table [format "peak memory    %8.1f MB (Magic alone %.1f MB)" \
     [expr {[status_kb VmHWM] / 1024.0}] [expr {$base / 1024.0}]]
 close $table

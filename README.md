@@ -1,6 +1,6 @@
 # wigsettle-cells
 
-wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror and p+ and n-well guard rings so far; a common-centroid pair, a MIM capacitor array, a transmission gate and a bootstrapped switch follow), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, extracted, and simulated on the extracted netlist at the locked corners.
+wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, extracted, and simulated on the extracted netlist at the locked corners.
 
 ## 1 Tools
 
@@ -43,8 +43,27 @@ The repository is laid out as follows.
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
 | `tools/` | Magic batch wrapper, ring check, generator benchmark |
 | `tests/` | test runner, cases, fault patches |
 | `doc/` | design review table and reports |
+
+## 4 Generators
+
+Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. The generators and their sample cells are listed below.
+
+| generator | layout | sample cells |
+|---|---|---|
+| `mirror` | one row of two-finger units, ABBA for 1:1 and spread evenly for other ratios, shared source bus, dummy at each end, guard ring on the source | `mirror_n14`, `mirror_p11` |
+| `diffpair` | rows of two-finger units, ABBA over BAAB, a dummy row above and below and a dummy finger at each row end, tail bus, guard ring with the well tied to the tail or to a supply | `pair_p44`, `pair_p22`, `pair_n24` |
+| `caparray` | common-centroid grid of `cap_mim_m3_1` units with a dummy ring, bottom plates on metal3, top plates on metal4, equal stubs per unit, shield lines between the leads of different capacitors | `caps_14`, `caps_142` |
+| `tgate` | nfet and pfet rows in their own rings with shared metal2 tracks, each ending in a dummy of half the switch on the `b` side, drain and source shorted, gate on the opposite clock | `tgate_small`, `tgate_large` |
+| `ring` | closed p+ tap ring in the substrate or n+ tap ring in an n-well, local interconnect and metal1 over its whole length | `ring_p_small`, `ring_p_large`, `ring_n_small`, `ring_n_large` |
+
+The call below draws the pair sample of the size the OTA is expected to use, 16 fingers a side of 2.5/0.5 um in four rows, with its well tied to the tail.
+
+```tcl
+wigsettle::diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4 \
+    tail tail gates {ga gb} drains {da db} well source
+```
