@@ -25,7 +25,7 @@ Xdut   tail ga gb da db pair_p44
 * balance loop
 * An integrator drives ga so that the drain voltages, and with equal loads the
 * drain currents, become equal. Rleak gives the gate node a DC path for the
-* starting point and leaves a loop gain of about 4e4.
+* starting point and leaves a loop gain of about 3e4.
 Gloop  gb   ga   da db 10u
 Cloop  ga   gb   1p
 Rleak  ga   gb   1g
