@@ -204,5 +204,6 @@ proc wigsettle::bounds {} {
 source [file join $wigsettle::here row.tcl]
 source [file join $wigsettle::here ring.tcl]
 source [file join $wigsettle::here mirror.tcl]
+source [file join $wigsettle::here caparray.tcl]
 
 package provide wigsettle 0.1
