@@ -1,0 +1,41 @@
+caps_14 ratio bench
+* ------------------------------------------------------------------------------
+* caps.sp : extracted 1:4 capacitance ratio of the MIM array
+* ------------------------------------------------------------------------------
+
+.param vdd=1.8
+.param ramp=1u
+
+* common DC level, ramped; every plate sits on it
+Vlevel level 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+
+* first array, AC on ba, current read in ta
+Xa   ta1 ba1 tb1 bb1 shield1 caps_14
+Vta1 ta1 level 0
+Vtb1 tb1 level 0
+Vba1 ba1 level dc 0 ac 1
+Vbb1 bb1 level 0
+Vsh1 shield1 level 0
+
+* second array, AC on bb, current read in tb
+Xb   ta2 ba2 tb2 bb2 shield2 caps_14
+Vta2 ta2 level 0
+Vtb2 tb2 level 0
+Vba2 ba2 level 0
+Vbb2 bb2 level dc 0 ac 1
+Vsh2 shield2 level 0
+
+.control
+set num_threads=1
+tran 10n 2u
+ac lin 1 1meg 1meg
+let c1 = mag(i(Vta1)) / (2 * pi * 1e6)
+let c4 = mag(i(Vtb2)) / (2 * pi * 1e6)
+let c1_ff = c1 * 1e15
+let c4_ff = c4 * 1e15
+let ratio_err_pct = (c4 / (4 * c1) - 1) * 100
+print c1_ff
+print c4_ff
+print ratio_err_pct
+.endc
+.end
