@@ -30,7 +30,7 @@ proc wigsettle::caparray_place {counts {dummies 0}} {
         incr side
     }
 
-    # position pairs by distance, then by angle; doubled offsets keep them integer
+    # position pairs in doubled offsets, nearest first
     set pairs {}
     for {set row 0} {$row < $side} {incr row} {
         for {set column 0} {$column < $side} {incr column} {
@@ -136,7 +136,7 @@ proc wigsettle::caparray {args} {
     set inset   0.2
     set lip     0.005
     set line    0.5
-    set space   [rule m3.space]
+    set space   [expr {max([rule m3.space], [rule m4.space])}]
     set pitch   [expr {$line + $space}]
     set clear   [rule capm.m3.space]
     set margin  0.5
@@ -244,7 +244,7 @@ proc wigsettle::caparray {args} {
         }
     }
 
-    # trunks; top plates on metal4 at the left, bottom plates on metal3 at the right
+    # trunks, top plates at the left and bottom plates at the right
     set terminals [dict create]
     for {set slot 0} {$slot < $slots} {incr slot} {
         if {$slot % 2 == 0} {

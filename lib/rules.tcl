@@ -47,20 +47,10 @@ namespace eval wigsettle {
         nwell.pdiff     0.18
         nwell.ndiff     0.34
         tap.diff        0.27
-        m3.width        0.3
         m3.space        0.3
-        m3.wide.space   0.4
-        m3.area         0.24
         via3.size       0.2
         m3.via3         0.06
-        m4.width        0.3
         m4.space        0.3
-        m4.wide.space   0.4
-        m4.area         0.24
-        capm.width      1.0
-        capm.space      0.84
-        capm.m3         0.14
-        capm.mimcc      0.08
         capm.m3.space   1.34
     }
     # rule names of the kit's deck for each value, in the same order
@@ -105,20 +95,10 @@ namespace eval wigsettle {
         nwell.pdiff     nwell.5
         nwell.ndiff     diff/tap.9
         tap.diff        difftap.3
-        m3.width        met3.1
         m3.space        met3.2
-        m3.wide.space   met3.3d
-        m3.area         met3.6
         via3.size       via3.1
         m3.via3         via3.4
-        m4.width        met4.1
         m4.space        met4.2
-        m4.wide.space   met4.5b
-        m4.area         met4.4a
-        capm.width      capm.1
-        capm.space      capm.2a
-        capm.m3         capm.3
-        capm.mimcc      capm.4 - via3.4
         capm.m3.space   capm.11
     }
 
