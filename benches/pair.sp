@@ -30,18 +30,7 @@ Gloop  gb   ga   da db 10u
 Cloop  ga   gb   1p
 Rleak  ga   gb   1g
 
-* one finger of each side
 .save v(vdd) v(tail) v(ga) v(gb) v(da) v(db) i(Vsensb)
-.save @m.xdut.xa1.msky130_fd_pr__pfet_01v8[gm]
-.save @m.xdut.xa1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vds]
-.save @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vth]
-.save @m.xdut.xb1.msky130_fd_pr__pfet_01v8[gm]
-.save @m.xdut.xb1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xb1.msky130_fd_pr__pfet_01v8[vds]
-.save @m.xdut.xb1.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xb1.msky130_fd_pr__pfet_01v8[vth]
 
 .control
 set num_threads=1
@@ -54,33 +43,16 @@ meas tran v_da    find v(da)                                       at=2.9u
 meas tran v_db    find v(db)                                       at=2.9u
 meas tran v_dd    find v(vdd)                                      at=2.9u
 meas tran i_b     find i(Vsensb)                                   at=2.9u
-meas tran gm_a    find @m.xdut.xa1.msky130_fd_pr__pfet_01v8[gm]    at=2.9u
-meas tran id_a    find @m.xdut.xa1.msky130_fd_pr__pfet_01v8[id]    at=2.9u
-meas tran vds_a   find @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vds]   at=2.9u
-meas tran vdsat_a find @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vdsat] at=2.9u
-meas tran vth_a   find @m.xdut.xa1.msky130_fd_pr__pfet_01v8[vth]   at=2.9u
-meas tran gm_b    find @m.xdut.xb1.msky130_fd_pr__pfet_01v8[gm]    at=2.9u
-meas tran id_b    find @m.xdut.xb1.msky130_fd_pr__pfet_01v8[id]    at=2.9u
-meas tran vds_b   find @m.xdut.xb1.msky130_fd_pr__pfet_01v8[vds]   at=2.9u
-meas tran vdsat_b find @m.xdut.xb1.msky130_fd_pr__pfet_01v8[vdsat] at=2.9u
 
 * offset
 let vos_mv = (v_ga - v_gb) * 1000
 let balance_uv = (v_da - v_db) * 1e6
 print vos_mv balance_uv
 
-* operating point of one side
-let gm_over_id = abs(gm_b / id_b)
+* operating point
 let id_side_ua = i_b * 1e6
 let vsg_mv = (v_tail - v_gb) * 1000
-let vth_mv = abs(vth_a) * 1000
 let tail_room_mv = (v_dd - v_tail) * 1000
-print gm_over_id id_side_ua vsg_mv vth_mv tail_room_mv
-
-* saturation margins and highest saturated drain voltage
-let sat_a_mv = (abs(vds_a) - abs(vdsat_a)) * 1000
-let sat_b_mv = (abs(vds_b) - abs(vdsat_b)) * 1000
-let drain_max_mv = (v_tail - abs(vdsat_a)) * 1000
-print sat_a_mv sat_b_mv drain_max_mv
+print id_side_ua vsg_mv tail_room_mv
 .endc
 .end

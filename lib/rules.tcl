@@ -47,6 +47,11 @@ namespace eval wigsettle {
         nwell.pdiff     0.18
         nwell.ndiff     0.34
         tap.diff        0.27
+        m3.space        0.3
+        via3.size       0.2
+        m3.via3         0.06
+        m4.space        0.3
+        capm.m3.space   1.34
     }
     # rule names of the kit's deck for each value, in the same order
     variable rule_names
@@ -90,6 +95,11 @@ namespace eval wigsettle {
         nwell.pdiff     nwell.5
         nwell.ndiff     diff/tap.9
         tap.diff        difftap.3
+        m3.space        met3.2
+        via3.size       via3.1
+        m3.via3         via3.4
+        m4.space        met4.2
+        capm.m3.space   capm.11
     }
 
     proc rule {name} {

@@ -233,6 +233,7 @@ source [file join $wigsettle::here row.tcl]
 source [file join $wigsettle::here ring.tcl]
 source [file join $wigsettle::here mirror.tcl]
 source [file join $wigsettle::here diffpair.tcl]
+source [file join $wigsettle::here caparray.tcl]
 source [file join $wigsettle::here tgate.tcl]
 
 package provide wigsettle 0.1

@@ -24,6 +24,14 @@ namespace eval samples {
             diffpair type sky130_fd_pr__nfet_01v8 w 2.0 l 0.5 fingers 8 rows 2
                      tail tail gates {ga gb} drains {da db} supply vss
         }
+        caps_14 {
+            caparray w 10.0 l 10.0 counts {1 4}
+                     tops {ta tb} bottoms {ba bb} shield shield
+        }
+        caps_142 {
+            caparray w 15.66 l 15.66 counts {1 4 2}
+                     tops {t1 to tn} bottoms {b1 bo bn} shield shield
+        }
         tgate_small {
             tgate wn 1.0 ln 0.15 wp 2.0 lp 0.15 fingers 2
         }

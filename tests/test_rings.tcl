@@ -61,6 +61,19 @@ harness::test "ring check fails a cell with no device" {
     expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *no_device*no MOS device*"]] == 1}
 }
 
+harness::test "ring check passes a cell declared passive that has no device" {
+    lassign [check_rings -passive no_device [file join $folder no_device.mag]] code lines
+    expr {$code == 0 && [llength [lsearch -all -glob $lines "PASS cell=no_device devices=0 *passive*"]] == 1}
+}
+harness::test "ring check still checks the devices of a cell declared passive" {
+    lassign [check_rings -passive no_ring [file join $folder no_ring.mag]] code lines
+    expr {$code != 0 && [llength [failures_of $lines no_ring]] > 0}
+}
+harness::test "ring check refuses -passive with no cell name" {
+    lassign [check_rings [file join $folder no_device.mag] -passive] code lines
+    expr {$code != 0}
+}
+
 # Finger l 0.15 um by w 1.0 um from the drawing parameters of case::row.
 harness::test "ring check box matches the drawn gate" {
     lassign [check_rings [file join $folder side_gap.mag]] code lines
@@ -103,9 +116,10 @@ harness::test "ring check fails with no file given" {
 # Sample cells
 # ==============================================================================
 
-harness::test "ring check passes every sample cell" {
+harness::test "make check-rings passes every sample cell" {
     set layouts [glob -nocomplain -directory [file join $harness::root build mag] *.mag]
-    lassign [check_rings {*}$layouts] code lines
-    expr {$code == 0 && [llength $layouts] >= 6
+    lassign [harness::run make --no-print-directory -C $harness::root check-rings] code output
+    set lines [split $output \n]
+    expr {$code == 0 && [llength $layouts] >= 13
           && [llength [lsearch -all -glob $lines "PASS cell=*"]] == [llength $layouts]}
 }

@@ -486,6 +486,7 @@ proc rings::check_cell {path scratch index} {
     variable metal1
     variable devices
     variable failures
+    variable passive
 
     check_hierarchy $path
     lassign [flatten $path $scratch $index] cell flat
@@ -497,6 +498,10 @@ proc rings::check_cell {path scratch index} {
 
     set found [rings::devices $paint]
     if {![llength $found]} {
+        if {$cell in $passive} {
+            puts "PASS cell=$cell devices=0 rings=none (passive)"
+            return
+        }
         error "cell $cell has no MOS device"
     }
     incr devices [llength $found]
@@ -567,13 +572,29 @@ proc rings::check_cell {path scratch index} {
 # Main
 # ==============================================================================
 
-proc rings::main {paths} {
+# A cell named by -passive may hold no MOS device at all (a capacitor array);
+# any device it does hold is checked like any other.
+proc rings::main {arguments} {
     variable cells
     variable devices
     variable failures
+    variable passive {}
 
+    set paths {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-passive"} {
+            if {![llength $arguments]} {
+                error "check-rings: -passive needs a cell name"
+            }
+            set arguments [lassign $arguments name]
+            lappend passive $name
+        } else {
+            lappend paths $word
+        }
+    }
     if {![llength $paths]} {
-        error "usage: magic-batch tools/check_rings.tcl CELL.mag ..."
+        error "usage: magic-batch tools/check_rings.tcl \[-passive CELL\] ... CELL.mag ..."
     }
     setup
 
