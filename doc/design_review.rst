@@ -72,7 +72,13 @@ by the row of signoff/pending that lists it.
      - costs margin
      - A 0.05 % budget line for ratio and coupling, shielded C1 leads, and an
        own check of the extracted ratio and coupling.
-     - Not built yet (``build:generator:caparray``, ``build:check:ratio``).
+     - ``caparray`` draws every lead in a slot of its own between shield
+       lines, with equal stubs per unit (sample ``caps_142``, the
+       integrator's array). The ``caps`` bench of signoff/primitives.toml
+       prints the extracted coupling from C1's bottom plate to the summing
+       node and from vo to C1's top plate, 97.78 aF each against 290 aF, and
+       the extracted 1:4 ratio of ``caps_14`` (row ``cap_ratio``). Not built
+       yet: ``make check-ratio`` on the integrator (``build:check:ratio``).
    * - R7
      - A ring check that walks only the rings that exist cannot see a dropped
        ring.

@@ -37,6 +37,7 @@ puts $table [format "%-14s %8.3f s for %d cells" total $total [llength $names]]
 # larger arrays, timed apart from the samples
 set arrays {
     pair_4x4 {diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4}
+    caps_8x8 {caparray w 5.0 l 5.0 counts {4 16 16} tops {t1 t2 t3} bottoms {b1 b2 b3}}
 }
 foreach {name call} $arrays {
     load bench_$name -silent

@@ -25,10 +25,13 @@ The deck prints three figures.
 | `c1_ff` | capacitance of A, `ta` to `ba` | fF |
 | `c4_ff` | capacitance of B, `tb` to `bb` | fF |
 | `ratio_err_pct` | (c4 / (4 c1) - 1) x 100 | % |
+| `c1_142_ff` | capacitance of C1 in `caps_142`, `t1` to `b1` | fF |
+| `b1_to_sum_af` | coupling from C1's bottom plate `b1` to the summing node `to` in `caps_142` | aF |
+| `vo_to_t1_af` | coupling from `vo` (`bo`) to C1's top plate `t1` in `caps_142` | aF |
 
 ## 3 Results
 
-The figures below were printed by `signoff sim build/scratch.toml caps` on the extracted netlist of `caps_14` (Magic, parasitics `c`), at every corner of `signoff/primitives.limits.toml`. The scratch configuration is `signoff/primitives.toml` with the cells `caps_14` and `caps_142` and the bench `caps` added.
+The figures below were printed by `signoff sim signoff/primitives.toml caps` on the extracted netlist of `caps_14` (Magic, parasitics `c`), at every corner of `signoff/primitives.limits.toml`. The same figures were first taken with a scratch copy of that configuration before the cells joined it, and `signoff run signoff/primitives.toml` judges the row at -2.648e-6 % (ff_hot_high).
 
 | corner | MIM parameters | c1_ff | c4_ff | ratio_err_pct |
 |---|---|---|---|---|
@@ -43,7 +46,7 @@ The `cap_ratio` row is met at every corner, with its worst value at `ff_hot_high
 
 The simulation loads `$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice`, where the unit is a single capacitor of `sw_cap_mim_ca*wc*lc` with `wc = w+sw_cap_mim_dw*1e6` and `lc = l+sw_cap_mim_dw*1e6`, w and l in micrometres. The parameters come from `combined/continuous/parameters_cap_nom.spice` at `tt` (`sw_cap_mim_ca` = 2e-15 F/um2, `sw_cap_mim_dw` = 1.5e-7 m) and from `parameters_cap_high.spice` and `parameters_cap_low.spice` at the other corners, with `corner_factor` = 1. The model has no perimeter term.
 
-The hand values for one 10 x 10 um unit are set against the simulated `c1_ff` in the table below. The schematic figures were printed by `signoff sim build/scratch.toml caps --schematic`.
+The hand values for one 10 x 10 um unit are set against the simulated `c1_ff` in the table below. The schematic figures were printed by `signoff sim caps --schematic` on the same configuration.
 
 | corner | ca (fF/um2) | dw (um) | hand, ca (w + dw)(l + dw) (fF) | schematic c1_ff | extracted c1_ff |
 |---|---|---|---|---|---|
@@ -55,4 +58,18 @@ The schematic matches the hand calculation exactly. The extracted value is highe
 
 ## 5 Integrator array
 
-The sample `caps_142` uses units of 15.66 x 15.66 um, which give 0.500 pF each by the same formula at `tt` (2 fF/um2 x 15.81 um x 15.81 um). It holds C1, Co and Cn as 1, 4 and 2 units with 18 dummies and measures 97.74 um by 142.50 um. Both samples pass DRC (Magic full rules and the kit's KLayout deck) and LVS in `signoff run build/scratch.toml --only drc,lvs,pex -v`.
+The sample `caps_142` uses units of 15.66 x 15.66 um, which give 0.500 pF each by the same formula at `tt` (2 fF/um2 x 15.81 um x 15.81 um). It holds C1, Co and Cn as 1, 4 and 2 units with 18 dummies and measures 97.74 um by 142.50 um. Both samples pass DRC (Magic full rules and the kit's KLayout deck), LVS and PEX in `signoff run signoff/primitives.toml`.
+
+## 6 Coupling onto C1
+
+In the integrator, charge coupled from C1's bottom plate straight onto the summing node, or from `vo` onto C1's top plate while it is joined to the summing node, adds to the gain like a change of C1 or Co. Two more pairs of instances in `benches/caps.sp` drive `b1` and `bo` of `caps_142` with 1 V AC and read the current in `to` and in `t1`, with every other plate and the shield held on the DC level. The figures printed by `signoff sim signoff/primitives.toml caps` on the extracted netlist are listed below, with the limit that the settling budget allows for coupling onto C1 (0.29 fF, 0.057 % of gain).
+
+| figure | extracted, every corner | schematic | budget |
+|---|---|---|---|
+| `c1_142_ff` | 521.19 fF at tt | 499.91 fF at tt | |
+| `b1_to_sum_af` | 97.78 aF | 0 | 290 aF |
+| `vo_to_t1_af` | 97.78 aF | 0 | 290 aF |
+
+Each coupling equals the single coupling capacitor of 9.778e-17 F that the extracted netlist `build/signoff/primitives/netlists/caps_142.spice` holds between those nets, so the simulation and the netlist agree. The shield slots keep the leads of C1 apart from those of Co and Cn, and 97.78 aF is 0.020 % of C1.
+
+The same netlist holds larger couplings between like plates of neighbouring units, 1.434 fF from `t1` to `to` and 1.779 fF from `b1` to `bo`, across the 1.2 um gaps between the plates of the centre unit and its Co neighbours. Neither moves charge onto the summing node in this integrator. In p2 `t1` and `to` are joined through S5, and in p1 both sit near `vicm`. `b1` and `bo` are both driven from low impedances (the input or a reference, and the OTA's output). They load `vo` and the references, which the settle bench will see.
