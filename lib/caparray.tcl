@@ -50,27 +50,14 @@ proc wigsettle::caparray_place {counts {dummies 0}} {
     }
 
     # each pair to the capacitor furthest behind its share
-    set wanted {}
-    set needed 0
-    foreach count $counts {
-        lappend wanted [expr {$count / 2}]
-        incr needed [expr {$count / 2}]
-    }
-    set placed [lrepeat [llength $counts] 0]
-    for {set position 1} {$position <= $needed} {incr position} {
-        set best -1
-        set most -1e9
-        foreach want $wanted index [lsearch -all $wanted *] {
-            set deficit [expr {double($want) * $position / $needed - [lindex $placed $index]}]
-            if {[lindex $placed $index] < $want && $deficit > $most + 1e-9} {
-                set most $deficit
-                set best $index
-            }
+    set wanted [lmap count $counts {expr {$count / 2}}]
+    foreach best [spread $wanted] position [lsearch -all $pairs *] {
+        if {$best eq ""} {
+            break
         }
-        lassign [lindex $pairs [expr {$position - 1}]] -> -> row column
+        lassign [lindex $pairs $position] -> -> row column
         lset grid $row $column $best
         lset grid [expr {$side - 1 - $row}] [expr {$side - 1 - $column}] $best
-        lset placed $best [expr {[lindex $placed $best] + 1}]
     }
 
     # dummy rings

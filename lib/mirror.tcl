@@ -20,32 +20,37 @@ proc wigsettle::mirror_order {counts} {
 
     set halves {}
     set centre {}
-    set total 0
     foreach count $counts index [lsearch -all $counts *] {
         lappend halves [expr {$count / 2}]
-        incr total [expr {$count / 2}]
         if {$count % 2} {
             set centre $index
         }
     }
 
-    # spread each device along the half row by largest deficit
-    set half {}
-    set placed [lrepeat [llength $counts] 0]
+    set half [spread $halves]
+    return [concat $half $centre [lreverse $half]]
+}
+
+# Sequence of indices holding each index as often as wanted, spread evenly:
+# every step takes the index furthest behind its share.
+proc wigsettle::spread {wanted} {
+    set total [tcl::mathop::+ {*}$wanted]
+    set sequence {}
+    set placed [lrepeat [llength $wanted] 0]
     for {set position 1} {$position <= $total} {incr position} {
         set best -1
         set most -1e9
-        foreach want $halves index [lsearch -all $halves *] {
+        foreach want $wanted index [lsearch -all $wanted *] {
             set deficit [expr {double($want) * $position / $total - [lindex $placed $index]}]
             if {[lindex $placed $index] < $want && $deficit > $most + 1e-9} {
                 set most $deficit
                 set best $index
             }
         }
-        lappend half $best
+        lappend sequence $best
         lset placed $best [expr {[lindex $placed $best] + 1}]
     }
-    return [concat $half $centre [lreverse $half]]
+    return $sequence
 }
 
 proc wigsettle::mirror {args} {

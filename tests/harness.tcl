@@ -57,6 +57,33 @@ proc harness::magic {script args} {
     return [run [file join $root tools magic-batch] $script {*}$args]
 }
 
+# CASE lines of a bad-input script, by name: {code empty message}
+proc harness::case_lines {output} {
+    set lines [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^CASE (\S+) code=(\d) empty=(\d) message=(.*)$} $line -> name code empty message]} {
+            dict set lines $name [list $code $empty $message]
+        }
+    }
+    return $lines
+}
+
+# Each named case must stop with a matching message and leave the cell empty.
+proc harness::expect_stops {lines cases} {
+    foreach {name pattern} $cases {
+        test "bad input $name stops, names it and draws nothing" {
+            if {![dict exists $lines $name]} {
+                error "no result line"
+            }
+            lassign [dict get $lines $name] code empty message
+            if {![string match $pattern $message]} {
+                error "message '$message'"
+            }
+            expr {$code == 1 && $empty == 1}
+        }
+    }
+}
+
 proc harness::summary {} {
     variable passed
     variable failed

@@ -102,12 +102,7 @@ harness::test_error "caparray count 0 is refused" "*caparray: parameter counts =
 # ==============================================================================
 
 set result [harness::magic [file join $harness::root tests cases generators bad_caparray.tcl]]
-set lines [dict create]
-foreach line [split [lindex $result 1] \n] {
-    if {[regexp {^CASE (\S+) code=(\d) empty=(\d) message=(.*)$} $line -> name code empty message]} {
-        dict set lines $name [list $code $empty $message]
-    }
-}
+set lines [harness::case_lines [lindex $result 1]]
 harness::test "caparray bad input script ran" {
     expr {[lindex $result 0] == 0 && [dict size $lines] == 9}
 }
@@ -116,7 +111,7 @@ harness::test "caparray good call draws" {
     expr {$code == 0 && $empty == 0}
 }
 
-foreach {name pattern} {
+harness::expect_stops $lines {
     caparray_two_odd       "*caparray: parameter counts = '1 3' holds more than one odd count*"
     caparray_zero_count    "*caparray: parameter counts = '1 0' holds '0'*"
     caparray_zero_w        "*caparray: parameter w = '0' must be positive"
@@ -125,15 +120,4 @@ foreach {name pattern} {
     caparray_small_l       "*caparray: parameter l = '1.500' is below 2.0 um"
     caparray_bottom_count  "*caparray: parameter bottoms names 1 nets for 2 capacitors"
     caparray_repeated_net  "*caparray: parameter shield repeats net ta"
-} {
-    harness::test "caparray bad input $name stops, names it and draws nothing" {
-        if {![dict exists $lines $name]} {
-            error "no result line"
-        }
-        lassign [dict get $lines $name] code empty message
-        if {![string match $pattern $message]} {
-            error "message '$message'"
-        }
-        expr {$code == 1 && $empty == 1}
-    }
 }

@@ -62,12 +62,7 @@ harness::test "unit nets put each drain between its fingers and dummies on the t
 # ==============================================================================
 
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
-set lines [dict create]
-foreach line [split [lindex $result 1] \n] {
-    if {[regexp {^CASE (\S+) code=(\d) empty=(\d) message=(.*)$} $line -> name code empty message]} {
-        dict set lines $name [list $code $empty $message]
-    }
-}
+set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
     expr {[lindex $result 0] == 0 && [dict size $lines] == 32}
 }
@@ -78,7 +73,7 @@ foreach name {mirror_good pair_good tgate_good} {
     }
 }
 
-foreach {name pattern} {
+harness::expect_stops $lines {
     mirror_missing_w    "*mirror: parameter w is missing"
     mirror_negative_l   "*mirror: parameter l = '-0.5' must be positive"
     mirror_offgrid_w    "*mirror: parameter w = '2.003' is off the 0.005 um grid"
@@ -108,17 +103,6 @@ foreach {name pattern} {
     tgate_garbled_ln    "*tgate: parameter ln = '0.1.5' is not a number"
     tgate_short_lp      "*tgate: parameter lp = '0.100' is below 0.15 um"
     tgate_same_nets     "*tgate: parameters a, b, clk, clkb, vdd and vss must be six different nets"
-} {
-    harness::test "bad input $name stops, names it and draws nothing" {
-        if {![dict exists $lines $name]} {
-            error "no result line"
-        }
-        lassign [dict get $lines $name] code empty message
-        if {![string match $pattern $message]} {
-            error "message '$message'"
-        }
-        expr {$code == 1 && $empty == 1}
-    }
 }
 
 # ==============================================================================
