@@ -11,7 +11,7 @@ SAMPLES     := mirror_n14 mirror_p11 pair_p44 pair_p22 pair_n24 tgate_small tgat
                ring_p_small ring_p_large ring_n_small ring_n_large
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 
-.PHONY: all layouts test check-rings signoff check bench-generators clean
+.PHONY: all layouts test check-rings signoff check bench-generators study-summing-node clean
 
 all: layouts
 
@@ -61,6 +61,28 @@ bench-generators:
 	@$(MAGIC_BATCH) tools/bench_generators.tcl $(BUILD)/bench-generators.txt $(SAMPLES) \
 	    > $(BUILD)/log/bench-generators.log 2>&1 || { tail -20 $(BUILD)/log/bench-generators.log; exit 1; }
 	@cat $(BUILD)/bench-generators.txt
+
+# ==============================================================================
+# Studies
+# ==============================================================================
+
+# Each deck runs in its own folder, because ngspice reads .spiceinit from the
+# working directory and the kit needs ngbehavior=hsa.
+SUMMING_NODE := $(BUILD)/study/summing_node
+
+study-summing-node:
+	@for deck in summing_node summing_node_tt; do \
+	    mkdir -p $(SUMMING_NODE)/$$deck; \
+	    printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(SUMMING_NODE)/$$deck/.spiceinit; \
+	done
+	@for deck in summing_node summing_node_tt; do \
+	    ( cd $(SUMMING_NODE)/$$deck && ngspice -b $(CURDIR)/benches/study/$$deck.sp > run.out 2>&1 ) & \
+	done; wait
+	@for deck in summing_node summing_node_tt; do \
+	    grep -E '^[a-z0-9_]+ = ' $(SUMMING_NODE)/$$deck/run.out > $(SUMMING_NODE)/$$deck.figures \
+	        || { tail -20 $(SUMMING_NODE)/$$deck/run.out; exit 1; }; \
+	done
+	@cat $(SUMMING_NODE)/summing_node.figures $(SUMMING_NODE)/summing_node_tt.figures
 
 clean:
 	rm -rf $(BUILD)
