@@ -79,8 +79,10 @@ study-summing-node:
 	    ( cd $(SUMMING_NODE)/$$deck && ngspice -b $(CURDIR)/benches/study/$$deck.sp > run.out 2>&1 ) & \
 	done; wait
 	@for deck in summing_node summing_node_tt; do \
-	    grep -E '^[a-z0-9_]+ = ' $(SUMMING_NODE)/$$deck/run.out > $(SUMMING_NODE)/$$deck.figures \
-	        || { tail -20 $(SUMMING_NODE)/$$deck/run.out; exit 1; }; \
+	    if grep -qi '^error' $(SUMMING_NODE)/$$deck/run.out \
+	        || ! grep -E '^[a-z0-9_]+ = ' $(SUMMING_NODE)/$$deck/run.out > $(SUMMING_NODE)/$$deck.figures; then \
+	        tail -20 $(SUMMING_NODE)/$$deck/run.out; exit 1; \
+	    fi; \
 	done
 	@cat $(SUMMING_NODE)/summing_node.figures $(SUMMING_NODE)/summing_node_tt.figures
 

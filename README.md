@@ -26,7 +26,7 @@ The two set-up commands are listed below.
 | `make` | builds every layout (`build/mag`, `build/gds`, `build/lef`) from the generators |
 | `make check` | `make`, `make test` and `make signoff`, which is what `.ci/run` calls |
 
-The other targets are `make test` (unit tests and the ring check tests, ending with `N passed, N failed`), `make check-rings` (ring continuity of every sample layout), `make signoff` (`signoff run signoff/primitives.toml`) and `make bench-generators` (seconds and peak memory to draw the sample cells).
+The other targets are `make test` (unit tests and the ring check tests, ending with `N passed, N failed`), `make check-rings` (ring continuity of every sample layout), `make signoff` (`signoff run signoff/primitives.toml`), `make bench-generators` (seconds and peak memory to draw the sample cells) and `make study-summing-node` (charge lost through the off summing-node switches, `doc/summing_node_study.md`).
 
 A generator is called from Magic after `package require wigsettle`, with `lib/` on `auto_path`. The call below draws the 1:4 mirror sample.
 
