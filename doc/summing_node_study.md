@@ -26,9 +26,9 @@ The node of each step is forced by a behavioural voltage source, so the OTA is n
 | fixed | 80 uA | 0.6 pF for both steps | 133 mV/ns | 2 ns | 267 mV | Sections 3.1, 3.2, 3.4, 3.5 |
 | per phase | 80 uA | Ceq,s (p1), Ceq,i (p2) | 53 mV/ns (p1), 82 mV/ns (p2) | Ceq/gm with gm = 0.6 mS, 2.53 ns (p1), 1.62 ns (p2) | 133 mV | Section 3.3 |
 
-The fixed return is the main case. The per-phase return takes the loads of the reference analysis and the gm of the sizing point (Section 9.1 of the architecture), which return the node more slowly, so it is given as a bound.
+The fixed return is the main case. The per-phase return takes the loads of the reference analysis and the gm of the sizing point (Section 9.1 of the architecture). It brings the node back more slowly and is given as a bound.
 
-Each off switch is a real `sky130_fd_pr__nfet_01v8` from the kit's combined library, built from repeated instances of one finger of W = 1 um and L = 0.15 um. Each finger has its own end diffusions on both sides, 0.29 um long (ad = as = 0.29 um2, pd = ps = 2.58 um). A drawn row shares diffusions between fingers, so the junction share here is an upper bound. The bulk is at 0 V. The gate is held at 0 V by a local clock inverter (nfet 1/0.15, pfet 2/0.15) supplied from `vdd`, with its input high. This is the only part that sees `vdd`. The far side of the switch is an ideal source at `vicm`, because the on S4 drops less than a millivolt at these currents.
+Each off switch is a real `sky130_fd_pr__nfet_01v8` from the kit's combined library, built from repeated instances of one finger of W = 1 um and L = 0.15 um. Each finger has its own end diffusions on both sides, 0.29 um long (ad = as = 0.29 um2, pd = ps = 2.58 um). A drawn row shares diffusions between fingers, so the junction share here is an upper bound. The bulk is at 0 V. The gate is held at 0 V by a local clock inverter (nfet 1/0.15, pfet 2/0.15) supplied from `vdd`, with its input high. This is the only part that sees `vdd`. The far side of the switch is an ideal source at `vicm`, because the peak currents are a few hundred nA at most, and the on S4 then drops well under a millivolt for any on-resistance below a few kOhm.
 
 The charge is counted by a 1 fF integrator in series with each side of each switch, from the start of the step to the end of the 24 ns phase. The node-side count is the net charge into the integrating node, which includes the channel, the node-side junction and its steady reverse leakage. The far-side count, less the steady leakage of the far junction read at the start of the step, is the channel charge alone. Positive figures are charge into the node. The counters are integrated by the solver with the same formula as the device charges, so the capacitive charge that the step draws through the switch and returns on the way back cancels exactly.
 
