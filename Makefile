@@ -12,7 +12,7 @@ SAMPLES     := mirror_n14 mirror_p11 pair_p44 pair_p22 pair_n24 caps_14 caps_142
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
-.PHONY: all layouts test check-rings signoff check bench-generators clean
+.PHONY: all layouts test check-rings signoff check bench-generators study-summing-node clean
 
 all: layouts
 
@@ -62,6 +62,30 @@ bench-generators:
 	@$(MAGIC_BATCH) tools/bench_generators.tcl $(BUILD)/bench-generators.txt $(SAMPLES) \
 	    > $(BUILD)/log/bench-generators.log 2>&1 || { tail -20 $(BUILD)/log/bench-generators.log; exit 1; }
 	@cat $(BUILD)/bench-generators.txt
+
+# ==============================================================================
+# Studies
+# ==============================================================================
+
+# Each deck runs in its own folder, because ngspice reads .spiceinit from the
+# working directory and the kit needs ngbehavior=hsa.
+SUMMING_NODE := $(BUILD)/study/summing_node
+
+study-summing-node:
+	@for deck in summing_node summing_node_tt; do \
+	    mkdir -p $(SUMMING_NODE)/$$deck; \
+	    printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(SUMMING_NODE)/$$deck/.spiceinit; \
+	done
+	@for deck in summing_node summing_node_tt; do \
+	    ( cd $(SUMMING_NODE)/$$deck && ngspice -b $(CURDIR)/benches/study/$$deck.sp > run.out 2>&1 ) & \
+	done; wait
+	@for deck in summing_node summing_node_tt; do \
+	    if grep -qi '^error' $(SUMMING_NODE)/$$deck/run.out \
+	        || ! grep -E '^[a-z0-9_]+ = ' $(SUMMING_NODE)/$$deck/run.out > $(SUMMING_NODE)/$$deck.figures; then \
+	        tail -20 $(SUMMING_NODE)/$$deck/run.out; exit 1; \
+	    fi; \
+	done
+	@cat $(SUMMING_NODE)/summing_node.figures $(SUMMING_NODE)/summing_node_tt.figures
 
 clean:
 	rm -rf $(BUILD)
