@@ -152,11 +152,16 @@ the design as it stands.
      - The p1 and p2 charge steps take a node near the summing node below
        ground, where an off nfet (S4 or S5) leaks at 125 C. 1 fC lost is
        0.2 % of a 0.5 pC step, and the settling budget has no share for it.
-     - still open
-     - Not simulated yet. Before the OTA study, both steps are run with real
-       S4 and S5 at ff, 125 C, then vicm and the switch type or off level
-       are set, the lost charge gets a budget line, and the settle bench
-       forces both steps. Listed as ``integrator:spec:summing_node_charge``.
+     - study run, settle bench not built yet
+     - Both steps were run with real nfet_01v8 switches of 1 um to 10 um
+       against a forced node at ff, 125 C (``make study-summing-node``,
+       doc/summing_node_study.md). The loss is at most 0.088 fC per step
+       with the planned return and 0.19 fC (0.038 % of a 0.5 pC step) with
+       a slower one, and grows with width to 1 fC near 50 um. vicm stays at
+       0.3 V and the off level at 0 V, S4 and S5 stay below 50 um, and the
+       loss takes a budget line of 0.04 % of eps_g. The settle bench must
+       still force both steps with the real switches. Listed as
+       ``integrator:spec:summing_node_charge``.
    * - 3
      - A DC sweep of the mux never runs ``clk``, so a boosted gate is never
        boosted, and ron passes only with forced internal nodes.
