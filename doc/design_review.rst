@@ -158,9 +158,10 @@ the design as it stands.
        doc/summing_node_study.md). The loss is at most 0.088 fC per step
        with the planned return and 0.19 fC (0.038 % of a 0.5 pC step) with
        a slower one, and grows with width to 1 fC near 50 um. vicm stays at
-       0.3 V and the off level at 0 V, S4 and S5 stay below 50 um, and the
-       loss takes a budget line of 0.04 % of eps_g. The settle bench must
-       still force both steps with the real switches. Listed as
+       0.3 V and the off level at 0 V, and S4 and S5 stay below 50 um. The
+       eps_g budget of the plan is fully allotted, so the loss still needs a
+       share, set when the integrator is sized, and the settle bench must
+       force both steps with the real switches. Listed as
        ``integrator:spec:summing_node_charge``.
    * - 3
      - A DC sweep of the mux never runs ``clk``, so a boosted gate is never

@@ -150,7 +150,7 @@ The gain has to be read with the node side moving and the gate and bulk fixed, a
 
 The charge lost through the off S4 or S5 stays well below 1 fC per step at ff, 125 C for switches up to 10 um. The largest figure with the fixed return is 0.088 fC (p2, W = 10 um, `vicm` = 0.3 V). The largest with the slower per-phase return is 0.19 fC (p1, W = 10 um), which is 0.038 % of a 0.5 pC step. The transmission gate samples of the library carry 2 um and 8 um of nfet, so the switch sizes the integrator is likely to use are inside this range. The charge grows in proportion to the width and reaches 1 fC near 50 um with the per-phase return. The supply has no effect, and the typical corner at 27 C loses about 90 times less.
 
-No change of `vicm` or of the off level is needed at `vicm` = 0.3 V. The lost charge still needs a budget line against the 0.25 % `eps_g` limit, and 0.04 % covers switches up to 10 um at `vicm` = 0.3 V with the slower return. The charge depends exponentially on the size of the jump, so it is not a pure gain error, and its share of `eps_g` should be confirmed by the settle bench with both steps forced. Should the switches grow past about 50 um, raising `vicm` by 100 mV cuts the charge by about 10, and so would an off level about 140 mV below ground (2.3 e-folds of 59 mV at the gate).
+No change of `vicm` or of the off level is needed at `vicm` = 0.3 V. The lost charge still needs a share of the 0.25 % `eps_g` limit, whose budget is fully allotted in the plan. A share of 0.04 % would cover switches up to 10 um at `vicm` = 0.3 V with the slower return. The charge depends exponentially on the size of the jump, so it is not a pure gain error, and its share of `eps_g` should be confirmed by the settle bench with both steps forced. Should the switches grow past about 50 um, raising `vicm` by 100 mV cuts the charge by about 10, and so would an off level about 140 mV below ground (2.3 e-folds of 59 mV at the gate).
 
 ## 6 Not simulated
 
