@@ -58,7 +58,7 @@ The row judges mean plus 3 sigma against its lone maximum, 3.885 mV for the 40 s
 
 ## 4 Hand calculation
 
-Each sample deck (`build/pair-mc40/spec/pair/tt_sample_N/run.sp`) includes the continuous models of `/opt/pdk/sky130A/libs.tech/combined/`, namely `continuous/parameters_fet_tt.spice`, `continuous/models_global.spice`, `continuous/models_fet.spice` and `corners/tt.spice`. It sets `MC_MM_SWITCH=1` and `mismatch_factor=1`. In `continuous/models_fet.spice` the subcircuit `sky130_fd_pr__pfet_01v8` (line 31455) adds a random threshold shift to each instance in its `delvto` (line 31462).
+Each sample deck (`build/pair-mc40/spec/pair/tt_sample_N/run.sp`) includes the continuous models of `$PDK_ROOT/sky130A/libs.tech/combined/`, namely `continuous/parameters_fet_tt.spice`, `continuous/models_global.spice`, `continuous/models_fet.spice` and `corners/tt.spice`. It sets `MC_MM_SWITCH=1` and `mismatch_factor=1`. In `continuous/models_fet.spice` the subcircuit `sky130_fd_pr__pfet_01v8` (line 31455) adds a random threshold shift to each instance in its `delvto` (line 31462).
 
     sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
 
