@@ -104,7 +104,7 @@ harness::test_error "caparray count 0 is refused" "*caparray: parameter counts =
 set result [harness::magic [file join $harness::root tests cases generators bad_caparray.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "caparray bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 9}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 10}
 }
 harness::test "caparray good call draws" {
     lassign [dict get $lines caparray_good] code empty message
@@ -118,6 +118,7 @@ harness::expect_stops $lines {
     caparray_missing_tops  "*caparray: parameter tops is missing"
     caparray_garbled_w     "*caparray: parameter w = 'abc' is not a number"
     caparray_small_l       "*caparray: parameter l = '1.500' is below 2.0 um"
+    caparray_edge_w        "*caparray: parameter w = '1.995' is below 2.0 um"
     caparray_bottom_count  "*caparray: parameter bottoms names 1 nets for 2 capacitors"
     caparray_repeated_net  "*caparray: parameter shield repeats net ta"
 }

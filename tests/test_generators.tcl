@@ -64,7 +64,7 @@ harness::test "unit nets put each drain between its fingers and dummies on the t
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 32}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 34}
 }
 foreach name {mirror_good pair_good tgate_good} {
     harness::test "a good call draws ($name)" {
@@ -102,6 +102,8 @@ harness::expect_stops $lines {
     tgate_missing_wp    "*tgate: parameter wp is missing"
     tgate_garbled_ln    "*tgate: parameter ln = '0.1.5' is not a number"
     tgate_short_lp      "*tgate: parameter lp = '0.100' is below 0.15 um"
+    tgate_edge_lp       "*tgate: parameter lp = '0.145' is below 0.15 um"
+    pair_edge_w         "*diffpair: parameter w = '0.415' is below 0.42 um"
     tgate_same_nets     "*tgate: parameters a, b, clk, clkb, vdd and vss must be six different nets"
 }
 

@@ -12,6 +12,7 @@ set cases [list \
     caparray_missing_tops  [list w 10 l 10 counts {1 4} bottoms {ba bb}] \
     caparray_garbled_w     [list w abc l 10 counts {1 4} {*}$nets] \
     caparray_small_l       [list w 10 l 1.5 counts {1 4} {*}$nets] \
+    caparray_edge_w        [list w 1.995 l 10 counts {1 4} {*}$nets] \
     caparray_bottom_count  [list w 10 l 10 counts {1 4} tops {ta tb} bottoms {ba}] \
     caparray_repeated_net  [list w 10 l 10 counts {1 4} {*}$nets shield ta] \
 ]

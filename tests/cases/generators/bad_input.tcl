@@ -37,6 +37,8 @@ set cases [list \
     tgate_missing_wp    [list tgate wn 1 ln 0.15 lp 0.15 fingers 2] \
     tgate_garbled_ln    [list tgate wn 1 ln 0.1.5 wp 2 lp 0.15 fingers 2] \
     tgate_short_lp      [list tgate wn 1 ln 0.15 wp 2 lp 0.1 fingers 2] \
+    tgate_edge_lp       [list tgate wn 1 ln 0.15 wp 2 lp 0.145 fingers 2] \
+    pair_edge_w         [list diffpair type $pfet w 0.415 l 0.5 fingers 4] \
     tgate_same_nets     [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2 a x b x] \
 ]
 
