@@ -12,7 +12,8 @@ SAMPLES     := mirror_n14 mirror_p11 pair_p44 pair_p22 pair_n24 caps_14 caps_142
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
-.PHONY: all layouts test check-rings signoff check bench-generators study-summing-node clean
+.PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
+        study-summing-node clean
 
 all: layouts
 
@@ -35,11 +36,21 @@ $(BUILD)/mag/%.mag: samples/build.tcl samples/samples.tcl $(LIBRARY) $(MAGIC_BAT
 test: layouts
 	tclsh tests/all.tcl
 
+# Settling model against the ideal ngspice testbench, one folder per case
+test-model:
+	@rm -rf $(BUILD)/model/cases
+	tclsh tools/model_cases.tcl $(BUILD)/model/cases
+
 check-rings: layouts
 	$(MAGIC_BATCH) tools/check_rings.tcl $(PASSIVE:%=-passive %) $(LAYOUTS)
 
+# Both configurations run, in turn, even when the first fails.
+SIGNOFF_CONFIGS := primitives integrator
+
 signoff: layouts
-	signoff run signoff/primitives.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 # Every part runs even after one fails, so CI shows all of them. Minutes per
 # part go to build/check-times.
@@ -62,6 +73,10 @@ bench-generators:
 	@$(MAGIC_BATCH) tools/bench_generators.tcl $(BUILD)/bench-generators.txt $(SAMPLES) \
 	    > $(BUILD)/log/bench-generators.log 2>&1 || { tail -20 $(BUILD)/log/bench-generators.log; exit 1; }
 	@cat $(BUILD)/bench-generators.txt
+
+bench-model:
+	@rm -rf $(BUILD)/model/bench
+	tclsh tools/bench_model.tcl $(BUILD)/model/bench
 
 # ==============================================================================
 # Studies

@@ -1,0 +1,26 @@
+# ------------------------------------------------------------------------------
+# evolution_7.tcl : linear integration, full slewing in sampling
+# ------------------------------------------------------------------------------
+# A 0.1 V input step and 10 uA against an 0.8 V sampling step.
+
+set evolution 7
+
+set parameters {
+    C         0.5e-12
+    V1        0.9
+    V2        0.8
+    Cp        0.2e-12
+    Cl        0.2e-12
+    Co        2e-12
+    Cn        1e-12
+    Vn2       0.4
+    gm        0.1e-3
+    Io        10e-6
+    window_i  20e-9
+    window_s  20e-9
+}
+
+set state {
+    va        0
+    vo        1.2
+}

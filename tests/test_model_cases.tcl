@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------------------
+# test_model_cases.tcl : model cases against ngspice, and their runner
+# ------------------------------------------------------------------------------
+source [file join $harness::root model cases.tcl]
+
+set case_folder [file join $harness::root tests cases]
+set case_files [lsort -dictionary [glob -directory $case_folder evolution_*.tcl]]
+set run_folder [file join [harness::scratch] model_cases]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ==============================================================================
+# Nine evolutions
+# ==============================================================================
+
+harness::test "nine case files, evolution_1 to evolution_9" {
+    expr {[lmap file $case_files {file rootname [file tail $file]}]
+          eq {evolution_1 evolution_2 evolution_3 evolution_4 evolution_5 evolution_6 evolution_7 evolution_8 evolution_9}}
+}
+
+set listed [cases::listed [file join $harness::root signoff pending]]
+set results [cases::run $case_files $run_folder]
+foreach result $results {
+    set name [dict get $result name]
+    harness::test "$name forces evolution [dict get $result forced] in the model" {
+        expr {[dict get $result model_evolution] == [dict get $result forced]}
+    }
+    harness::test "$name agrees with ngspice within 5 % and in evolution, or is a listed miss" {
+        if {![dict get $result agrees] && $name in $listed} {
+            puts "listed miss $name: [format %.3f [dict get $result percent]] %"
+        }
+        expr {[dict get $result agrees] || $name in $listed}
+    }
+}
+harness::test "no case is listed in signoff/pending while it agrees" {
+    lassign [cases::compare $results $listed] unlisted stale
+    expr {$stale eq ""}
+}
+
+# ==============================================================================
+# Judgement
+# ==============================================================================
+
+harness::test "agreement of 4.99 % passes and 5.01 % fails" {
+    lassign [cases::judge 1.0499 1.0 5 5] below pass_below
+    lassign [cases::judge 1.0501 1.0 5 5] above pass_above
+    expr {$pass_below && !$pass_above && abs($below - 4.99) < 1e-9 && abs($above - 5.01) < 1e-9}
+}
+harness::test "agreement is taken on both sides of the simulated error" {
+    lassign [cases::judge -0.9501 -1.0 2 2] low pass_low
+    lassign [cases::judge -1.0501 -1.0 2 2] high pass_high
+    expr {$pass_low && !$pass_high}
+}
+harness::test "equal errors with unequal evolutions fail" {
+    lassign [cases::judge 1.0 1.0 5 8] percent pass
+    expr {!$pass && $percent == 0}
+}
+harness::test_error "a zero simulated error stops" "*simulated error is zero*" {
+    cases::judge 1e-3 0 1 1
+}
+harness::test_error "a garbled simulated error stops" "*simulated_error is not a number*" {
+    cases::judge 1e-3 1e-3x 1 1
+}
+harness::test "worst agreement is found in either order" {
+    set low [dict create name a percent 0.1]
+    set high [dict create name b percent 3.2]
+    expr {[cases::worst [list $low $high]] eq {b 3.2} && [cases::worst [list $high $low]] eq {b 3.2}}
+}
+
+# ==============================================================================
+# Simulated evolution
+# ==============================================================================
+
+# Io/gm = 0.1 V
+foreach {expected jump_i end_i jump_s end_s} {
+    1 0.099  0.001  -0.099 -0.001
+    2 0.5    0.02   -0.09  -0.001
+    3 -0.5   -0.3   0.05   0.001
+    4 0.05   0.001  -0.5   -0.01
+    7 0.05   0.001  -0.5   -0.2
+    9 0.5    0.101  -0.5   -0.101
+} {
+    harness::test "simulated jumps $jump_i and $jump_s give evolution $expected" {
+        set figures [dict create va_jump_i $jump_i va_i $end_i va_jump_s $jump_s va_end $end_s]
+        expr {[cases::evolution $figures 1e-3 100e-6] == $expected}
+    }
+}
+
+# ==============================================================================
+# Listing and output of ngspice
+# ==============================================================================
+
+harness::test "only rows that name a case list it as a miss" {
+    set pending [write_file [file join [harness::scratch] pending] \
+        "model:case:*                  any\nmodel:case:evolution_3        7.2 %\nmodel:case:evolution_30\n"]
+    expr {[cases::listed $pending] eq {evolution_3 evolution_30}}
+}
+harness::test "a listed miss is kept, an unlisted miss and a stale row are reported" {
+    set results [list \
+        [dict create name evolution_1 agrees 0] [dict create name evolution_2 agrees 0] \
+        [dict create name evolution_3 agrees 1]]
+    expr {[cases::compare $results {evolution_1 evolution_3}] eq {evolution_2 evolution_3}}
+}
+harness::test_error "a missing pending list stops" "*no pending list*" {
+    cases::listed [file join [harness::scratch] no_such_pending]
+}
+harness::test_error "an ngspice error line stops" "*ngspice: Error: measure*" {
+    cases::parse "va_start = 0.0\nError: measure  vo_end  find(AT) : out of interval\n" {va_start}
+}
+harness::test_error "a missing figure stops and names it" "*printed no vo_end*" {
+    cases::parse "va_start            =  0.000000e+00\n" {va_start vo_end}
+}
+harness::test_error "a garbled figure stops" "*printed vo_end = 'nan'*" {
+    cases::parse "vo_end              =  nan\n" {vo_end}
+}
+harness::test "figures are read with the position of a measure" {
+    set found [cases::parse "va_jump_i           =  -5.666113e-01 at=  1.004120e-09\n" {va_jump_i}]
+    expr {[dict get $found va_jump_i] == -0.5666113}
+}
+
+# ==============================================================================
+# Bad case files and a missing simulator
+# ==============================================================================
+
+harness::test_error "a missing case file stops" "*no case file*" {
+    cases::load [file join $case_folder evolution_10.tcl]
+}
+harness::test_error "a case file with a garbled number stops and names it" "*Io is not a number*" {
+    set text [string map {"Io        1e-3" "Io        1e-3A"} [read_file [lindex $case_files 0]]]
+    cases::load [write_file [file join [harness::scratch] garbled.tcl] $text]
+}
+harness::test_error "a case file without a state stops" "*sets no state*" {
+    cases::load [write_file [file join [harness::scratch] stateless.tcl] "set evolution 1\nset parameters {}\n"]
+}
+harness::test_error "a case file that runs a command stops" "*invalid command name \"exec\"*" {
+    cases::load [write_file [file join [harness::scratch] command.tcl] "exec true\n"]
+}
+harness::test_error "an evolution outside Table 1 stops" "*evolution '10' is not 1 to 9*" {
+    set text [string map {"set evolution 1" "set evolution 10"} [read_file [lindex $case_files 0]]]
+    cases::load [write_file [file join [harness::scratch] ten.tcl] $text]
+}
+harness::test_error "two next-stage branches do not fit the testbench" "*exactly one Cn branch*" {
+    set case [cases::load [lindex $case_files 0]]
+    dict set case parameters Cn {1e-12 1e-12}
+    dict set case parameters Vn2 {0.4 1.4}
+    cases::deck_parameters [dict get $case parameters] [dict get $case state]
+}
+harness::test_error "a case without ngspice on PATH stops" "*ngspice failed on evolution_1*" {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set code [catch {cases::simulate [cases::load [lindex $case_files 0]] [file join [harness::scratch] nopath]} message]
+    set ::env(PATH) $saved
+    if {$code} {
+        error $message
+    }
+}
