@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        study-summing-node clean
+        model-errors study-summing-node clean
 
 all: layouts
 
@@ -77,6 +77,12 @@ bench-generators:
 bench-model:
 	@rm -rf $(BUILD)/model/bench
 	tclsh tools/bench_model.tcl $(BUILD)/model/bench
+
+# Fitted and compact errors of a case's OTA and loads over the fit grid
+CASE ?= tests/cases/evolution_5.tcl
+
+model-errors:
+	@tclsh tools/model_errors.tcl $(CASE)
 
 # ==============================================================================
 # Studies

@@ -103,8 +103,11 @@ by the row of signoff/pending that lists it.
      - blocks CI
      - Four locked corners, benches timed before they join CI, parasitics at
        "c" unless a row needs R.
-     - ``.ci/run`` prints the minutes of each part of ``make check``. Only the
-       primitives configuration exists so far.
+     - ``.ci/run`` prints the minutes of each part of ``make check``. The
+       primitives configuration is complete. The integrator configuration
+       has no cell drawn yet and runs only the model fault, whose re-run of
+       the nine model cases takes a few seconds (``make bench-model`` puts one
+       ngspice run of a case at 0.13 s).
 
 2 Finding not accepted
 ======================
@@ -147,7 +150,9 @@ the design as it stands.
      - not built yet
      - The settle bench must drive a real 1 pF next-stage capacitor on vo,
        with Cn, S6 and S7 in the bench or Cn's right plate brought out as a
-       pin. Listed as ``integrator:spec:eps_g_next_stage``.
+       pin. Listed in the reasons of the ``integrator:spec:eps_g`` and
+       ``integrator:spec:eps_o`` rows, because ``signoff`` refuses a pending
+       row of its own kind under which nothing fails.
    * - 2
      - The p1 and p2 charge steps take a node near the summing node below
        ground, where an off nfet (S4 or S5) leaks at 125 C. 1 fC lost is
@@ -161,8 +166,8 @@ the design as it stands.
        0.3 V and the off level at 0 V, and S4 and S5 stay below 50 um. The
        eps_g budget of the plan is fully allotted, so the loss still needs a
        share, set when the integrator is sized, and the settle bench must
-       force both steps with the real switches. Listed as
-       ``integrator:spec:summing_node_charge``.
+       force both steps with the real switches. Listed in the reason of the
+       ``integrator:spec:eps_g`` row.
    * - 3
      - A DC sweep of the mux never runs ``clk``, so a boosted gate is never
        boosted, and ron passes only with forced internal nodes.

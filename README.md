@@ -1,6 +1,6 @@
 # wigsettle-cells
 
-wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, extracted, and simulated on the extracted netlist at the locked corners.
+wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, extracted, and simulated on the extracted netlist at the locked corners.
 
 ## 1 Tools
 
@@ -26,7 +26,20 @@ The two set-up commands are listed below.
 | `make` | builds every layout (`build/mag`, `build/gds`, `build/lef`) from the generators |
 | `make check` | `make`, `make test` and `make signoff`, which is what `.ci/run` calls |
 
-The other targets are `make test` (unit tests and the ring check tests, ending with `N passed, N failed`), `make check-rings` (ring continuity of every sample layout), `make signoff` (`signoff run signoff/primitives.toml`), `make bench-generators` (seconds and peak memory to draw the sample cells) and `make study-summing-node` (charge lost through the off summing-node switches, `doc/summing_node_study.md`).
+The other targets are listed below.
+
+| target | action |
+|---|---|
+| `make test` | unit tests, the settling model against ngspice, and the ring check tests, ending with `N passed, N failed` |
+| `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
+| `make check-rings` | ring continuity of every sample layout |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
+| `make bench-generators` | seconds and peak memory to draw the sample cells |
+| `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
+| `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
+| `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
+
+`signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so its rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 
 A generator is called from Magic after `package require wigsettle`, with `lib/` on `auto_path`. The call below draws the 1:4 mirror sample.
 
@@ -42,10 +55,11 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
+| `model/` | settling model (`settle.tcl`) and its case runner (`cases.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
-| `tools/` | Magic batch wrapper, ring check, generator benchmark |
+| `tools/` | Magic batch wrapper, ring check, model case runner, benchmarks |
 | `tests/` | test runner, cases, fault patches |
 | `doc/` | design review table and reports |
 
@@ -67,3 +81,15 @@ The call below draws the pair sample of the size the OTA is expected to use, 16 
 wigsettle::diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4 \
     tail tail gates {ga gb} drains {da db} well source
 ```
+
+## 5 Settling model
+
+The settling model is plain Tcl and needs no Magic. The call below fits the errors of equation (18) of the reference analysis for the plan's sizing point, over the model's default grid of input, DAC level, next-stage level and previous output. Voltages are in volts and every other value is in SI units.
+
+```tcl
+source model/settle.tcl
+settle::errors {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 Vn2 0.4
+                gm 0.6e-3 Io 80e-6 window_i 22e-9 window_s 22e-9}
+```
+
+It returns `eps_o` and `eps_g` of -0.072 % each, with `eps_off`, the fit residual and the count of grid points in each evolution. `settle::cycle` gives one cycle with every jump and phase, and `settle::compact` gives equations (19) and (20). The parameters, the testbench and the nine cases are described in `doc/settling_model.md`.
