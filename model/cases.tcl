@@ -117,14 +117,17 @@ proc cases::simulate {case folder} {
         error "cases: ngspice failed on [dict get $case name]: [lindex [split $listing \n] end]"
     }
     set result [parse $listing $figures]
+    check_start $case $result
+    return $result
+}
 
-    # the preset must leave exactly the state of the case
+# The preset must leave the state of the case, within 1 uV.
+proc cases::check_start {case figures} {
     foreach {figure key} {va_start va vo_start vo} {
-        if {abs([dict get $result $figure] - [dict get $case state $key]) > 1e-6} {
-            error "cases: [dict get $case name] starts at $figure = [dict get $result $figure]"
+        if {abs([dict get $figures $figure] - [dict get $case state $key]) > 1e-6} {
+            error "cases: [dict get $case name] starts at $figure = [dict get $figures $figure]"
         }
     }
-    return $result
 }
 
 # Evolution of Table 1 from the simulated summing node: a phase is linear when
@@ -161,7 +164,7 @@ proc cases::judge {model_error simulated_error model_evolution simulated_evoluti
     if {$simulated_error == 0} {
         error "cases: the simulated error is zero, so agreement is undefined"
     }
-    set percent [expr {abs($model_error - $simulated_error) / abs($simulated_error) * 100.0}]
+    set percent [expr {abs(double($model_error) - $simulated_error) / abs(double($simulated_error)) * 100.0}]
     set agrees [expr {$percent <= $agreement && $model_evolution == $simulated_evolution}]
     return [list $percent $agrees]
 }

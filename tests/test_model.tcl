@@ -61,6 +61,19 @@ harness::test "zero windows leave the cycle at the sampling jump" {
     expr {[dict get $hand_result va] == [dict get $hand_result va_jump_s]
           && [dict get $hand_result vo] == [dict get $hand_result vo_jump_s]}
 }
+# The same with Cl = 2 pF, so that Cp and Cl cannot stand in for each other:
+#   Ceq,i = 1 + 1 + 2 (1 + 2/2) = 6 pF,  C' = 1 + 2 (1 + 1/2) = 4 pF
+#   va,i  = 2/6 x 1 + 4/6 x 0.01 = 0.34 V,  vo,i = 0.5 + 2/4 (0.34 - 0.01) = 0.665 V
+#   Ceq,s = 1 + (2 + 1) (1 + 1/2) = 5.5 pF
+#   va,s  = 0.34 - 1/5.5 (0.665 - 0.2) = 0.2554545 V,  vo,s = 0.665 + 1.5 (va,s - 0.34) = 0.5381818 V
+set heavy [settle::cycle [dict replace $hand Cl 2e-12] {va 0.01 vo 0.5}]
+
+harness::test "jumps with Cl unlike Cp equal the hand values" {
+    expr {[near [dict get $heavy Ceq_i] 6e-12 1e-24] && [near [dict get $heavy Ceq_s] 5.5e-12 1e-24]
+          && [near [dict get $heavy va_jump_i] 0.34 1e-12] && [near [dict get $heavy vo_jump_i] 0.665 1e-12]
+          && [near [dict get $heavy va_jump_s] [expr {0.34 - 0.465 / 5.5}] 1e-12]
+          && [near [dict get $heavy vo_jump_s] [expr {0.665 - 1.5 * 0.465 / 5.5}] 1e-12]}
+}
 harness::test "two input branches add their charge as one branch of the sum" {
     set two [dict replace $hand C {0.4e-12 0.6e-12} V1 {0.0 0.0} V2 {1.0 1.0}]
     set result [settle::cycle $two {va 0.01 vo 0.5}]
@@ -96,6 +109,12 @@ harness::test "slewing that ends exactly at the window end is full slewing" {
     set at [lindex [settle::kind 0.5 1e-12 0.6e-3 80e-6 $t_slew] 0]
     set past [lindex [settle::kind 0.5 1e-12 0.6e-3 80e-6 [expr {$t_slew * 1.001}]] 0]
     expr {$at eq "slew" && $past eq "partial"}
+}
+harness::test "sampling slews with its own load Ceq,s" {
+    # jump -0.3376 V on 1.52 pF at 10 uA: t_slew = 51.31 - 15.20 = 36.11 ns, past 30 ns
+    set parameters [dict replace $model_base gm 0.1e-3 Io 10e-6 V1 0.9 V2 0.85 window_i 20e-9 window_s 30e-9]
+    set result [settle::cycle $parameters {va 0 vo 0.9}]
+    expr {[dict get $result evolution] == 7 && [near [dict get $result t_slew_s] 36.11e-9 0.01e-9]}
 }
 harness::test "evolution numbers follow Table 1 for every pair of phase kinds" {
     # Io/gm = 0.1 V; slew rate 10 mV/ns on Ceq,i and 6.6 mV/ns on Ceq,s
@@ -235,6 +254,17 @@ harness::test "compact eq. (19) matches a hand value of eps_o" {
     # Ceq,s = 0.2 + 1.2 x 1.1 = 1.52 pF, tau_s = 1.52 pF / 0.6 mS = 2.533 ns
     # eps_o = -1.1 x (1 / 1.52) x exp(-22 / 2.533) = -1.2247e-4
     near [dict get [settle::compact $model_base] eps_o] -1.2247e-4 1e-8
+}
+harness::test "compact eps_o takes Cl into Ceq,s but not into (1 + Cp/Co)" {
+    # Cl = 0.4 pF: Ceq,s = 0.2 + 1.4 x 1.1 = 1.74 pF, tau_s = 2.9 ns
+    # eps_o = -1.1 x (1 / 1.74) x exp(-22 / 2.9) = -3.2077e-4
+    near [dict get [settle::compact [dict replace $model_base Cl 0.4e-12]] eps_o] -3.2077e-4 1e-8
+}
+harness::test "compact eps_g holds the integration term with (1 + Cl/Co)" {
+    # 5 ns integration, 200 ns sampling: tau_i = 0.97 pF / 0.6 mS = 1.6167 ns
+    # eps_g = -(0.5 / 0.97) x 1.1 x exp(-5 / 1.6167) = -2.5728e-2
+    set parameters [dict replace $model_base window_i 5e-9 window_s 200e-9]
+    near [dict get [settle::compact $parameters] eps_g] -2.5728e-2 1e-6
 }
 harness::test "compact eq. (20) is eq. (19) with every next-stage level at -Vr" {
     set worst [settle::compact $model_base 0.5]

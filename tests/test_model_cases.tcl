@@ -44,6 +44,17 @@ foreach result $results {
         expr {[dict get $result agrees] || $name in $listed}
     }
 }
+harness::test "each agreement is the model's distance from the simulated error" {
+    set ok 1
+    foreach result $results {
+        dict with result {}
+        set expected [expr {abs($model_error - $simulated_error) / abs($simulated_error) * 100}]
+        if {abs($percent - $expected) > 1e-9} {
+            set ok 0
+        }
+    }
+    set ok
+}
 harness::test "no case is listed in signoff/pending while it agrees" {
     lassign [cases::compare $results $listed] unlisted stale
     expr {$stale eq ""}
@@ -57,6 +68,14 @@ harness::test "agreement of 4.99 % passes and 5.01 % fails" {
     lassign [cases::judge 1.0499 1.0 5 5] below pass_below
     lassign [cases::judge 1.0501 1.0 5 5] above pass_above
     expr {$pass_below && !$pass_above && abs($below - 4.99) < 1e-9 && abs($above - 5.01) < 1e-9}
+}
+harness::test "agreement of exactly 5 % passes" {
+    lassign [cases::judge 10.5 10.0 5 5] percent pass
+    expr {$pass && $percent == 5.0}
+}
+harness::test "integer figures are divided as real numbers" {
+    lassign [cases::judge 105 100 5 5] percent pass
+    expr {$percent == 5.0}
 }
 harness::test "agreement is taken on both sides of the simulated error" {
     lassign [cases::judge -0.9501 -1.0 2 2] low pass_low
@@ -83,8 +102,10 @@ harness::test "worst agreement is found in either order" {
 # Simulated evolution
 # ==============================================================================
 
-# Io/gm = 0.1 V
+# Io/gm = 0.1 V, exactly in double precision
 foreach {expected jump_i end_i jump_s end_s} {
+    1 0.1    0.001  -0.05  -0.001
+    2 0.5    0.1    -0.05  -0.001
     1 0.099  0.001  -0.099 -0.001
     2 0.5    0.02   -0.09  -0.001
     3 -0.5   -0.3   0.05   0.001
@@ -130,6 +151,13 @@ harness::test "figures are read with the position of a measure" {
     expr {[dict get $found va_jump_i] == -0.5666113}
 }
 
+harness::test "a start 0.9 uV off the state passes and 1.1 uV off stops" {
+    set case [dict create name start state {va 0.002 vo 1.0}]
+    set near [catch {cases::check_start $case {va_start 0.0020009 vo_start 1.0}}]
+    set far [catch {cases::check_start $case {va_start 0.002 vo_start 0.9999989}} message]
+    expr {!$near && $far && [string match "*starts at vo_start*" $message]}
+}
+
 # ==============================================================================
 # Bad case files and a missing simulator
 # ==============================================================================
@@ -156,6 +184,17 @@ harness::test_error "two next-stage branches do not fit the testbench" "*exactly
     dict set case parameters Cn {1e-12 1e-12}
     dict set case parameters Vn2 {0.4 1.4}
     cases::deck_parameters [dict get $case parameters] [dict get $case state]
+}
+harness::test_error "a testbench whose preset misses the state stops" "*starts at vo_start*" {
+    set shifted [file join [harness::scratch] shifted.sp]
+    write_file $shifted [string map {"Voset  oset    0 {vo0}" "Voset  oset    0 {vo0 + 1m}"} [read_file $cases::deck]]
+    set saved $cases::deck
+    set cases::deck $shifted
+    set code [catch {cases::simulate [cases::load [lindex $case_files 0]] [file join [harness::scratch] shifted]} message]
+    set cases::deck $saved
+    if {$code} {
+        error $message
+    }
 }
 harness::test_error "a case without ngspice on PATH stops" "*ngspice failed on evolution_1*" {
     set saved $::env(PATH)

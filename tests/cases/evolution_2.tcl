@@ -2,6 +2,7 @@
 # evolution_2.tcl : partial slewing, then linear sampling
 # ------------------------------------------------------------------------------
 # The next-stage reference sits near vo, so the sampling jump stays below Io/gm.
+# Cp and Cl are larger than the integrator's, and the summing node starts charged.
 
 set evolution 2
 
@@ -9,8 +10,8 @@ set parameters {
     C         0.5e-12
     V1        1.4
     V2        0.4
-    Cp        0.2e-12
-    Cl        0.2e-12
+    Cp        0.35e-12
+    Cl        0.6e-12
     Co        2e-12
     Cn        1e-12
     Vn2       1.1
@@ -21,6 +22,6 @@ set parameters {
 }
 
 set state {
-    va        0
+    va        0.04
     vo        1.0
 }
