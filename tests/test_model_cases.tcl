@@ -205,3 +205,25 @@ harness::test_error "a case without ngspice on PATH stops" "*ngspice failed on e
         error $message
     }
 }
+
+# ==============================================================================
+# Commands
+# ==============================================================================
+
+harness::test "model-errors prints the fitted eps_g of the sizing point" {
+    lassign [harness::run tclsh [file join $harness::root tools model_errors.tcl] \
+        [file join $case_folder evolution_5.tcl]] code output
+    set fitted [settle::errors [dict get [cases::load [file join $case_folder evolution_5.tcl]] parameters]]
+    expr {$code == 0 && [regexp {eps_g \(%\)\s+(\S+)} $output -> printed]
+          && abs($printed - 100 * [dict get $fitted eps_g]) < 1e-5}
+}
+harness::test "model-errors on a missing case file fails" {
+    lassign [harness::run tclsh [file join $harness::root tools model_errors.tcl] \
+        [file join $case_folder evolution_0.tcl]] code output
+    expr {$code == 1 && [string match "*no case file*" $output]}
+}
+harness::test "the case command refuses a set of other than nine cases" {
+    lassign [harness::run tclsh [file join $harness::root tools model_cases.tcl] \
+        [file join [harness::scratch] eight] {*}[lrange $case_files 0 7]] code output
+    expr {$code == 1 && [string match "*8 case files*" $output]}
+}

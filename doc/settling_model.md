@@ -86,21 +86,21 @@ The runner judges a phase of the simulation linear when its jump is at most Io/g
 
 ## 3 Cases
 
-Each case of `tests/cases/` forces one evolution of Table 1 with the integrator's capacitors (C1 = 0.5 pF, Co = 2 pF, Cp = Cl = 0.2 pF, Cn = 1 pF). The values that force each evolution are given below.
+Each case of `tests/cases/` forces one evolution of Table 1. Every case uses C1 = 0.5 pF, Co = 2 pF and Cn = 1 pF. Seven use the integrator's Cp = Cl = 0.2 pF, and cases 2 and 4 use Cp = 0.35 pF and Cl = 0.6 pF, so that the two loads cannot stand in for each other. The values that force each evolution are given below.
 
-| case | evolution | gm (mS) | Io (uA) | windows (ns) | V1, V2, Vn2 (V) | state va, vo (V) |
-|---|---|---|---|---|---|---|
-| `evolution_1` | linear, linear | 0.35 | 1000 | 15, 15 | 1.4, 0.4, 0.4 | 0.004, 1.0 |
-| `evolution_2` | partial, linear | 0.4 | 80 | 15, 12 | 1.4, 0.4, 1.1 | 0, 1.0 |
-| `evolution_3` | slew, linear | 0.1 | 10 | 20, 20 | 1.4, 0.4, 1.21 | 0, 0.9 |
-| `evolution_4` | linear, partial | 0.4 | 60 | 20, 20 | 0.9, 0.8, 0.4 | -0.003, 1.2 |
-| `evolution_5` | partial, partial | 0.6 | 80 | 22, 22 | 1.4, 0.4, 0.4 | 0, 1.0 |
-| `evolution_6` | slew, partial | 0.5 | 40 | 8, 22 | 0.4, 1.4, 0.4 | 0, 1.0 |
-| `evolution_7` | linear, slew | 0.1 | 10 | 20, 20 | 0.9, 0.8, 0.4 | 0, 1.2 |
-| `evolution_8` | partial, slew | 0.4 | 30 | 22, 15 | 1.4, 0.4, 0.4 | 0, 1.0 |
-| `evolution_9` | slew, slew | 0.2 | 10 | 20, 20 | 1.4, 0.4, 0.4 | 0.002, 1.0 |
+| case | evolution | Cp, Cl (pF) | gm (mS) | Io (uA) | windows (ns) | V1, V2, Vn2 (V) | state va, vo (V) |
+|---|---|---|---|---|---|---|---|
+| `evolution_1` | linear, linear | 0.2, 0.2 | 0.35 | 1000 | 15, 15 | 1.4, 0.4, 0.4 | 0.004, 1.0 |
+| `evolution_2` | partial, linear | 0.35, 0.6 | 0.4 | 80 | 15, 12 | 1.4, 0.4, 1.1 | 0.04, 1.0 |
+| `evolution_3` | slew, linear | 0.2, 0.2 | 0.1 | 10 | 20, 20 | 1.4, 0.4, 1.21 | 0, 0.9 |
+| `evolution_4` | linear, partial | 0.35, 0.6 | 0.4 | 60 | 20, 20 | 0.9, 0.8, 0.4 | -0.03, 1.2 |
+| `evolution_5` | partial, partial | 0.2, 0.2 | 0.6 | 80 | 22, 22 | 1.4, 0.4, 0.4 | 0, 1.0 |
+| `evolution_6` | slew, partial | 0.2, 0.2 | 0.5 | 40 | 8, 22 | 0.4, 1.4, 0.4 | 0, 1.0 |
+| `evolution_7` | linear, slew | 0.2, 0.2 | 0.1 | 10 | 20, 20 | 0.9, 0.8, 0.4 | 0, 1.2 |
+| `evolution_8` | partial, slew | 0.2, 0.2 | 0.4 | 30 | 22, 15 | 1.4, 0.4, 0.4 | 0, 1.0 |
+| `evolution_9` | slew, slew | 0.2, 0.2 | 0.2 | 10 | 20, 20 | 1.4, 0.4, 0.4 | 0.002, 1.0 |
 
-Evolutions 3 and 7 need a sampling step that differs greatly from the integration step. Case 3 sets the next-stage level so that the sampling jump nearly cancels what slewing left on the summing node, and case 7 pairs a 0.1 V input step with a 0.8 V sampling step. Every jump lies at least 38 % away from Io/gm, and every slewing time at least 38 % away from its window, so that the 1 ps gaps cannot change an evolution. Three cases start from a charged summing node.
+Evolutions 3 and 7 need a sampling step that differs greatly from the integration step. Case 3 sets the next-stage level so that the sampling jump nearly cancels what slewing left on the summing node, and case 7 pairs a 0.1 V input step with a 0.8 V sampling step. Every jump lies at least 38 % away from Io/gm, and every slewing time at least 38 % away from its window, so that the 1 ps gaps cannot change an evolution. Four cases start from a charged summing node. The term C'/Ceq,i of that charge in equation (1) moves their settled errors by less than 1 %, which the 5 % comparison cannot resolve, so it is checked by the hand cases of `tests/test_model.tcl`.
 
 ## 4 Results
 
@@ -109,18 +109,18 @@ The table below was printed by `make test-model` (ngspice 45, one thread). Error
 | case | evolution, model | evolution, ngspice | model error (mV) | ngspice error (mV) | agreement |
 |---|---|---|---|---|---|
 | `evolution_1` | 1 | 1 | -24.39037 | -24.40048 | 0.041 % |
-| `evolution_2` | 2 | 2 | -5.27363 | -5.27666 | 0.057 % |
+| `evolution_2` | 2 | 2 | -57.18412 | -57.18663 | 0.004 % |
 | `evolution_3` | 3 | 3 | -90.46637 | -90.46412 | 0.002 % |
-| `evolution_4` | 4 | 4 | -8.59375 | -8.59765 | 0.045 % |
+| `evolution_4` | 4 | 4 | 11.60930 | 11.60643 | 0.025 % |
 | `evolution_5` | 5 | 5 | -0.60640 | -0.60720 | 0.132 % |
 | `evolution_6` | 6 | 6 | 58.98096 | 58.98575 | 0.008 % |
 | `evolution_7` | 7 | 7 | -454.99341 | -454.98830 | 0.001 % |
 | `evolution_8` | 8 | 8 | -291.74272 | -291.72730 | 0.005 % |
 | `evolution_9` | 9 | 9 | -605.27672 | -605.26360 | 0.002 % |
 
-All nine cases agree, the worst by 0.132 % against the 5 % limit, so no `model:case` row is listed. The largest differences fall in the cases that end in a small error after an exponential tail (1, 2, 4, 5), where the 1 ps gaps and the 1 Ohm switches shift the start of each decay by a few picoseconds.
+All nine cases agree, the worst by 0.132 % against the 5 % limit, so no `model:case` row is listed. The largest differences fall in the cases that end in a small error after an exponential tail (1, 4, 5), where the 1 ps gaps and the 1 Ohm switches shift the start of each decay by a few picoseconds.
 
-With the fault `drop_sampling_jump` of `signoff/integrator.toml` (the sampling jump of equation (9) removed from the model), eight of the nine cases miss, by 43 % to 278 %, and `make test-model` fails. Case 6 still agrees within 1.3 %, because its error is the charge that slewing left on C1, which the sampling phase cannot change.
+With the fault `drop_sampling_jump` of `signoff/integrator.toml` (the sampling jump of equation (9) removed from the model), eight of the nine cases miss, by 9 % to 278 %, and `make test-model` fails. Case 6 still agrees within 1.3 %, because its error is the charge that slewing left on C1, which the sampling phase cannot change.
 
 ## 5 Hand check
 
