@@ -33,6 +33,8 @@ Vnext    next   0 pwl(0 1 {t_int + window_i - edge/2} 1 {t_int + window_i + edge
 Vsamp    samp   0 pwl(0 0 {t_samp - edge/2} 0 {t_samp + edge/2} 1)
 Vrun     run    0 pwl(0 0 {t_int - edge/2} 0 {t_int + edge/2} 1)
 
+* Without hysteresis the solver stalls where S6 closes. The 0.1 V of hysteresis
+* delays every switch by the same 0.1 ps, so the windows keep their length.
 .model ideal_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * ==============================================================================
