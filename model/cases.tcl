@@ -180,9 +180,13 @@ proc cases::listed {pending} {
     close $channel
     set names {}
     foreach row $rows {
-        if {[regexp {^model:case:([A-Za-z0-9_]+)\s} "$row " -> name]} {
-            lappend names $name
+        if {![string match "model:case:*" $row] || [regexp {^model:case:\*\s} "$row "]} {
+            continue
         }
+        if {![regexp {^model:case:([A-Za-z0-9_]+)\s} "$row " -> name]} {
+            error "cases: unreadable pending row '$row'"
+        }
+        lappend names $name
     }
     return $names
 }

@@ -128,6 +128,10 @@ harness::test "only rows that name a case list it as a miss" {
         "model:case:*                  any\nmodel:case:evolution_3        7.2 %\nmodel:case:evolution_30\n"]
     expr {[cases::listed $pending] eq {evolution_3 evolution_30}}
 }
+harness::test_error "a garbled model:case row stops" "*unreadable pending row 'model:case:evolution-3 *" {
+    cases::listed [write_file [file join [harness::scratch] garbled_pending] \
+        "model:case:evolution_1        7.2 %\nmodel:case:evolution-3        garbled\n"]
+}
 harness::test "a listed miss is kept, an unlisted miss and a stale row are reported" {
     set results [list \
         [dict create name evolution_1 agrees 0] [dict create name evolution_2 agrees 0] \
@@ -226,4 +230,12 @@ harness::test "the case command refuses a set of other than nine cases" {
     lassign [harness::run tclsh [file join $harness::root tools model_cases.tcl] \
         [file join [harness::scratch] eight] {*}[lrange $case_files 0 7]] code output
     expr {$code == 1 && [string match "*8 case files*" $output]}
+}
+harness::test "the case command without a run folder fails" {
+    lassign [harness::run tclsh [file join $harness::root tools model_cases.tcl]] code output
+    expr {$code == 2 && [string match "usage:*" $output]}
+}
+harness::test "the model benchmark without a run folder fails" {
+    lassign [harness::run tclsh [file join $harness::root tools bench_model.tcl]] code output
+    expr {$code == 2 && [string match "usage:*" $output]}
 }

@@ -29,7 +29,10 @@ if {[catch {
 lassign [cases::compare $results $listed] unlisted stale
 lassign [cases::worst $results] worst_name worst_percent
 
-set agreeing [llength [lsearch -all -index 0 [lmap result $results {dict get $result agrees}] 1]]
+set agreeing 0
+foreach result $results {
+    incr agreeing [dict get $result agrees]
+}
 puts [format "model cases: %d agree, %d miss; worst agreement %.3f %% (%s), limit %.0f %%" \
     $agreeing [expr {[llength $results] - $agreeing}] $worst_percent $worst_name $cases::agreement]
 foreach result $results {
