@@ -95,26 +95,14 @@ proc wigsettle::caparray {args} {
     } $args]
     dict with p {}
 
-    foreach name {w l} {
-        if {[set $name] < 2.0} {
-            error "wigsettle caparray: parameter $name = '[set $name]' is below 2.0 um"
-        }
-    }
+    size_check caparray sky130_fd_pr__cap_mim_m3_1 w $w l $l
     set capacitors [llength $counts]
     foreach name {tops bottoms} {
         if {[llength [set $name]] != $capacitors} {
             error "wigsettle caparray: parameter $name names [llength [set $name]] nets for $capacitors capacitors"
         }
     }
-    set seen [dict create]
-    foreach name {tops bottoms shield} {
-        foreach net [set $name] {
-            if {[dict exists $seen $net]} {
-                error "wigsettle caparray: parameter $name repeats net $net"
-            }
-            dict set seen $net 1
-        }
-    }
+    distinct_nets caparray $p {tops bottoms shield}
     set grid [caparray_place $counts $dummies]
     set size [llength $grid]
 

@@ -29,12 +29,12 @@ proc wigsettle::diffpair {args} {
         {tail    net     tail}
         {well    tie     -}
         {supply  net     -}
-        {ring    length  0.34}
-    } [diffpair_defaults $args]]
+        {ring    ring    0.34}
+    } [mos_defaults $args]]
     dict with p {}
     set kind [device $type kind]
 
-    mos_size diffpair w $w l $l
+    size_check diffpair $type w $w l $l
     foreach name {gates drains} {
         if {[llength [set $name]] != 2} {
             error "wigsettle diffpair: parameter $name = '[set $name]' must name two nets"
@@ -49,9 +49,8 @@ proc wigsettle::diffpair {args} {
     if {$fingers % (2 * $rows)} {
         error "wigsettle diffpair: parameter fingers = '$fingers' does not fill $rows rows of two-finger units on each side; use a multiple of [expr {2 * $rows}]"
     }
-    if {$kind eq "n" && $well eq "source"} {
-        error "wigsettle diffpair: parameter well = 'source' needs an isolated well, which an nfet pair in the substrate does not have"
-    }
+    body_check diffpair $kind $well
+    distinct_nets diffpair $p {gates drains tail supply} {{tail supply}}
     set columns [expr {$fingers / $rows}]
     set body [expr {$well eq "source" ? $tail : $supply}]
     set tracks [concat $drains $gates]
@@ -79,10 +78,8 @@ proc wigsettle::diffpair {args} {
     set joined [diffpair_join $placed $tail $tracks]
 
     # guard ring
-    set gap 0.34
-    lassign [dict get $joined box] x1 y1 x2 y2
-    set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
-    set guard [ring kind [expr {$kind eq "n" ? "p" : "n"}] box $inner width $ring net $body]
+    set guard [guard [ring_kind $type] [dict get $joined box] $ring $body]
+    set inner [dict get $guard inner]
 
     set terminals [dict create $tail [dict get [lindex $placed 0] terminals $tail]]
     foreach net [concat $gates $drains] {
@@ -133,18 +130,4 @@ proc wigsettle::diffpair_join {placed tail tracks} {
     }
     set right [expr {$xb + 0.50 + ([llength $tracks] - 1) * 0.50 + 0.16}]
     return [dict create terminals $joined box [list [expr {$left - 0.13}] $y1 $right $top]]
-}
-
-# Well tie and supply default by device kind
-proc wigsettle::diffpair_defaults {arguments} {
-    if {[llength $arguments] % 2 == 0 && [dict exists $arguments type]} {
-        set pfet [string match *pfet* [dict get $arguments type]]
-        if {![dict exists $arguments well]} {
-            dict set arguments well [expr {$pfet ? "source" : "supply"}]
-        }
-        if {![dict exists $arguments supply]} {
-            dict set arguments supply [expr {$pfet ? "vdd" : "vss"}]
-        }
-    }
-    return $arguments
 }

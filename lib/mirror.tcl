@@ -63,24 +63,30 @@ proc wigsettle::mirror {args} {
         {gate    net     g}
         {source  net     -}
         {drains  nets    -}
-        {ring    length  0.34}
-    } [mirror_defaults $args]]
+        {well    tie     -}
+        {supply  net     -}
+        {ring    ring    0.34}
+    } [mos_defaults [mirror_defaults $args]]]
     dict with p {}
+    set kind [device $type kind]
+
+    size_check mirror $type w $w l $l
     if {[llength $drains] != [llength $ratio]} {
         error "wigsettle mirror: parameter drains names [llength $drains] nets for [llength $ratio] devices"
     }
+    body_check mirror $kind $well
+    distinct_nets mirror $p {gate source drains supply} {{source supply}}
+    set body [expr {$well eq "source" ? $source : $supply}]
 
     set row [row mirror $type $w $l [mirror_order $ratio] $dummies $gate $source $drains]
     set terminals [dict get $row terminals]
-    set kind [device $type kind]
 
-    # guard ring, strapped to the source bus
-    set gap 0.34
-    lassign [dict get $row bbox] x1 y1 x2 y2
-    set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
-    set guard [ring kind [expr {$kind eq "n" ? "p" : "n"}] box $inner width $ring net $source]
-    lassign [dict get $terminals $source box] bx1 by1 bx2 by2
-    paint metal1 $bx1 [lindex $inner 1] $bx2 $by1
+    # guard ring, strapped to the source bus when it taps the source
+    set guard [guard [ring_kind $type] [dict get $row bbox] $ring $body]
+    if {$body eq $source} {
+        lassign [dict get $terminals $source box] bx1 by1 bx2 by2
+        paint metal1 $bx1 [lindex [dict get $guard inner] 1] $bx2 $by1
+    }
     dict set terminals ring [dict get $guard terminals bottom]
 
     return [dict create terminals $terminals bbox [dict get $guard bbox] \

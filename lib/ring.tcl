@@ -2,27 +2,63 @@
 # ring.tcl : p+ and n-well guard rings with li and metal1 strapping
 # ------------------------------------------------------------------------------
 
+namespace eval wigsettle {
+    # Clearance of a guard ring from the box of what it encloses, above the
+    # tap to diffusion space of difftap.3 (0.27 um) and every metal space.
+    variable ring_gap 0.34
+    # contact strips stop this far from each inner corner
+    variable ring_corner 0.12
+}
+
+# Least ring width: one tap contact with its enclosure on both sides
+proc wigsettle::ring_least {} {
+    return [format %.3f [expr {[rule licon.size] + 2 * [rule licon.diff.dir]}]]
+}
+
+# Least side of the box inside a ring, so that every side holds a contact
+proc wigsettle::ring_least_box {} {
+    variable ring_corner
+    return [format %.3f [expr {[rule licon.size] + 2 * $ring_corner}]]
+}
+
+# Tap kind of the ring around a MOS device type
+proc wigsettle::ring_kind {type} {
+    return [expr {[device $type kind] eq "n" ? "p" : "n"}]
+}
+
+# Guard ring at the ring clearance around a box; returns the ring with its
+# inner box.
+proc wigsettle::guard {kind box width net} {
+    variable ring_gap
+    set inner [grown $box $ring_gap]
+    set drawn [ring kind $kind box $inner width $width net $net]
+    dict set drawn inner [lmap value $inner {snap $value}]
+    return $drawn
+}
+
+proc wigsettle::grown {rect margin} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
 # The ring is drawn outside the box it is given. Contact strips stop short of
 # the corners, so that no L-shaped cut region is left to Magic's cut generator.
 proc wigsettle::ring {args} {
+    variable ring_corner
     set p [parameters ring {
         {kind  kind  -}
         {box   rect  -}
-        {width length 0.34}
+        {width ring  0.34}
         {net   net   -}
     } $args]
     dict with p {}
     lassign $box x1 y1 x2 y2
 
     set cut [rule licon.size]
-    set least [format %.3f [expr {$cut + 2 * [rule licon.diff.dir]}]]
-    if {$width < $least} {
-        error "wigsettle ring: parameter width = '$width' must be at least $least um"
-    }
-    set corner 0.12
-    set least [format %.3f [expr {$cut + 2 * $corner}]]
+    set corner $ring_corner
+    set least [ring_least_box]
     foreach {name size} [list width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]] {
-        if {$size < $least} {
+        if {[format %.3f $size] < $least} {
             error "wigsettle ring: parameter box is [format %.3f $size] um in $name, less than $least um"
         }
     }

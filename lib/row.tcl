@@ -32,7 +32,7 @@ proc wigsettle::row {generator type w l order dummies gate source drains} {
 # finger's left column) or one strip per group of like fingers at the height of
 # the gate's own track (style split). Parameters are checked by the caller.
 proc wigsettle::fingers {generator type w l columns gates bus style tracks {base ""}} {
-    mos_size $generator w $w l $l
+    size_check $generator $type w $w l $l
     if {[llength $columns] != [llength $gates] + 1} {
         error "wigsettle $generator: [llength $columns] columns for [llength $gates] fingers"
     }
@@ -135,16 +135,6 @@ proc wigsettle::fingers {generator type w l columns gates bus style tracks {base
     set bbox [shifted [list [expr {-$diffend}] $bottom [expr {$xmax + $diffend}] $top]]
     return [dict create terminals $terminals bbox $bbox pitch $pitch fingers $fingers \
         levels [dict map {net ty} $level {snap [expr {$ty + [lindex [origin] 1]}]}]]
-}
-
-# Least finger width and length the generators draw
-proc wigsettle::mos_size {generator args} {
-    foreach {name value} $args {
-        set least [expr {[string index $name 0] eq "w" ? 0.42 : 0.15}]
-        if {$value < $least} {
-            error "wigsettle $generator: parameter $name = '$value' is below $least um"
-        }
-    }
 }
 
 proc wigsettle::finger_x {finger pitch half} {

@@ -4,9 +4,12 @@
 
 namespace eval wigsettle {
     variable here [file dirname [file normalize [info script]]]
+    # least drawn width and length per device, um; MOS from the kit's model
+    # bins, MIM from capm.1
     variable devices {
-        sky130_fd_pr__nfet_01v8 {kind n diff ndiff gate nfet contact ndc}
-        sky130_fd_pr__pfet_01v8 {kind p diff pdiff gate pfet contact pdc}
+        sky130_fd_pr__nfet_01v8    {kind n diff ndiff gate nfet contact ndc wmin 0.42 lmin 0.15}
+        sky130_fd_pr__pfet_01v8    {kind p diff pdiff gate pfet contact pdc wmin 0.42 lmin 0.15}
+        sky130_fd_pr__cap_mim_m3_1 {kind c wmin 2.0 lmin 2.0}
     }
 }
 
@@ -17,8 +20,9 @@ source [file join $wigsettle::here rules.tcl]
 # ==============================================================================
 
 # Each spec entry is {name check default}; a default of - makes it required.
-# Checks: length (um, positive, on grid), count (integer >= 1), counts (list of
-# counts), dummies (integer >= 0), rect, device, kind, tie, net, nets, flag.
+# Checks: length (um, positive, on grid), ring (a length no narrower than a
+# guard ring), count (integer >= 1), counts (list of counts), dummies
+# (integer >= 0), rect, device (MOS), kind, tie, net, nets, flag.
 proc wigsettle::parameters {generator spec arguments} {
     if {[llength $arguments] % 2} {
         error "wigsettle $generator: parameters must be name value pairs"
@@ -52,7 +56,7 @@ proc wigsettle::check_value {generator name check value} {
     variable devices
     set where "wigsettle $generator: parameter $name = '$value'"
     switch -- $check {
-        length {
+        length - ring {
             if {![string is double -strict $value]} {
                 error "$where is not a number"
             }
@@ -63,7 +67,11 @@ proc wigsettle::check_value {generator name check value} {
             if {abs($units - round($units)) > 1e-6} {
                 error "$where is off the [rule grid] um grid"
             }
-            return [format %.3f $value]
+            set value [format %.3f $value]
+            if {$check eq "ring" && $value < [ring_least]} {
+                error "wigsettle $generator: parameter $name = '$value' must be at least [ring_least] um"
+            }
+            return $value
         }
         count - dummies {
             if {![string is integer -strict $value]} {
@@ -87,8 +95,11 @@ proc wigsettle::check_value {generator name check value} {
             return $value
         }
         device {
-            if {![dict exists $devices $value]} {
-                error "$where is not a known device ([join [dict keys $devices] {, }])"
+            set mos [dict keys [dict filter $devices script {type fields} {
+                expr {[dict get $fields kind] in {n p}}
+            }]]
+            if {$value ni $mos} {
+                error "$where is not a known device ([join $mos {, }])"
             }
             return $value
         }
@@ -157,6 +168,59 @@ proc wigsettle::check_value {generator name check value} {
 proc wigsettle::device {type field} {
     variable devices
     return [dict get $devices $type $field]
+}
+
+# Least drawn width and length of a device, checked under the caller's
+# parameter names
+proc wigsettle::size_check {generator type wname w lname l} {
+    foreach name [list $wname $lname] value [list $w $l] field {wmin lmin} {
+        set least [device $type $field]
+        if {$value < $least} {
+            error "wigsettle $generator: parameter $name = '$value' is below $least um"
+        }
+    }
+}
+
+# Body tie and supply by device kind: a pfet's well follows its source, an
+# nfet's ring taps the substrate.
+proc wigsettle::mos_defaults {arguments} {
+    if {[llength $arguments] % 2 == 0 && [dict exists $arguments type]} {
+        set pfet [string match *pfet* [dict get $arguments type]]
+        if {![dict exists $arguments well]} {
+            dict set arguments well [expr {$pfet ? "source" : "supply"}]
+        }
+        if {![dict exists $arguments supply]} {
+            dict set arguments supply [expr {$pfet ? "vdd" : "vss"}]
+        }
+    }
+    return $arguments
+}
+
+proc wigsettle::body_check {generator kind well} {
+    if {$kind eq "n" && $well eq "source"} {
+        error "wigsettle $generator: parameter well = 'source' needs an isolated well, which an nfet in the substrate does not have"
+    }
+}
+
+# Nets of the named parameters must all differ. Pairs of parameters listed in
+# shared may name the same net.
+proc wigsettle::distinct_nets {generator p names {shared {}}} {
+    set owner [dict create]
+    foreach name $names {
+        set nets [dict get $p $name]
+        if {[llength [lsort -unique $nets]] != [llength $nets]} {
+            error "wigsettle $generator: parameter $name = '$nets' repeats a net"
+        }
+        foreach net $nets {
+            if {[dict exists $owner $net]} {
+                set other [dict get $owner $net]
+                if {[list $other $name] ni $shared && [list $name $other] ni $shared} {
+                    error "wigsettle $generator: parameters $other and $name both name net $net"
+                }
+            }
+            dict set owner $net $name
+        }
+    }
 }
 
 # ==============================================================================

@@ -8,6 +8,10 @@ namespace eval samples {
             mirror type sky130_fd_pr__nfet_01v8 w 2.0 l 1.0 ratio {1 4}
                    gate g source vss drains {da db}
         }
+        mirror_n12 {
+            mirror type sky130_fd_pr__nfet_01v8 w 2.0 l 1.0 ratio {1 2}
+                   gate g source vs1 drains {da db} supply vss
+        }
         mirror_p11 {
             mirror type sky130_fd_pr__pfet_01v8 w 4.0 l 0.5 ratio {1 1}
                    gate g source vdd drains {da db} ring 0.5
@@ -63,11 +67,8 @@ proc samples::ringed {args} {
     set units [dict get $args units]
     set row [wigsettle::row ringed $type [dict get $args w] [dict get $args l] \
         [lrepeat $units 0] 0 g s d]
-    lassign [dict get $row bbox] x1 y1 x2 y2
-    set gap 0.34
-    set guard [wigsettle::ring kind [dict get $args kind] width [dict get $args width] \
-        net [dict get $args net] \
-        box [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]]
+    set guard [wigsettle::guard [dict get $args kind] [dict get $row bbox] \
+        [dict get $args width] [dict get $args net]]
     set terminals [dict get $row terminals]
     dict set terminals ring [dict get $guard terminals bottom]
     return [dict create terminals $terminals bbox [dict get $guard bbox]]

@@ -104,11 +104,13 @@ harness::test_error "caparray count 0 is refused" "*caparray: parameter counts =
 set result [harness::magic [file join $harness::root tests cases generators bad_caparray.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "caparray bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 10}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 12}
 }
-harness::test "caparray good call draws" {
-    lassign [dict get $lines caparray_good] code empty message
-    expr {$code == 0 && $empty == 0}
+foreach name {caparray_good caparray_at_limit} {
+    harness::test "caparray good call draws ($name)" {
+        lassign [dict get $lines $name] code empty message
+        expr {$code == 0 && $empty == 0}
+    }
 }
 
 harness::expect_stops $lines {
@@ -120,5 +122,6 @@ harness::expect_stops $lines {
     caparray_small_l       "*caparray: parameter l = '1.500' is below 2.0 um"
     caparray_edge_w        "*caparray: parameter w = '1.995' is below 2.0 um"
     caparray_bottom_count  "*caparray: parameter bottoms names 1 nets for 2 capacitors"
-    caparray_repeated_net  "*caparray: parameter shield repeats net ta"
+    caparray_repeated_net  "*caparray: parameters tops and shield both name net ta"
+    caparray_same_tops     "*caparray: parameter tops = 'ta ta' repeats a net"
 }

@@ -64,9 +64,10 @@ harness::test "unit nets put each drain between its fingers and dummies on the t
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 34}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 54}
 }
-foreach name {mirror_good pair_good tgate_good} {
+foreach name {mirror_good pair_good tgate_good mirror_ring_at ring_at_width ring_at_box
+              mirror_substrate tgate_n_wider tgate_p_wider} {
     harness::test "a good call draws ($name)" {
         lassign [dict get $lines $name] code empty message
         expr {$code == 0 && $empty == 0}
@@ -88,6 +89,8 @@ harness::expect_stops $lines {
     ring_garbled_box    "*ring: parameter box = '0 0 two 2' holds 'two'*"
     ring_offgrid_box    "*ring: parameter box = '0 0 2.001 2' is off the 0.005 um grid"
     ring_narrow         "*ring: parameter width = '0.200' must be at least 0.290 um"
+    ring_edge_width     "*ring: parameter width = '0.285' must be at least 0.290 um"
+    ring_edge_box       "*ring: parameter box is 0.405 um in width, less than 0.410 um"
     ring_small_box      "*ring: parameter box is 0.300 um in width*"
     pair_odd_fingers    "*diffpair: parameter fingers = '7' is odd*"
     pair_unfilled       "*diffpair: parameter fingers = '6' does not fill 2 rows*"
@@ -104,7 +107,43 @@ harness::expect_stops $lines {
     tgate_short_lp      "*tgate: parameter lp = '0.100' is below 0.15 um"
     tgate_edge_lp       "*tgate: parameter lp = '0.145' is below 0.15 um"
     pair_edge_w         "*diffpair: parameter w = '0.415' is below 0.42 um"
-    tgate_same_nets     "*tgate: parameters a, b, clk, clkb, vdd and vss must be six different nets"
+    tgate_same_nets     "*tgate: parameters a and b both name net x"
+    mirror_ring_edge    "*mirror: parameter ring = '0.285' must be at least 0.290 um"
+    pair_ring_narrow    "*diffpair: parameter ring = '0.200' must be at least 0.290 um"
+    tgate_ring_edge     "*tgate: parameter ring = '0.285' must be at least 0.290 um"
+    mirror_same_drains  "*mirror: parameter drains = 'd d' repeats a net"
+    mirror_drain_source "*mirror: parameters source and drains both name net vss"
+    mirror_gate_drain   "*mirror: parameters gate and drains both name net da"
+    mirror_drain_supply "*mirror: parameters drains and supply both name net vss"
+    mirror_digit_net    "*mirror: parameter gate = '1x' is not a net name"
+    mirror_nfet_source  "*mirror: parameter well = 'source' needs an isolated well*"
+    pair_gate_drain     "*diffpair: parameters gates and drains both name net da"
+    pair_tail_gate      "*diffpair: parameters gates and tail both name net ga"
+    tgate_edge_wn       "*tgate: parameter wn = '0.415' is below 0.42 um"
+}
+
+# ==============================================================================
+# Body nets and row heights
+# ==============================================================================
+
+harness::test "an nfet mirror on a source above ground keeps its ring on vss" {
+    lassign [dict get $lines mirror_substrate] code empty result
+    expr {[dict get $result terminals ring net] eq "vss" && [dict get $result terminals vs1 net] eq "vs1"}
+}
+harness::test "an nfet mirror on vss straps its ring to the source" {
+    lassign [dict get $lines mirror_good] code empty result
+    expr {[dict get $result terminals ring net] eq "vss"}
+}
+
+# The track base follows the wider of the two rows, so swapping the widths
+# keeps the cell height.
+harness::test "tgate is as tall with the n width above the p width as below it" {
+    lassign [dict get $lines tgate_n_wider] code empty wider_n
+    lassign [dict get $lines tgate_p_wider] code empty wider_p
+    lassign [dict get $wider_n bbox] -> y1 -> y2
+    lassign [dict get $wider_p bbox] -> v1 -> v2
+    set track [lindex [dict get $wider_n terminals a box] 1]
+    expr {abs(($y2 - $y1) - ($v2 - $v1)) < 1e-6 && $track > 2.0}
 }
 
 # ==============================================================================

@@ -15,6 +15,8 @@ set cases [list \
     caparray_edge_w        [list w 1.995 l 10 counts {1 4} {*}$nets] \
     caparray_bottom_count  [list w 10 l 10 counts {1 4} tops {ta tb} bottoms {ba}] \
     caparray_repeated_net  [list w 10 l 10 counts {1 4} {*}$nets shield ta] \
+    caparray_same_tops     [list w 10 l 10 counts {1 4} tops {ta ta} bottoms {ba bb}] \
+    caparray_at_limit      [list w 2 l 2 counts {1 4} {*}$nets] \
 ]
 
 drc off

@@ -40,6 +40,26 @@ set cases [list \
     tgate_edge_lp       [list tgate wn 1 ln 0.15 wp 2 lp 0.145 fingers 2] \
     pair_edge_w         [list diffpair type $pfet w 0.415 l 0.5 fingers 4] \
     tgate_same_nets     [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2 a x b x] \
+    mirror_ring_edge    [list mirror type $nfet w 2 l 1 ratio {1 4} ring 0.285] \
+    mirror_ring_at      [list mirror type $nfet w 2 l 1 ratio {1 4} ring 0.29] \
+    pair_ring_narrow    [list diffpair type $pfet w 1 l 0.5 fingers 4 ring 0.2] \
+    tgate_ring_edge     [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2 ring 0.285] \
+    ring_edge_width     [list ring kind p box {0 0 2 2} net vss width 0.285] \
+    ring_at_width       [list ring kind p box {0 0 2 2} net vss width 0.29] \
+    ring_edge_box       [list ring kind p box {1 1 1.405 3} net vss] \
+    ring_at_box         [list ring kind p box {1 1 1.41 3} net vss] \
+    mirror_same_drains  [list mirror type $nfet w 2 l 1 ratio {1 1} drains {d d}] \
+    mirror_drain_source [list mirror type $nfet w 2 l 1 ratio {1 1} drains {vss da} source vss] \
+    mirror_gate_drain   [list mirror type $nfet w 2 l 1 ratio {1 1} gate da drains {da db}] \
+    mirror_drain_supply [list mirror type $nfet w 2 l 1 ratio {1 1} drains {vss db} source vs1] \
+    mirror_digit_net    [list mirror type $nfet w 2 l 1 ratio {1 4} gate 1x] \
+    mirror_nfet_source  [list mirror type $nfet w 2 l 1 ratio {1 4} well source] \
+    mirror_substrate    [list mirror type $nfet w 2 l 1 ratio {1 4} source vs1] \
+    pair_gate_drain     [list diffpair type $pfet w 1 l 0.5 fingers 4 gates {da db} drains {da db}] \
+    pair_tail_gate      [list diffpair type $pfet w 1 l 0.5 fingers 4 tail ga] \
+    tgate_n_wider       [list tgate wn 2 ln 0.15 wp 1 lp 0.15 fingers 2] \
+    tgate_p_wider       [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2] \
+    tgate_edge_wn       [list tgate wn 0.415 ln 0.15 wp 2 lp 0.15 fingers 2] \
 ]
 
 drc off

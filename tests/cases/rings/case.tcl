@@ -6,7 +6,6 @@ package require wigsettle
 namespace eval case {
     variable nfet sky130_fd_pr__nfet_01v8
     variable pfet sky130_fd_pr__pfet_01v8
-    variable gap  0.34
 }
 
 proc case::start {name} {
@@ -28,13 +27,10 @@ proc case::transistor {gate diff x w l} {
     wigsettle::paint poly $x $w [expr {$x + $l}] [expr {$w + 0.13}]
 }
 
-# Ring clear of the box by the samples' gap; returns inner and outer boxes.
+# Ring at the generators' clearance; returns inner and outer boxes.
 proc case::ring {kind box} {
-    variable gap
-    lassign $box x1 y1 x2 y2
-    set inner [list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]]
-    set guard [wigsettle::ring kind $kind box $inner net [expr {$kind eq "p" ? "vss" : "vdd"}]]
-    return [dict create inner [lmap value $inner {wigsettle::snap $value}] outer [dict get $guard bbox]]
+    set guard [wigsettle::guard $kind $box 0.34 [expr {$kind eq "p" ? "vss" : "vdd"}]]
+    return [dict create inner [dict get $guard inner] outer [dict get $guard bbox]]
 }
 
 proc case::erase {layers x1 y1 x2 y2} {
