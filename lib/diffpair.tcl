@@ -17,6 +17,8 @@ proc wigsettle::diffpair_order {rows columns} {
 }
 
 proc wigsettle::diffpair {args} {
+    variable tap_clear
+    variable tap_width
     set p [parameters diffpair {
         {type    device  -}
         {w       length  -}
@@ -64,8 +66,11 @@ proc wigsettle::diffpair {args} {
     }
     lappend lines [lindex $lines 0]
 
+    set taps [diffpair_taps_needed $type $w $l [llength $plain] $ring [llength $tracks]]
+    set space [expr {$taps ? 2 * $tap_clear + $tap_width : 0.30}]
     set y 0.0
     set placed {}
+    set strips {}
     foreach line $lines {
         lassign $line nets gates_of tracks_of
         set drawn [at 0 $y {
@@ -73,13 +78,19 @@ proc wigsettle::diffpair {args} {
         }]
         lappend placed $drawn
         lassign [dict get $drawn bbox] x1 y1 x2 y2
-        set y [expr {$y + ($y2 - $y1) + 0.30}]
+        lappend strips [expr {$y2 + $space / 2.0}]
+        set y [expr {$y + ($y2 - $y1) + $space}]
     }
     set joined [diffpair_join $placed $tail $tracks]
 
-    # guard ring
+    # guard ring, with tap strips between the rows of a wide pair
     set guard [guard [ring_kind $type] [dict get $joined box] $ring $body]
     set inner [dict get $guard inner]
+    if {$taps} {
+        foreach strip [lrange $strips 0 end-1] {
+            tap_strip [ring_kind $type] [lindex $inner 0] [lindex $inner 2] $strip
+        }
+    }
 
     set terminals [dict create $tail [dict get [lindex $placed 0] terminals $tail]]
     foreach net [concat $gates $drains] {
@@ -91,6 +102,25 @@ proc wigsettle::diffpair {args} {
     }
     dict set terminals ring [dict get $guard terminals bottom]
     return [dict create terminals $terminals bbox [dict get $guard bbox] grid $grid]
+}
+
+# A pair wider than the side rings reach gets tap strips between its rows.
+# The span between the side rings is estimated before drawing from the row
+# width, both joins and the ring, with room for two more join verticals.
+proc wigsettle::diffpair_taps_needed {type w l fingers ring tracks} {
+    variable ring_gap
+    variable tap_reach
+    set pitch [expr {$l + [rule licon.size] + 2 * [rule licon.gate]}]
+    set diffend [expr {[rule licon.size] / 2.0 + [rule licon.diff.dir]}]
+    set joins [expr {0.65 + 0.5 * ($tracks + 3)}]
+    set span [expr {$fingers * $pitch + 2 * $diffend + $joins + 2 * ($ring_gap + $ring)}]
+    if {$span / 2.0 <= $tap_reach} {
+        return 0
+    }
+    if {$w / 2.0 + 2.0 > $tap_reach} {
+        error "wigsettle diffpair: parameter w = '$w' is too wide for the tap strips between rows to reach the middle of a row"
+    }
+    return 1
 }
 
 # Tail buses joined on the left, like tracks of every row joined on the right

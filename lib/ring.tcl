@@ -8,6 +8,12 @@ namespace eval wigsettle {
     variable ring_gap 0.34
     # contact strips stop this far from each inner corner
     variable ring_corner 0.12
+    # Latch-up reach of a tap contact, kept 1 um inside the 15 um of LU.2 and
+    # LU.3, because Magic grows the reach in steps that end at 14.915 um.
+    variable tap_reach 14.0
+    # tap strip between rows and its clearance to them
+    variable tap_width 0.34
+    variable tap_clear 0.20
 }
 
 # Least ring width: one tap contact with its enclosure on both sides
@@ -34,6 +40,19 @@ proc wigsettle::guard {kind box width net} {
     set drawn [ring kind $kind box $inner width $width net $net]
     dict set drawn inner [lmap value $inner {snap $value}]
     return $drawn
+}
+
+# Contacted tap strip across a ring from x1 to x2, centred on y. Its tap and
+# li join the ring's sides; its contacts stop short of them, as the ring's do.
+proc wigsettle::tap_strip {kind x1 x2 y} {
+    variable tap_width
+    variable ring_corner
+    set tap [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set half [expr {[rule licon.size] / 2.0}]
+    paint $tap $x1 [expr {$y - $tap_width / 2.0}] $x2 [expr {$y + $tap_width / 2.0}]
+    paint locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    paint $contact [expr {$x1 + $ring_corner}] [expr {$y - $half}] [expr {$x2 - $ring_corner}] [expr {$y + $half}]
 }
 
 proc wigsettle::grown {rect margin} {

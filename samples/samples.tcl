@@ -20,6 +20,10 @@ namespace eval samples {
             diffpair type sky130_fd_pr__pfet_01v8 w 2.5 l 0.5 fingers 16 rows 4
                      tail tail gates {ga gb} drains {da db} well source
         }
+        pair_p212 {
+            diffpair type sky130_fd_pr__pfet_01v8 w 6.0 l 1.0 fingers 24 rows 2
+                     tail tail gates {ga gb} drains {da db} well source
+        }
         pair_p22 {
             diffpair type sky130_fd_pr__pfet_01v8 w 1.0 l 0.15 fingers 4 rows 2
                      tail tail gates {ga gb} drains {da db} well supply supply vdd

@@ -58,6 +58,36 @@ harness::test "unit nets put each drain between its fingers and dummies on the t
 }
 
 # ==============================================================================
+# Tap strips
+# ==============================================================================
+
+# 26 fingers a row with four tracks and a 0.34 um ring span 26 l + 13.08 um
+# between the side rings, so strips start above l = 0.5738 um.
+set pfet sky130_fd_pr__pfet_01v8
+harness::test "a pair whose middle the side rings reach gets no tap strips" {
+    expr {![wigsettle::diffpair_taps_needed $pfet 6.0 0.57 26 0.34 4]}
+}
+harness::test "a pair just wider than the side rings reach gets tap strips" {
+    expr {[wigsettle::diffpair_taps_needed $pfet 6.0 0.575 26 0.34 4]}
+}
+harness::test "the pair_p44 size gets no tap strips" {
+    expr {![wigsettle::diffpair_taps_needed $pfet 2.5 0.5 10 0.34 4]}
+}
+harness::test "the pair_p212 size gets tap strips" {
+    expr {[wigsettle::diffpair_taps_needed $pfet 6.0 1.0 26 0.34 4]}
+}
+harness::test "a wider ring moves the side rings out and brings the strips in" {
+    expr {[wigsettle::diffpair_taps_needed $pfet 6.0 0.57 26 0.5 4]}
+}
+harness::test "rows as wide as the strips reach are drawn" {
+    expr {[wigsettle::diffpair_taps_needed $pfet 24.0 1.0 26 0.34 4]}
+}
+harness::test_error "rows wider than the strips reach are refused" \
+    "*diffpair: parameter w = '24.01' is too wide*" {
+    wigsettle::diffpair_taps_needed $pfet 24.01 1.0 26 0.34 4
+}
+
+# ==============================================================================
 # Bad input
 # ==============================================================================
 
