@@ -65,12 +65,12 @@ The repository is laid out as follows.
 
 ## 4 Generators
 
-Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. The generators and their sample cells are listed below.
+Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. Sizes are checked against the least width and length of each device in the device table of `lib/wigsettle.tcl`, rings against the least ring width of 0.29 um, and the nets of a call must differ. Every guard ring is drawn by `wigsettle::guard`, 0.34 um clear of what it encloses. The generators and their sample cells are listed below.
 
 | generator | layout | sample cells |
 |---|---|---|
-| `mirror` | one row of two-finger units, ABBA for 1:1 and spread evenly for other ratios, shared source bus, dummy at each end, guard ring on the source | `mirror_n14`, `mirror_p11` |
-| `diffpair` | rows of two-finger units, ABBA over BAAB, a dummy row above and below and a dummy finger at each row end, tail bus, guard ring with the well tied to the tail or to a supply | `pair_p44`, `pair_p22`, `pair_n24` |
+| `mirror` | one row of two-finger units, ABBA for 1:1 and spread evenly for other ratios, shared source bus, dummy at each end, guard ring on the body net (a pfet's well on its source or a supply, an nfet's ring on the substrate net `vss`) | `mirror_n14`, `mirror_n12`, `mirror_p11` |
+| `diffpair` | rows of two-finger units, ABBA over BAAB, a dummy row above and below and a dummy finger at each row end, tail bus, guard ring with the well tied to the tail or to a supply, tap strips between the rows where the pair is wider than the side rings reach (LU.2, LU.3) | `pair_p44`, `pair_p212`, `pair_p22`, `pair_n24` |
 | `caparray` | common-centroid grid of `cap_mim_m3_1` units with a dummy ring, bottom plates on metal3, top plates on metal4, equal stubs per unit, shield lines between the leads of different capacitors | `caps_14`, `caps_142` |
 | `tgate` | nfet and pfet rows in their own rings with shared metal2 tracks, each ending in a dummy of half the switch on the `b` side, drain and source shorted, gate on the opposite clock | `tgate_small`, `tgate_large` |
 | `ring` | closed p+ tap ring in the substrate or n+ tap ring in an n-well, local interconnect and metal1 over its whole length | `ring_p_small`, `ring_p_large`, `ring_n_small`, `ring_n_large` |
