@@ -94,10 +94,10 @@ harness::test_error "rows wider than the strips reach are refused" \
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 54}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 55}
 }
 foreach name {mirror_good pair_good tgate_good mirror_ring_at ring_at_width ring_at_box
-              mirror_substrate tgate_n_wider tgate_p_wider} {
+              mirror_substrate mirror_well_supply tgate_n_wider tgate_p_wider} {
     harness::test "a good call draws ($name)" {
         lassign [dict get $lines $name] code empty message
         expr {$code == 0 && $empty == 0}
@@ -160,7 +160,11 @@ harness::test "an nfet mirror on a source above ground keeps its ring on vss" {
     lassign [dict get $lines mirror_substrate] code empty result
     expr {[dict get $result terminals ring net] eq "vss" && [dict get $result terminals vs1 net] eq "vs1"}
 }
-harness::test "an nfet mirror on vss straps its ring to the source" {
+harness::test "a pfet mirror with its well on the supply rings it on vdd" {
+    lassign [dict get $lines mirror_well_supply] code empty result
+    expr {[dict get $result terminals ring net] eq "vdd" && [dict get $result terminals vs1 net] eq "vs1"}
+}
+harness::test "an nfet mirror on vss has its ring on vss" {
     lassign [dict get $lines mirror_good] code empty result
     expr {[dict get $result terminals ring net] eq "vss"}
 }

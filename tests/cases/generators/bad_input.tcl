@@ -55,6 +55,7 @@ set cases [list \
     mirror_digit_net    [list mirror type $nfet w 2 l 1 ratio {1 4} gate 1x] \
     mirror_nfet_source  [list mirror type $nfet w 2 l 1 ratio {1 4} well source] \
     mirror_substrate    [list mirror type $nfet w 2 l 1 ratio {1 4} source vs1] \
+    mirror_well_supply  [list mirror type $pfet w 2 l 1 ratio {1 1} source vs1 well supply] \
     pair_gate_drain     [list diffpair type $pfet w 1 l 0.5 fingers 4 gates {da db} drains {da db}] \
     pair_tail_gate      [list diffpair type $pfet w 1 l 0.5 fingers 4 tail ga] \
     tgate_n_wider       [list tgate wn 2 ln 0.15 wp 1 lp 0.15 fingers 2] \
