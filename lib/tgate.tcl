@@ -36,7 +36,7 @@ proc wigsettle::tgate {args} {
     }
     set dummy [expr {$fingers / 2}]
     lappend columns {*}[lrepeat $dummy $b]
-    set tracks [list $a $b $clk $clkb]
+    set tracks [list $b $a $clk $clkb]
     set base [expr {max($wn, $wp) + 0.80}]
     set gap 0.34
 

@@ -57,7 +57,7 @@ The repository is laid out as follows.
 | `lib/` | generators and the rules table (`rules.tcl`) |
 | `model/` | settling model (`settle.tcl`) and its case runner (`cases.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`), the model's ideal integrator (`model/`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
 | `tools/` | Magic batch wrapper, ring check, model case runner, benchmarks |
 | `tests/` | test runner, cases, fault patches |
