@@ -177,7 +177,85 @@ the design as it stands.
        over the clock period is taken at each pad voltage. Listed as
        ``mux:spec:ron_clocked``.
 
-4 Left open
+4 Generator repairs
+===================
+
+The landed generators were probed with other legal parameters and their
+extracted layouts were measured. The faults found are listed below with the
+repair and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G1
+     - PAIR_WIRING
+   * - G2
+     - TGATE_TRACKS
+   * - G3
+     - ``diffpair`` had no tap but its ring, so a ring enclosing more than
+       about 30 x 30 um broke the latch-up rules. Magic's full DRC gave
+       6 x LU.3 for ``diffpair type sky130_fd_pr__pfet_01v8 w 6.0 l 1.0
+       fingers 24 rows 2 well source``, 14 x LU.3 for ``w 8.0 l 2.0
+       fingers 16`` (22 with ``well supply dummies 3``) and 14 x LU.2 for
+       the nfet of that size.
+     - breaks DRC
+     - A pair whose middle the side rings do not reach within 14 um gets a
+       contacted tap strip between every two rows, joined to the ring's
+       tap and local interconnect. Rows wider than the strips reach are
+       refused before drawing.
+     - Sample ``pair_p212`` (the first call above) passes DRC and LVS in
+       the ``signoff run`` of signoff/primitives.toml. Magic's full DRC of
+       all four calls above gave no error after the fix (scratch run).
+       tests/test_generators.tcl holds the strip decision just below and
+       just above its limit.
+   * - G4
+     - ``mirror type sky130_fd_pr__nfet_01v8 ... source vs1`` tied the p+
+       ring, and so the substrate, to ``vs1``. Its own LVS could not show
+       it, and on a chip ``vs1`` would be shorted to ground.
+     - wrong circuit
+     - ``mirror`` takes ``well`` and ``supply`` as ``diffpair`` does. An
+       nfet ring is on the substrate net (default ``vss``) and is strapped
+       to the source bus only when the source is that net. ``well source``
+       on an nfet is refused.
+     - Sample ``mirror_n12`` (source ``vs1``, bodies on ``vss`` in its
+       schematic) passes LVS in the ``signoff run`` of
+       signoff/primitives.toml. tests/test_generators.tcl checks the ring
+       net of an nfet mirror on ``vs1`` and of a pfet mirror with its well
+       on the supply.
+   * - G5
+     - ``mirror ... ring 0.2`` (and the same in ``diffpair`` and ``tgate``)
+       failed after drawing had started and named the inner call's
+       ``width``. Repeated nets were drawn silently (``mirror drains {d
+       d}``, ``mirror drains {vss da} source vss``, ``diffpair gates {da
+       db} drains {da db}``).
+     - wrong layout
+     - Ring widths are a parameter check of their own, and every generator
+       checks sizes, ring width and distinct nets before it draws.
+     - tests/test_generators.tcl and tests/test_caparray.tcl: ring width
+       0.285 um and ring box 0.405 um refused, 0.29 um and 0.41 um drawn,
+       pair width 0.415 um refused, capacitor unit 2.0 um drawn, ``tgate``
+       drawn with the n width above and below the p width at the same
+       height, a net named ``1x`` refused, each repeated net refused, and
+       every refused call leaves the cell empty.
+   * - G6
+     - The 0.34 um clearance of a ring around a box was written five times,
+       and the least finger width and length were chosen by the first
+       letter of the parameter name.
+     - maintenance
+     - One procedure, ``wigsettle::guard``, draws every guard ring at the
+       clearance. Least width and length are data of each device in the
+       device table of lib/wigsettle.tcl, the MIM unit included.
+     - Every sample was drawn again and its .mag file compared with the
+       one drawn before the change: all thirteen were the same but for
+       time stamps. The ring test cases draw through the same procedure.
+
+5 Left open
 ===========
 
 Start-up of the bias loop at each corner and the first clock cycles after

@@ -42,6 +42,22 @@ proc wigsettle::fingers {generator type w l columns gates bus style tracks {base
         }
     }
 
+    # A split gate's contact pad sits over a column, so a gate track below a
+    # column track would short the two.
+    if {$style eq "split"} {
+        set highest -1
+        foreach net $columns {
+            if {$net ne $bus} {
+                set highest [expr {max($highest, [lsearch -exact $tracks $net])}]
+            }
+        }
+        foreach net $gates {
+            if {$net ne $bus && [lsearch -exact $tracks $net] < $highest} {
+                error "wigsettle $generator: gate track $net lies below a source or drain track"
+            }
+        }
+    }
+
     set diff    [device $type diff]
     set gatel   [device $type gate]
     set contact [device $type contact]

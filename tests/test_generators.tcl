@@ -94,7 +94,7 @@ harness::test_error "rows wider than the strips reach are refused" \
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 55}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 56}
 }
 foreach name {mirror_good pair_good tgate_good mirror_ring_at ring_at_width ring_at_box
               mirror_substrate mirror_well_supply tgate_n_wider tgate_p_wider} {
@@ -150,6 +150,7 @@ harness::expect_stops $lines {
     pair_gate_drain     "*diffpair: parameters gates and drains both name net da"
     pair_tail_gate      "*diffpair: parameters gates and tail both name net ga"
     tgate_edge_wn       "*tgate: parameter wn = '0.415' is below 0.42 um"
+    fingers_gate_low    "*case: gate track ga lies below a source or drain track"
 }
 
 # ==============================================================================

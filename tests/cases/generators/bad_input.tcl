@@ -63,6 +63,9 @@ set cases [list \
     tgate_edge_wn       [list tgate wn 0.415 ln 0.15 wp 2 lp 0.15 fingers 2] \
 ]
 
+# gate track below a drain track, called on the row procedure directly
+lappend cases fingers_gate_low [list fingers case $nfet 1 0.15 {s da s} {ga ga} s split {ga da}]
+
 drc off
 foreach {name call} $cases {
     load bad_$name -silent
