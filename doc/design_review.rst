@@ -196,7 +196,23 @@ repair and the test or run that covers each.
    * - G1
      - PAIR_WIRING
    * - G2
-     - TGATE_TRACKS
+     - ``tgate`` ran the ``b`` track next to ``clk`` (0.74 fF against
+       0.16 fF to ``clkb`` in ``tgate_small``, 1.39 against 0.50 fF in
+       ``tgate_large``), so the drawn cell left up to 1.55 fC on a 0.5 pF
+       load at tt, more than the devices with no dummy at mid-rail.
+     - costs margin
+     - The tracks run ``b a clk clkb``, so ``b`` sees both clocks alike
+       (0.151 against 0.145 fF, and 0.494 against 0.479 fF). ``fingers``
+       refuses a gate track below a source or drain track, which would
+       short a gate pad to a column.
+     - Bench ``tgate`` and row ``q_inj`` of signoff/primitives.toml
+       (doc/tgate_bench.md): 0.157 fC at tt and 0.085 fC at ss_cold_low.
+       At ff_hot_high and ff_hot_low ``tgate_large`` leaves 0.300 and
+       0.389 fC against 0.25 fC, as its schematic does, because less than
+       half the channel charge reaches ``b`` in the 100 ps edge while the
+       half-size dummy takes back a full half. Listed as
+       ``primitives:spec:q_inj``. The gate-track check is a case of
+       tests/test_generators.tcl.
    * - G3
      - ``diffpair`` had no tap but its ring, so a ring enclosing more than
        about 30 x 30 um broke the latch-up rules. Magic's full DRC gave
