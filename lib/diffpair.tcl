@@ -57,11 +57,16 @@ proc wigsettle::diffpair {args} {
     set tracks [concat $drains $gates]
 
     # rows of units between a dummy row below and above
+    # Odd rows swap A and B in their tracks as in their units, so that each net
+    # meets the same neighbours as its twin. Drain tracks must stay below gate
+    # tracks, because a gate's contact pad sits over its own drain column.
     set grid [diffpair_order $rows $columns]
+    set swapped [concat [lreverse $drains] [lreverse $gates]]
     set plain [lrepeat [expr {2 * $dummies + 2 * $columns}] $tail]
     set lines [list [list [concat $plain [list $tail]] $plain {}]]
-    foreach order $grid {
-        lappend lines [concat [unit_nets $order $dummies $gates $tail $drains] [list $tracks]]
+    foreach order $grid row [lsearch -all $grid *] {
+        set stack [expr {$row % 2 ? $swapped : $tracks}]
+        lappend lines [concat [unit_nets $order $dummies $gates $tail $drains] [list $stack]]
     }
     lappend lines [lindex $lines 0]
 
@@ -97,6 +102,10 @@ proc wigsettle::diffpair {args} {
 }
 
 # Tail buses joined on the left, like tracks of every row joined on the right
+# The right-hand verticals run tail, gate A, drain A, drain B, gate B, tail, so
+# that the two sides have mirrored neighbours. Every track crosses every
+# vertical, and the verticals run one pitch past the outer tracks, so that no
+# net gets a crossing or a line end that its twin lacks.
 proc wigsettle::diffpair_join {placed tail tracks} {
     set joined [dict create]
     lassign [dict get [lindex $placed 0] bbox] x1 y1 x2 y2
@@ -104,34 +113,54 @@ proc wigsettle::diffpair_join {placed tail tracks} {
     set xa [expr {$x1 + 0.015}]
     set xb [expr {$x2 - 0.015}]
 
+    # tail on the left
+    # Each bus carries a metal2 strap, which shields a row's top track from the
+    # metal2 tracks of the row above.
     set left [expr {$xa - 0.50}]
     set buses {}
     foreach drawn $placed {
         lassign [dict get $drawn terminals $tail box] bx1 by1 bx2 by2
         paint metal1 [expr {$left - 0.13}] $by1 $bx1 $by2
+        paint metal2 $bx1 $by1 $bx2 $by2
+        foreach x [list [expr {$bx1 + 0.16}] [expr {$bx2 - 0.16}]] {
+            via1_at $x [expr {($by1 + $by2) / 2.0}]
+        }
         lappend buses $by1 $by2
     }
     set buses [lsort -real $buses]
     paint metal1 [expr {$left - 0.13}] [lindex $buses 0] [expr {$left + 0.13}] [lindex $buses end]
 
-    foreach net $tracks index [lsearch -all $tracks *] {
-        set x [expr {$xb + 0.50 + $index * 0.50}]
-        set levels {}
-        foreach drawn $placed {
-            if {![dict exists $drawn levels $net]} {
-                continue
-            }
-            set ty [dict get $drawn levels $net]
-            paint metal2 $xb [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
-            via1_at $x $ty
+    # tracks on the right
+    lassign $tracks drain_a drain_b gate_a gate_b
+    set verticals [list $tail $gate_a $drain_a $drain_b $gate_b $tail]
+    set right [expr {$xb + 0.50 + ([llength $verticals] - 1) * 0.50 + 0.13}]
+    set levels {}
+    foreach drawn $placed {
+        dict for {net ty} [dict get $drawn levels] {
+            paint metal2 $xb [expr {$ty - 0.13}] $right [expr {$ty + 0.13}]
+            via1_at [expr {$xb + 0.50 + [lsearch $verticals $net] * 0.50}] $ty
             lappend levels $ty
         }
-        set levels [lsort -real $levels]
-        set rect [paint metal1 [expr {$x - 0.13}] [expr {[lindex $levels 0] - 0.16}] \
-            [expr {$x + 0.13}] [expr {[lindex $levels end] + 0.16}]]
-        dict set joined $net [terminal $net metal1 $rect]
     }
-    set right [expr {$xb + 0.50 + ([llength $tracks] - 1) * 0.50 + 0.16}]
+
+    # gate and drain verticals
+    set levels [lsort -real $levels]
+    set low  [expr {[lindex $levels 0] - 0.50 - 0.16}]
+    set high [expr {[lindex $levels end] + 0.50 + 0.16}]
+    foreach net $verticals index [lsearch -all $verticals *] {
+        if {$net ne $tail} {
+            set x [expr {$xb + 0.50 + $index * 0.50}]
+            set rect [paint metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high]
+            dict set joined $net [terminal $net metal1 $rect]
+        }
+    }
+
+    # tail shields, fed from the bus of the lower dummy row
+    lassign [dict get [lindex $placed 0] terminals $tail box] bx1 by1 bx2 by2
+    paint metal1 $bx2 $by1 $right $by2
+    foreach x [list [expr {$xb + 0.50}] [expr {$right - 0.13}]] {
+        paint metal1 [expr {$x - 0.13}] $by1 [expr {$x + 0.13}] $high
+    }
     return [dict create terminals $joined box [list [expr {$left - 0.13}] $y1 $right $top]]
 }
 
