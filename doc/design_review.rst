@@ -194,7 +194,24 @@ repair and the test or run that covers each.
      - Fix
      - Covering test or run
    * - G1
-     - PAIR_WIRING
+     - ``diffpair`` stacked the tracks of every row as ``da db ga gb``,
+       with the verticals of the join in the same order. In ``pair_p44``
+       the extracted coupling from gate A to drain B was 5.44 fF against
+       0.88 fF from gate B to drain A, and gate to tail 7.43 fF against
+       11.45 fF. The devices were common centroid and the wiring was not.
+     - costs offset
+     - Odd rows stack ``db da gb ga``, the swap of even rows as their units
+       are. The join runs ``tail ga da db gb tail``, every track crosses
+       every vertical, and the gate and drain verticals have one height.
+       Each tail bus carries a metal2 strap that shields a row's top track
+       from the row above.
+     - Bench ``pair`` prints the four coupling pairs from AC currents on
+       the extracted ``pair_p44``, and row ``pair_wiring`` of
+       signoff/primitives.toml holds their greatest imbalance to 5 %: 144 %
+       before, at most 0.64 % after (doc/pair_bench.md, Section 6). The
+       ga-db coupling from the bench equals the one capacitor between
+       those nets in the extracted netlist. ``pair_offset`` is unchanged
+       at 5.732 and -4.565 mV.
    * - G2
      - ``tgate`` ran the ``b`` track next to ``clk`` (0.74 fF against
        0.16 fF to ``clkb`` in ``tgate_small``, 1.39 against 0.50 fF in
@@ -269,7 +286,8 @@ repair and the test or run that covers each.
        device table of lib/wigsettle.tcl, the MIM unit included.
      - Every sample was drawn again and its .mag file compared with the
        one drawn before the change: all thirteen were the same but for
-       time stamps. The ring test cases draw through the same procedure.
+       time stamps (before G1 to G3 changed the pairs and the tgate). The
+       ring test cases draw through the same procedure.
 
 5 Left open
 ===========
