@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors study-summing-node clean
+        model-errors study-summing-node study-clamp clean
 
 all: layouts
 
@@ -107,6 +107,17 @@ study-summing-node:
 	    fi; \
 	done
 	@cat $(SUMMING_NODE)/summing_node.figures $(SUMMING_NODE)/summing_node_tt.figures
+
+# Pad clamp currents on the kit's libs.tech/ngspice library
+CLAMP := $(BUILD)/study/clamp
+
+study-clamp:
+	@mkdir -p $(CLAMP)
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(CLAMP)/.spiceinit
+	@cd $(CLAMP) && ngspice -b $(CURDIR)/benches/study/clamp_diode.sp > run.out 2>&1 || { tail -20 run.out; exit 1; }
+	@if grep -qi '^error' $(CLAMP)/run.out || ! grep -E '^[a-z0-9_]+ = ' $(CLAMP)/run.out; then \
+	    tail -20 $(CLAMP)/run.out; exit 1; \
+	fi
 
 clean:
 	rm -rf $(BUILD)

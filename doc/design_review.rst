@@ -108,26 +108,59 @@ by the row of signoff/pending that lists it.
        has no cell drawn yet and runs only the model fault, whose re-run of
        the nine model cases takes a few seconds (``make bench-model`` puts one
        ngspice run of a case at 0.13 s).
+   * - R10
+     - A ``diode_pd2nw_05v5`` clamp at a pad, forward-biased by 0.18 V when a
+       1.8 V pad meets a 1.62 V supply, carries 100 nA for 50 um2 and 45 um
+       (8.9 nA for 1 um2 and 4 um) at ff, 125 C, and leaks 2.2 nA reversed
+       by 1.98 V, against the 5 nA leakage row. The review had first set it
+       aside on a unit slip (Section 2).
+     - blocks leakage
+     - The clamps are kept small, and the upper clamp's n-well is tied to a
+       rail that is never below a pad (the mux's boosted rail, or the larger
+       of ``vdd`` and the pads), so it stays reversed over the whole input
+       range. Its current is read through a series sense resistor, because
+       the combined library's copy of the diode gives wrong branch currents.
+     - Not built yet: the mux study and the ``leak`` bench
+       (``build:study:mux``, ``build:cell:mux4``).
 
-2 Finding not accepted
-======================
+2 Unit check of instance parameters
+===================================
 
-One finding was checked during the review and not accepted. It was not rerun
-here.
+The kit's libraries set ``scale=1u``, so a diode's ``area`` and ``perim``
+are in um2 and um and a device's ``w`` and ``l`` in um. The review's clamp
+check gave ``area=4e-12 perim=8e-6``, which the scale shrank by another
+1e12, so only gmin current was left and the finding was wrongly set aside.
+It is R10 of Section 1 now. ``make study-clamp`` repeats the clamp at ff,
+125 C with the kit's ``libs.tech/ngspice`` library in an operating point,
+each diode between two voltage sources (benches/study/clamp_diode.sp). It
+gave the currents below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 35 25
+   :widths: 35 30 35
 
-   * - Finding
-     - Check made in the review
-     - Result
-   * - A 4 um2 ``diode_pd2nw_05v5`` clamp forward-biased by 0.18 V (pad at
-       1.8 V, supply 1.62 V, ff, 125 C) draws 17.8 nA and breaks the leakage
-       row.
-     - ngspice with ``area=4e-12 perim=8e-6``. The reported case had left
-       ``perim`` at its default of 1 m.
-     - 2.0 pA, so the row is not blocked by the clamp.
+   * - Diode and bias
+     - ``area``, ``perim``
+     - Current
+   * - forward 0.18 V (pad 1.8 V, well 1.62 V)
+     - 50, 45
+     - 100.4 nA
+   * - reverse 1.98 V
+     - 50, 45
+     - 2.19 nA
+   * - forward 0.18 V
+     - 1, 4
+     - 8.92 nA
+   * - forward 0.18 V, the review's values
+     - 4e-12, 8e-6
+     - 1.2 fA
+
+The other figures of Section 1 that rest on instance parameters were read
+again for the same slip. R1 and R8 come from MOS widths and lengths, given
+in um. R6 is a capacitance ratio with no instance parameter. R2 (the spread
+of a constant-gm bias on ``res_xhigh_po``) came from a bias run that is not
+in the project, so it was not checked here. The OTA study repeats it with the
+resistor's temperature behaviour (``build:study:ota``).
 
 3 Cases of the second review
 ============================

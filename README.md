@@ -12,7 +12,7 @@ The project needs the tools below on PATH. `.ci/run` installs the Debian package
 | Magic 8.3 | generators, ring check, extraction | chip machine, or Debian `magic` |
 | Netgen | LVS, driven by `signoff` | chip machine, or Debian `netgen-lvs` |
 | ngspice | benches | chip machine, or Debian `ngspice` |
-| tclsh 8.6, tcllib | tests, scripts | Debian `tcl`, `tcllib` |
+| tclsh 8.6 | tests, scripts | Debian `tcl` |
 | sky130A PDK | models, rules, Magic technology | `$PDK_ROOT` (default `/opt/pdk`) |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that list holds a row.
@@ -38,6 +38,7 @@ The other targets are listed below.
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
 | `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
+| `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
 
 `signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so its rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 

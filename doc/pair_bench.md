@@ -95,7 +95,7 @@ The layout drawn by `diffpair` (sample `pair_p44`, four rows of ABBA and BAAB wi
 | nominal, four corners | `signoff sim signoff/primitives.toml pair --samples 0 -j 2` | vos_mv = 0 at every corner, vsg and tail room as in Section 2 |
 | 40 samples at tt | `signoff run signoff/primitives.toml` | mean + 3 sigma 5.732 mV, mean - 3 sigma -4.565 mV |
 
-The nominal offset of the extracted layout is zero to the printed digits, so the layout adds no systematic offset at DC. Capacitance alone cannot shift a DC balance, and the row runs without wire resistance. The 40 extracted samples give a mean of 0.583 mV and a sigma of 1.716 mV. The extracted netlist lists the fingers in another order, so the same seeds give other draws than on the schematic. That sigma is 0.93 of the hand value of Section 4, and the mean lies within two standard errors (0.29 mV) of zero. The row is met at 5.732 mV against 6 mV, close to the 5.56 mV expected from the hand calculation. After the rewiring of Section 6, `signoff run -j 2 signoff/primitives.toml` gave the same 5.732 mV and -4.565 mV, and the nominal runs the same vos_mv of 0 at every corner.
+The nominal offset of the extracted layout is zero to the printed digits. That shows no systematic offset only for what the extraction holds. The row runs with capacitance alone (parasitics "c"), and capacitance cannot shift a DC balance, so offset from source-bus or tail-bus resistance and from gradients across the array is not measured by this bench. The 40 extracted samples give a mean of 0.583 mV and a sigma of 1.716 mV. The extracted netlist lists the fingers in another order, so the same seeds give other draws than on the schematic. That sigma is 0.93 of the hand value of Section 4, and the mean lies within two standard errors (0.29 mV) of zero. The row is met at 5.732 mV against 6 mV, close to the 5.56 mV expected from the hand calculation. After the rewiring of Section 6, `signoff run -j 2 signoff/primitives.toml` gave the same 5.732 mV and -4.565 mV, and the nominal runs the same vos_mv of 0 at every corner.
 
 ## 6 Wiring balance
 
