@@ -76,9 +76,17 @@ by the row of signoff/pending that lists it.
        lines, with equal stubs per unit (sample ``caps_142``, the
        integrator's array). The ``caps`` bench of signoff/primitives.toml
        prints the extracted coupling from C1's bottom plate to the summing
-       node and from vo to C1's top plate, 97.78 aF each against 290 aF, and
-       the extracted 1:4 ratio of ``caps_14`` (row ``cap_ratio``). Not built
-       yet: ``make check-ratio`` on the integrator (``build:check:ratio``).
+       node and from vo to C1's top plate, 97.78 aF each (0.020 % of C1)
+       against 290 aF, and no row judges them. Row ``cap_ratio`` (stretch)
+       holds the systematic error of the extracted 1:4 ratio of ``caps_14``,
+       run without mismatch, so it reads -2.6e-6 % by construction. The
+       random C1/Co error is not part of the 0.05 % line. Row
+       ``cap_ratio_random`` (stretch) prints it for ``caps_142`` over 40
+       fixed-seed samples, mean - 3 sigma -0.098 % against 0.15 %, beside a
+       hand value of 0.096 % (doc/caps_bench.md, Section 6). Nothing yet
+       holds the 0.05 % line on the integrator itself: ``make
+       check-ratio`` on its extracted netlist is not built
+       (``build:check:ratio``).
    * - R7
      - A ring check that walks only the rings that exist cannot see a dropped
        ring.
