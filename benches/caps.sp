@@ -1,6 +1,6 @@
-caps_14 ratio bench
+caps_14 ratio and caps_142 coupling bench
 * ------------------------------------------------------------------------------
-* caps.sp : extracted 1:4 capacitance ratio of the MIM array
+* caps.sp : MIM array ratio and lead coupling
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8
