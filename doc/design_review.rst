@@ -115,7 +115,11 @@ by the row of signoff/pending that lists it.
        primitives configuration is complete. The integrator configuration
        has no cell drawn yet and runs only the model fault, whose re-run of
        the nine model cases takes a few seconds (``make bench-model`` puts one
-       ngspice run of a case at 0.13 s).
+       ngspice run of a case at 0.13 s). ``mirror_n14`` is the one sample
+       extracted with "rc". At equal drains its ratio error comes from the
+       source-bus resistance alone (0.089 % to 0.122 % with "rc", 0 with
+       "c"), and "rc" adds about 1.6 s to the mirror bench
+       (doc/mirror_bench.md, Section 4).
    * - R10
      - A ``diode_pd2nw_05v5`` clamp at a pad, forward-biased by 0.18 V when a
        1.8 V pad meets a 1.62 V supply, carries 100 nA for 50 um2 and 45 um
@@ -334,6 +338,11 @@ repair and the test or run that covers each.
 ===========
 
 Start-up of the bias loop at each corner and the first clock cycles after
-power-up were not worked through. Every bench starts from a supply ramp with
-no ``.nodeset`` or ``.ic`` on bias nodes, so a start-up failure fails a row.
-The mirror bench does so. The other benches are not built yet.
+power-up were not worked through, and no bench tests them yet. The mirror
+bench ramps its supply but feeds the mirror from an ideal 20 uA source, so it
+has no bias loop that could fail to start (doc/mirror_bench.md). The pair and
+caps benches feed ideal sources too, and the tgate bench holds its supply at
+DC. Start-up needs the bias cell, which is not drawn yet. Its bench and every
+bench of the OTA and the integrator must start from a supply ramp with no
+``.nodeset`` or ``.ic`` on bias nodes, so that a start-up failure fails a
+row.
