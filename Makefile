@@ -94,16 +94,20 @@ SUMMING_NODE := $(BUILD)/study/summing_node
 
 study-summing-node:
 	@for deck in summing_node summing_node_tt; do \
+	    rm -rf $(SUMMING_NODE)/$$deck $(SUMMING_NODE)/$$deck.figures; \
 	    mkdir -p $(SUMMING_NODE)/$$deck; \
 	    printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(SUMMING_NODE)/$$deck/.spiceinit; \
 	done
 	@for deck in summing_node summing_node_tt; do \
-	    ( cd $(SUMMING_NODE)/$$deck && ngspice -b $(CURDIR)/benches/study/$$deck.sp > run.out 2>&1 ) & \
+	    ( cd $(SUMMING_NODE)/$$deck && ngspice -b $(CURDIR)/benches/study/$$deck.sp > run.out 2>&1; echo $$? > status ) & \
 	done; wait
 	@for deck in summing_node summing_node_tt; do \
-	    if grep -qi '^error' $(SUMMING_NODE)/$$deck/run.out \
-	        || ! grep -E '^[a-z0-9_]+ = ' $(SUMMING_NODE)/$$deck/run.out > $(SUMMING_NODE)/$$deck.figures; then \
-	        tail -20 $(SUMMING_NODE)/$$deck/run.out; exit 1; \
+	    folder=$(SUMMING_NODE)/$$deck; \
+	    if [ "$$(cat $$folder/status)" != 0 ] || grep -qi 'error' $$folder/run.out \
+	        || ! grep -qx 'end of figures' $$folder/run.out \
+	        || grep -qiE '^[a-z0-9_]+ = .*(nan|inf)' $$folder/run.out \
+	        || ! grep -E '^[a-z0-9_]+ = ' $$folder/run.out > $$folder.figures; then \
+	        tail -20 $$folder/run.out; echo "study-summing-node: $$deck failed"; exit 1; \
 	    fi; \
 	done
 	@cat $(SUMMING_NODE)/summing_node.figures $(SUMMING_NODE)/summing_node_tt.figures

@@ -10,10 +10,10 @@ summing node charge through the off S4 and S5, ff 125 C
 .control
 set num_threads=1
 set rndseed=1
-set corner    = ff125
-set labels    = ( vdd1v98 vdd1v62 vdd1v98_per_phase )
-set supplies  = ( 1.98    1.62    1.98 )
-set per_phase = ( 0       0       1 )
+set corner   = ff125
+set labels   = ( vdd1v98 vdd1v62 )
+set supplies = ( 1.98    1.62 )
+set bracket_1fc
 .endc
 
 .include summing_node.cir

@@ -10,10 +10,9 @@ summing node charge through the off S4 and S5, tt 27 C
 .control
 set num_threads=1
 set rndseed=1
-set corner    = tt27
-set labels    = ( vdd1v80 )
-set supplies  = ( 1.8 )
-set per_phase = ( 0 )
+set corner   = tt27
+set labels   = ( vdd1v80 )
+set supplies = ( 1.8 )
 .endc
 
 .include summing_node.cir
