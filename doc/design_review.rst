@@ -200,19 +200,25 @@ the design as it stands.
        row of its own kind under which nothing fails.
    * - 2
      - The p1 and p2 charge steps take a node near the summing node below
-       ground, where an off nfet (S4 or S5) leaks at 125 C. 1 fC lost is
-       0.2 % of a 0.5 pC step, and the settling budget has no share for it.
+       ground, where an off nfet (S4 or S5) leaks at 125 C. Both steps fall
+       in every cycle and their charges add. 1 fC lost is 0.2 % of a
+       0.5 pC step, and the settling budget had no share for it.
      - study run, settle bench not built yet
-     - Both steps were run with real nfet_01v8 switches of 1 um to 10 um
-       against a forced node at ff, 125 C (``make study-summing-node``,
-       doc/summing_node_study.md). The loss is at most 0.088 fC per step
-       with the planned return and 0.19 fC (0.038 % of a 0.5 pC step) with
-       a slower one, and grows with width to 1 fC near 50 um. vicm stays at
-       0.3 V and the off level at 0 V, and S4 and S5 stay below 50 um. The
-       eps_g budget of the plan is fully allotted, so the loss still needs a
-       share, set when the integrator is sized, and the settle bench must
-       force both steps with the real switches. Listed in the reason of the
-       ``integrator:spec:eps_g`` row.
+     - Both steps were run with real nfet_01v8 switches against a forced
+       node that returns at Io/Ceq of its own phase (Ceq,s = 1.52 pF in
+       p1, Ceq,i = 0.97 pF in p2, Io = 80 uA, gm = 0.6 mS) at ff, 125 C
+       (``make study-summing-node``, doc/summing_node_study.md). Switches
+       of 1 um fingers lose 0.170 fC per cycle at 5 um (0.034 % of a
+       0.5 pC step) and 0.339 fC at 10 um (0.068 %), and reach 1 fC per
+       cycle near 30 um. A 5 um switch drawn as one finger loses 0.244 fC
+       (0.049 %), more than the 0.04 % line for switches and lost charge.
+       vicm stays at 0.3 V and the off level at 0 V. S4 and S5 are kept at
+       5 um or less in fingers of about 1 um, which leaves 0.006 % of the
+       0.04 % line for switch resistance and the non-dominant pole. The
+       settle bench must force both steps with the drawn switches. Listed
+       in the reason of the ``integrator:spec:eps_g`` row, because
+       ``signoff`` refuses a pending row of its own kind under which
+       nothing fails.
    * - 3
      - A DC sweep of the mux never runs ``clk``, so a boosted gate is never
        boosted, and ron passes only with forced internal nodes.
