@@ -1,6 +1,6 @@
 # wigsettle-cells
 
-wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, extracted, and simulated on the extracted netlist at the locked corners.
+wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, and extracted. Six of the fifteen sample cells are also simulated on their extracted netlists at the locked corners, by the benches of `signoff/primitives.toml`: `mirror_n14`, `pair_p44`, `caps_14`, `caps_142`, `tgate_small` and `tgate_large`. The other samples are drawn, checked and extracted only.
 
 ## 1 Tools
 
@@ -58,7 +58,7 @@ The repository is laid out as follows.
 | `lib/` | generators and the rules table (`rules.tcl`) |
 | `model/` | settling model (`settle.tcl`) and its case runner (`cases.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
 | `tools/` | Magic batch wrapper, ring check, model case runner, benchmarks |
 | `tests/` | test runner, cases, fault patches |
