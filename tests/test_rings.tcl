@@ -21,8 +21,10 @@ proc failures_of {lines cell} {
 # Drawn cases
 # ==============================================================================
 
-set passing {p_ring n_ring both_kinds}
-set failing {side_gap metal_gap missing_side wrong_kind no_ring corner_touch two_devices no_well}
+set passing {p_ring n_ring both_kinds gap_at_limit contact_one_cut contact_split two_n_rings li_joined}
+set failing {side_gap metal_gap missing_side wrong_kind no_ring corner_touch two_devices no_well
+             tap_cut metal_cut no_contacts no_tap_contacts no_vias bare_side gap_past_limit
+             contact_small bare_top narrow_bare li_split island inner_ring_island}
 lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing no_device] code output
 harness::test "ring cases drawn" {
     expr {$code == 0}
@@ -56,6 +58,30 @@ harness::test "ring check says why a pfet fails outside its well" {
     expr {[llength [lsearch -all -glob [failures_of $lines no_well] "*not inside n-well*"]] > 0}
 }
 
+# reason printed for each case, as a glob on its failure lines
+set reasons {
+    tap_cut            "*: not enclosed by a closed p+ tap ring strapped in metal1"
+    metal_cut          "*: not enclosed by a closed p+ tap ring strapped in metal1"
+    no_contacts        "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    bare_side          "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    gap_past_limit     "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    contact_small      "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    bare_top           "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    narrow_bare        "*: p+ ring around it runs more than 2.000 um without a tap contact or a via"
+    no_tap_contacts    "*: p+ ring around it runs more than 2.000 um without a tap contact"
+    no_vias            "*: p+ ring around it runs more than 2.000 um without a via"
+    li_split           "*: p+ ring around it runs more than 2.000 um without a tap contact joined by li to a via"
+    island             "*: n-well under it not tied to the n+ ring around it"
+    inner_ring_island  "*: n-well under it not tied to the n+ ring around it"
+}
+foreach {name pattern} $reasons {
+    harness::test "ring check says why $name fails" {
+        lassign [check_rings [file join $folder $name.mag]] code lines
+        set found [failures_of $lines $name]
+        expr {[llength $found] > 0 && [llength [lsearch -all -glob $found $pattern]] == [llength $found]}
+    }
+}
+
 harness::test "ring check fails a cell with no device" {
     lassign [check_rings [file join $folder no_device.mag]] code lines
     expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *no_device*no MOS device*"]] == 1}
@@ -70,8 +96,10 @@ harness::test "ring check still checks the devices of a cell declared passive" {
     expr {$code != 0 && [llength [failures_of $lines no_ring]] > 0}
 }
 harness::test "ring check refuses -passive with no cell name" {
-    lassign [check_rings [file join $folder no_device.mag] -passive] code lines
-    expr {$code != 0}
+    lassign [check_rings [file join $folder p_ring.mag]] code lines
+    lassign [harness::magic $check [file join $folder p_ring.mag] -passive] code_bare output
+    expr {$code == 0 && $code_bare != 0
+          && [string match "*check-rings: -passive needs a cell name*" $output]}
 }
 
 # Finger l 0.15 um by w 1.0 um from the drawing parameters of case::row.

@@ -34,10 +34,33 @@ namespace eval rings {
         n          {nsubdiff nsubdiffcont mvnsubdiff mvnsubdiffcont}
     }
 
+    # ring kind    tap contact types
+    variable tap_contacts {
+        p          {psubdiffcont mvpsubdiffcont}
+        n          {nsubdiffcont mvnsubdiffcont}
+    }
+    variable via viali
+
+    # Least contact area that holds a cut (licon.1, ct.1), in um. Magic
+    # places no cut in a narrower piece, so such a piece is not counted.
+    variable cut_um 0.17
+
+    # Longest run of a ring without a tap contact, and without a via, in um.
+    # The middle of a run of length g on a ring of the least width (0.34 um)
+    # reaches the contacts at both ends through g * Rs / (4 * 0.34 um) of
+    # tap. Held to the resistance of one contact, the typical values of the
+    # extract section of the kit's Magic technology file (p+ tap 197 ohm/sq
+    # and 585 ohm a psc, n+ tap 120 ohm/sq and 185 ohm an nsc) allow 4.0 um
+    # on p+ and 2.1 um on n+. Both kinds get 2.0 um, and vias get the same
+    # run as a margin. Runs are measured along the ring in x plus y, so a
+    # corner counts in full.
+    variable contact_gap_um 2.0
+
     # file sections that hold no paint type
     variable sections {labels properties end checkpaint error_p error_s error_ps}
 
     variable metal1 {}
+    variable li {}
     variable unit_um 0
     variable cells 0
     variable devices 0
@@ -48,10 +71,10 @@ namespace eval rings {
 # Technology
 # ==============================================================================
 
-# Every type that carries metal1: the types of the metal1 plane and the
-# contacts with a metal1 residue. Obstruction and fill shapes are left out,
-# as they carry no current.
-proc rings::metal1_types {} {
+# Every type that carries the layer of a plane: the types of the plane and
+# the contacts with a residue on it. Obstruction and fill shapes are left
+# out, as they carry no current.
+proc rings::plane_types {plane required} {
     set file [open [magic::tech filename]]
     set text [read $file]
     close $file
@@ -74,12 +97,12 @@ proc rings::metal1_types {} {
         }
         switch -- $section {
             types {
-                lassign $line plane names
+                lassign $line kind names
                 set names [split $names ,]
                 foreach name $names {
                     dict set canonical $name [lindex $names 0]
                 }
-                if {[string trimleft $plane -] eq "metal1"} {
+                if {[string trimleft $kind -] eq $plane} {
                     lappend types [lindex $names 0]
                 }
             }
@@ -88,7 +111,7 @@ proc rings::metal1_types {} {
                 set residues [lmap name [lrange $words 1 end] {
                     expr {[dict exists $canonical $name] ? [dict get $canonical $name] : $name}
                 }]
-                if {"metal1" in $residues} {
+                if {$plane in $residues} {
                     lappend types [dict get $canonical [lindex $words 0]]
                 }
             }
@@ -101,9 +124,9 @@ proc rings::metal1_types {} {
             lappend result $type
         }
     }
-    foreach type {metal1 viali via1} {
+    foreach type $required {
         if {$type ni $result} {
-            error "check-rings: no $type among the metal1 types read from [magic::tech filename]"
+            error "check-rings: no $type among the $plane types read from [magic::tech filename]"
         }
     }
     return $result
@@ -112,15 +135,19 @@ proc rings::metal1_types {} {
 proc rings::setup {} {
     variable gates
     variable taps
+    variable tap_contacts
+    variable via
     variable metal1
+    variable li
     variable unit_um
 
-    foreach type [concat [dict keys $gates] {*}[dict values $taps] nwell] {
+    foreach type [concat [dict keys $gates] {*}[dict values $taps] {*}[dict values $tap_contacts] $via nwell] {
         if {[magic::tech layers $type] eq ""} {
             error "check-rings: type $type is unknown to technology [magic::tech name]"
         }
     }
-    set metal1 [metal1_types]
+    set metal1 [plane_types metal1 {metal1 viali via1}]
+    set li [plane_types locali {locali viali psubdiffcont nsubdiffcont}]
 
     # internal unit from Magic's output scale, snapped to the picometre
     set unit_um [expr {round([magic::cif scale out] * 1e6) / 1e6}]
@@ -308,6 +335,25 @@ proc rings::touching {a b} {
     return [expr {($overlap_x >= 0 && $overlap_y > 0) || ($overlap_x > 0 && $overlap_y >= 0)}]
 }
 
+# Group number of each rect, rects that touch along an edge sharing one
+proc rings::joined {rects} {
+    set count [llength $rects]
+    set group [lsearch -all $rects *]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {![touching [lindex $rects $i] [lindex $rects $j]]} {
+                continue
+            }
+            set from [lindex $group $j]
+            set to   [lindex $group $i]
+            if {$from != $to} {
+                set group [lmap g $group {expr {$g == $from ? $to : $g}}]
+            }
+        }
+    }
+    return $group
+}
+
 # Each edge-connected group of gate rects of one type is one device. Devices
 # are numbered per report name, left to right and then bottom to top.
 proc rings::devices {paint} {
@@ -319,22 +365,7 @@ proc rings::devices {paint} {
         }
         lassign [dict get $gates $type] kind name
 
-        # union of touching rects
-        set count [llength $rects]
-        set group [lsearch -all $rects *]
-        for {set i 0} {$i < $count} {incr i} {
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                if {![touching [lindex $rects $i] [lindex $rects $j]]} {
-                    continue
-                }
-                set from [lindex $group $j]
-                set to   [lindex $group $i]
-                if {$from != $to} {
-                    set group [lmap g $group {expr {$g == $from ? $to : $g}}]
-                }
-            }
-        }
-
+        set group [joined $rects]
         foreach root [lsort -unique -integer $group] {
             set members {}
             foreach g $group rect $rects {
@@ -377,17 +408,20 @@ proc rings::by_corner {a b} {
 # Grid
 # ==============================================================================
 
-# Cells of the grid lie between neighbouring distinct rect edges, plus one
-# grid step all round, so each cell is wholly in or out of every rect.
-proc rings::grid {paint} {
+# Cells of the grid lie between neighbouring distinct edges of the paint and
+# of the extra boxes, plus one grid step all round, so each cell is wholly in
+# or out of every rect and box.
+proc rings::grid {paint {boxes {}}} {
+    set rects $boxes
+    dict for {type list} $paint {
+        lappend rects {*}$list
+    }
     set xs {}
     set ys {}
-    dict for {type rects} $paint {
-        foreach rect $rects {
-            lassign $rect x1 y1 x2 y2
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
-        }
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
@@ -405,7 +439,7 @@ proc rings::grid {paint} {
         dict set yindex $y $j
     }
     return [dict create nx [expr {[llength $xs] - 1}] ny [expr {[llength $ys] - 1}] \
-        xindex $xindex yindex $yindex]
+        xs $xs ys $ys xindex $xindex yindex $yindex]
 }
 
 # Grid cells covered by the rects, as a list of cell numbers i * ny + j.
@@ -435,6 +469,15 @@ proc rings::layer_cells {grid paint types} {
         }
     }
     return [cover $grid $rects]
+}
+
+# 0 or 1 for every cell of the grid, 1 for the given cells
+proc rings::flags {grid cells} {
+    set result [lrepeat [expr {[dict get $grid nx] * [dict get $grid ny]}] 0]
+    foreach cell $cells {
+        lset result $cell 1
+    }
+    return $result
 }
 
 # 8-neighbour fill from the outer border through cells off the wall, so a
@@ -473,6 +516,320 @@ proc rings::reached {grid wall} {
     return [lmap value $seen {expr {$value == 1}}]
 }
 
+# True when the fill past the named wall reaches any of the cells. Fills are
+# kept in the caller's array, as most are needed only for a failing device.
+proc rings::escapes {grid wallsName outsideName key cells} {
+    upvar 1 $wallsName walls $outsideName outside
+    if {![info exists outside($key)]} {
+        set outside($key) [reached $grid $walls($key)]
+    }
+    foreach cell $cells {
+        if {[lindex $outside($key) $cell]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# 4-neighbour group of flagged cells that holds the start cell
+proc rings::group {grid flags start} {
+    set nx [dict get $grid nx]
+    set ny [dict get $grid ny]
+    set seen [dict create $start 1]
+    set queue [list $start]
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            set i [expr {$cell / $ny}]
+            set j [expr {$cell % $ny}]
+            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                    continue
+                }
+                set neighbour [expr {$a * $ny + $b}]
+                if {[lindex $flags $neighbour] && ![dict exists $seen $neighbour]} {
+                    dict set seen $neighbour 1
+                    lappend next $neighbour
+                }
+            }
+        }
+        set queue $next
+    }
+    return [dict keys $seen]
+}
+
+# ==============================================================================
+# Contacts
+# ==============================================================================
+
+proc rings::overlapping {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}]
+}
+
+# Magic splits a contact strip where the paint beside it changes, so a
+# piece alone can be shorter than a cut that the strip holds. Each piece is
+# stretched through the pieces above and below that span it, and apart from
+# that through those left and right of it.
+proc rings::stretched {rects} {
+    set up    [dict create]
+    set down  [dict create]
+    set right [dict create]
+    set left  [dict create]
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        dict lappend up    $y1 $rect
+        dict lappend down  $y2 $rect
+        dict lappend right $x1 $rect
+        dict lappend left  $x2 $rect
+    }
+
+    set result {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set top    [walk $up    $y2 {0 2} $x1 $x2 3]
+        set bottom [walk $down  $y1 {0 2} $x1 $x2 1]
+        set east   [walk $right $x2 {1 3} $y1 $y2 2]
+        set west   [walk $left  $x1 {1 3} $y1 $y2 0]
+        lappend result [list $x1 $bottom $x2 $top] [list $west $y1 $east $y2]
+    }
+    return [lsort -unique $result]
+}
+
+# Far edge reached from an edge through rects that start there and span low
+# to high; span and far are indices into a rect
+proc rings::walk {starting edge span low high far} {
+    lassign $span from to
+    while {[dict exists $starting $edge]} {
+        set next ""
+        foreach other [dict get $starting $edge] {
+            if {[lindex $other $from] <= $low && [lindex $other $to] >= $high} {
+                set next [lindex $other $far]
+                break
+            }
+        }
+        if {$next eq ""} {
+            break
+        }
+        set edge $next
+    }
+    return $edge
+}
+
+# Contact areas of the types that hold a whole cut and lie on one of the
+# given tap rects
+proc rings::contacts {paint types taps cut} {
+    set rects {}
+    foreach type $types {
+        if {[dict exists $paint $type]} {
+            lappend rects {*}[dict get $paint $type]
+        }
+    }
+
+    set result {}
+    foreach rect [stretched $rects] {
+        lassign $rect x1 y1 x2 y2
+        if {$x2 - $x1 < $cut || $y2 - $y1 < $cut} {
+            continue
+        }
+        foreach tap $taps {
+            if {[overlapping $rect $tap]} {
+                lappend result $rect
+                break
+            }
+        }
+    }
+    return $result
+}
+
+# Tap contacts joined through li to one of the vias, as a tap contact and a
+# via on separate li tie nothing. Each li group is filled once.
+proc rings::linked {grid li contacts vias kind groupsName} {
+    upvar 1 $groupsName groups
+    if {![info exists groups(labels)]} {
+        set groups(labels) [lrepeat [llength $li] -1]
+        set groups(count) 0
+    }
+    set via_cells [flags $grid [cover $grid $vias]]
+
+    set result {}
+    foreach rect $contacts {
+        set start [lindex [cover $grid [list $rect]] 0]
+        if {![lindex $li $start]} {
+            continue
+        }
+        set label [lindex $groups(labels) $start]
+        if {$label < 0} {
+            set label $groups(count)
+            incr groups(count)
+            set members [group $grid $li $start]
+            foreach member $members {
+                lset groups(labels) $member $label
+            }
+            set groups(members,$label) $members
+        }
+        if {![info exists groups($kind,$label)]} {
+            set groups($kind,$label) 0
+            foreach member $groups(members,$label) {
+                if {[lindex $via_cells $member]} {
+                    set groups($kind,$label) 1
+                    break
+                }
+            }
+        }
+        if {$groups($kind,$label)} {
+            lappend result $rect
+        }
+    }
+    return $result
+}
+
+# Distance from the contacts through the wall, in file units. A step into a
+# cell costs its whole width or height, so no point of a cell lies further
+# from a contact, along the wall in x plus y, than the cell's distance. The
+# grid holds the lines a reach away from every contact, which makes the
+# distance exact along a straight side. Returns 0 or 1 per cell, 1 for wall
+# cells no further than the reach.
+proc rings::contacted {grid wall contacts reach} {
+    set nx [dict get $grid nx]
+    set ny [dict get $grid ny]
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set best [lrepeat [llength $wall] -1]
+
+    foreach cell [cover $grid $contacts] {
+        if {[lindex $wall $cell] && [lindex $best $cell] != 0} {
+            lset best $cell 0
+            lappend bucket(0) $cell
+        }
+    }
+
+    # Steps cost at least one unit, so the buckets are taken in order once.
+    for {set distance 0} {$distance <= $reach} {incr distance} {
+        if {![info exists bucket($distance)]} {
+            continue
+        }
+        foreach cell $bucket($distance) {
+            if {[lindex $best $cell] != $distance} {
+                continue
+            }
+            set i [expr {$cell / $ny}]
+            set j [expr {$cell % $ny}]
+            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                    continue
+                }
+                set neighbour [expr {$a * $ny + $b}]
+                if {![lindex $wall $neighbour]} {
+                    continue
+                }
+                if {$di} {
+                    set step [expr {[lindex $xs [expr {$a + 1}]] - [lindex $xs $a]}]
+                } else {
+                    set step [expr {[lindex $ys [expr {$b + 1}]] - [lindex $ys $b]}]
+                }
+                set next [expr {$distance + $step}]
+                set known [lindex $best $neighbour]
+                if {$next > $reach || ($known >= 0 && $known <= $next)} {
+                    continue
+                }
+                lset best $neighbour $next
+                lappend bucket($next) $neighbour
+            }
+        }
+        unset bucket($distance)
+    }
+    return [lmap value $best {expr {$value >= 0}}]
+}
+
+# ==============================================================================
+# Wells
+# ==============================================================================
+
+# Groups of the n-well rects that hold the cell, from rects joined once
+proc rings::wells_at {grid paint cell wellsName} {
+    upvar 1 $wellsName wells
+    if {![info exists wells(rects)]} {
+        set wells(rects) [expr {[dict exists $paint nwell] ? [dict get $paint nwell] : {}}]
+        set wells(groups) [joined $wells(rects)]
+    }
+
+    set ny [dict get $grid ny]
+    set i [expr {$cell / $ny}]
+    set j [expr {$cell % $ny}]
+    lassign [lrange [dict get $grid xs] $i [expr {$i + 1}]] x1 x2
+    lassign [lrange [dict get $grid ys] $j [expr {$j + 1}]] y1 y2
+    set result {}
+    foreach rect $wells(rects) group $wells(groups) {
+        lassign $rect a1 b1 a2 b2
+        if {$x1 >= $a1 && $x2 <= $a2 && $y1 >= $b1 && $y2 <= $b2 && $group ni $result} {
+            lappend result $group
+        }
+    }
+    return $result
+}
+
+# A pfet's n-well must hold part of a strapped n+ ring that encloses it on
+# its own, because a ring around an island of well leaves the well floating.
+proc rings::tied {grid paint cells wallsName outsideName wellsName} {
+    upvar 1 $wallsName walls $outsideName outside $wellsName wells
+
+    # strapped n+ rings, one group each
+    if {![info exists walls(n,rings)]} {
+        set strapped [flags $grid $walls(n,strapped)]
+        set done [dict create]
+        set rings {}
+        foreach cell $walls(n,strapped) {
+            if {[dict exists $done $cell]} {
+                continue
+            }
+            set members [group $grid $strapped $cell]
+            foreach member $members {
+                dict set done $member 1
+            }
+            lappend rings $members
+        }
+        set walls(n,rings) $rings
+    }
+
+    # well groups under each ring
+    if {![info exists walls(n,ring_wells)]} {
+        set walls(n,ring_wells) {}
+        foreach members $walls(n,rings) {
+            set groups {}
+            foreach cell $members {
+                foreach group [wells_at $grid $paint $cell wells] {
+                    if {$group ni $groups} {
+                        lappend groups $group
+                    }
+                }
+            }
+            lappend walls(n,ring_wells) $groups
+        }
+    }
+
+    # A lone ring is the whole strapped wall, whose fill is known.
+    set well [lindex [wells_at $grid $paint [lindex $cells 0] wells] 0]
+    foreach groups $walls(n,ring_wells) number [lsearch -all $walls(n,ring_wells) *] {
+        if {$well ni $groups} {
+            continue
+        }
+        if {[llength $walls(n,rings)] == 1} {
+            return 1
+        }
+        set walls(n,ring,$number) [lindex $walls(n,rings) $number]
+        if {![escapes $grid walls outside n,ring,$number $cells]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # ==============================================================================
 # One cell
 # ==============================================================================
@@ -483,7 +840,12 @@ proc rings::report_box {box unit} {
 
 proc rings::check_cell {path scratch index} {
     variable taps
+    variable tap_contacts
+    variable via
     variable metal1
+    variable li
+    variable cut_um
+    variable contact_gap_um
     variable devices
     variable failures
     variable passive
@@ -506,15 +868,13 @@ proc rings::check_cell {path scratch index} {
     }
     incr devices [llength $found]
 
-    set grid [grid $paint]
-    set strap [lrepeat [expr {[dict get $grid nx] * [dict get $grid ny]}] 0]
-    foreach cell_number [layer_cells $grid $paint $metal1] {
-        lset strap $cell_number 1
+    # reach and cut in file units
+    set half [expr {$contact_gap_um / 2.0}]
+    set reach [expr {round($half / $unit)}]
+    if {abs($reach * $unit - $half) > 1e-9} {
+        error "half the contact gap ($half um) is not a whole number of file units ($unit um)"
     }
-    set nwell [lrepeat [llength $strap] 0]
-    foreach cell_number [layer_cells $grid $paint nwell] {
-        lset nwell $cell_number 1
-    }
+    set cut [expr {int(ceil($cut_um / $unit - 1e-6))}]
 
     # ring kind each device needs
     set kinds {}
@@ -526,35 +886,112 @@ proc rings::check_cell {path scratch index} {
     }
     set kinds [lsort -decreasing $kinds]
 
+    # contacts on the taps, and the boxes of their reach
+    set boxes {}
     foreach kind $kinds {
-        set wall {}
-        foreach cell_number [layer_cells $grid $paint [dict get $taps $kind]] {
-            if {[lindex $strap $cell_number]} {
-                lappend wall $cell_number
+        set tap_rects {}
+        foreach type [dict get $taps $kind] {
+            if {[dict exists $paint $type]} {
+                lappend tap_rects {*}[dict get $paint $type]
             }
         }
-        set outside($kind) [reached $grid $wall]
+        set found_contacts($kind,tap) [contacts $paint [dict get $tap_contacts $kind] $tap_rects $cut]
+        set found_contacts($kind,via) [contacts $paint [list $via] $tap_rects $cut]
+        foreach rect [concat $found_contacts($kind,tap) $found_contacts($kind,via)] {
+            lassign $rect x1 y1 x2 y2
+            lappend boxes [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] \
+                                [expr {$x2 + $reach}] [expr {$y2 + $reach}]]
+        }
     }
 
+    set grid [grid $paint $boxes]
+    set strap [flags $grid [layer_cells $grid $paint $metal1]]
+    set nwell [flags $grid [layer_cells $grid $paint nwell]]
+    set li_cells [flags $grid [layer_cells $grid $paint $li]]
+
+    # Every tap cell under metal1 is wall. Only wall cells within reach of a
+    # via, and of a tap contact joined to a via, count as strapped.
+    foreach kind $kinds {
+        set wall_cells {}
+        foreach cell_number [layer_cells $grid $paint [dict get $taps $kind]] {
+            if {[lindex $strap $cell_number]} {
+                lappend wall_cells $cell_number
+            }
+        }
+        set wall_cells [lsort -integer -unique $wall_cells]
+        set wall [flags $grid $wall_cells]
+        set joined_taps [linked $grid $li_cells $found_contacts($kind,tap) $found_contacts($kind,via) $kind links]
+        set by_tap [contacted $grid $wall $joined_taps $reach]
+        set by_any_tap [contacted $grid $wall $found_contacts($kind,tap) $reach]
+        set by_via [contacted $grid $wall $found_contacts($kind,via) $reach]
+
+        set walls($kind,full) $wall_cells
+        foreach key {tap any_tap via strapped} {
+            set walls($kind,$key) {}
+        }
+        foreach cell_number $wall_cells {
+            set tap_reached [lindex $by_tap $cell_number]
+            set via_reached [lindex $by_via $cell_number]
+            if {$tap_reached} {
+                lappend walls($kind,tap) $cell_number
+            }
+            if {[lindex $by_any_tap $cell_number]} {
+                lappend walls($kind,any_tap) $cell_number
+            }
+            if {$via_reached} {
+                lappend walls($kind,via) $cell_number
+            }
+            if {$tap_reached && $via_reached} {
+                lappend walls($kind,strapped) $cell_number
+            }
+        }
+    }
+
+    set gap [format %.3f $contact_gap_um]
     set failed 0
     foreach device $found {
         set kind [expr {[dict get $device kind] eq "n" ? "p" : "n"}]
         set cells [cover $grid [dict get $device rects]]
         set reasons {}
-        foreach cell_number $cells {
-            if {[lindex $outside($kind) $cell_number]} {
+
+        # enclosure, then contacts
+        if {[escapes $grid walls outside $kind,strapped $cells]} {
+            if {[escapes $grid walls outside $kind,full $cells]} {
                 lappend reasons "not enclosed by a closed $kind+ tap ring strapped in metal1"
-                break
+            } else {
+                set missing {}
+                if {[escapes $grid walls outside $kind,any_tap $cells]} {
+                    lappend missing "a tap contact"
+                }
+                if {[escapes $grid walls outside $kind,via $cells]} {
+                    lappend missing "a via"
+                }
+                if {![llength $missing] && [escapes $grid walls outside $kind,tap $cells]} {
+                    lappend missing "a tap contact joined by li to a via"
+                }
+                if {![llength $missing]} {
+                    lappend missing "a tap contact and a via together"
+                }
+                lappend reasons "$kind+ ring around it runs more than $gap um without [join $missing { or }]"
             }
         }
+
+        # well and its tie
         if {$kind eq "n"} {
+            set inside 1
             foreach cell_number $cells {
                 if {![lindex $nwell $cell_number]} {
-                    lappend reasons "not inside n-well"
+                    set inside 0
                     break
                 }
             }
+            if {!$inside} {
+                lappend reasons "not inside n-well"
+            } elseif {![llength $reasons] && ![tied $grid $paint $cells walls outside wells]} {
+                lappend reasons "n-well under it not tied to the n+ ring around it"
+            }
         }
+
         if {[llength $reasons]} {
             incr failed
             puts "FAIL cell=$cell device=[dict get $device name]\

@@ -42,6 +42,16 @@ proc case::erase {layers x1 y1 x2 y2} {
     }
 }
 
+# Contacts in the box are erased; tap, li and metal1 stay.
+proc case::uncontact {types x1 y1 x2 y2} {
+    set values [lmap value [list $x1 $y1 $x2 $y2] {wigsettle::snap $value}]
+    lassign $values x1 y1 x2 y2
+    magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+    foreach type $types {
+        magic::contact erase $type
+    }
+}
+
 # Magic names a cell after the path it is saved to, so save from inside.
 proc case::save {name} {
     set folder [lindex $::argv 0]
