@@ -91,11 +91,17 @@ by the row of signoff/pending that lists it.
      - A ring check that walks only the rings that exist cannot see a dropped
        ring.
      - uncaught fault
-     - Expected rings are derived from the devices of the flattened layout.
-       Every MOS device must lie inside a closed tap ring of the right kind
-       with metal1 over its whole length, and a pfet inside n-well.
-     - ``make check-rings`` on every sample cell, the drawn cases of
-       tests/test_rings.tcl, and fault ``missing_guard_ring`` of
+     - Expected rings are derived from the devices of the flattened
+       layout. Every MOS device must lie inside a closed tap ring of the
+       right kind with metal1 over its whole length. Along the ring, tap
+       contacts joined by li to a via, and the vias themselves, are at most
+       2.0 um apart, and a contact counts only where it holds a whole cut.
+       A pfet must lie in n-well that reaches the n+ ring enclosing it.
+     - ``make check-rings`` on every sample cell; the drawn cases of
+       tests/test_rings.tcl (one-grid cuts of the tap and of metal1 alone,
+       missing contacts and vias, runs of 2.000 and 2.005 um, contact
+       pieces of 0.17 and 0.165 um, tap contacts not joined to vias,
+       n-well islands); fault ``missing_guard_ring`` of
        signoff/primitives.toml, whose patch drops the ring of the
        ``diffpair`` generator.
    * - R8
@@ -340,7 +346,83 @@ repair and the test or run that covers each.
        time stamps (before G1 to G3 changed the pairs and the tgate). The
        ring test cases draw through the same procedure.
 
-5 Left open
+5 Check and bench repairs
+=========================
+
+The ring check, the benches and the summing-node study were probed after
+the generators landed. The faults found are listed below with the repair
+and the test or run that covers each. The unit slip of the clamp finding
+is in Section 2, and the lost charge per cycle in case 2 of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - The ring check asked for no contact between tap and metal1, so
+       ``p_ring`` with every ``psc`` and ring ``viali`` erased passed.
+     - uncaught fault
+     - Tap contacts joined by li to vias, and the vias, at most 2.0 um
+       apart along the ring. The pitch is a margin: an uncontacted run of
+       2 um on the narrowest ring leaves its middle less than one contact's
+       resistance from a contact (197 and 120 Ohm per square of p+ and n+
+       tap, 585 and 185 Ohm a contact, typical values of the extract
+       section of the kit's Magic technology file). No current or voltage
+       analysis rests behind it.
+     - Cases ``no_contacts``, ``bare_side``, ``bare_top``,
+       ``no_tap_contacts``, ``no_vias``, ``li_split``, ``gap_at_limit`` and
+       ``gap_past_limit`` of tests/test_rings.tcl.
+   * - C2
+     - A 0.1 um cut in the n-well between a pfet row and its n ring left
+       the pfets on a floating island, and the check passed.
+     - uncaught fault
+     - The n-well under each pfet must reach the n+ ring that encloses it.
+     - Cases ``island`` and ``inner_ring_island``.
+   * - C3
+     - The smallest gap tested was 0.2 um, so a check that bridged one-grid
+       gaps passed every test. The ``-passive`` test ran on a cell that
+       failed for another reason.
+     - uncaught fault
+     - The tests gained cases at the grid step, and the ``-passive`` test
+       runs on ``p_ring``, which passes without the option.
+     - Cases ``tap_cut`` and ``metal_cut`` (0.005 um cuts of the tap and of
+       metal1 alone).
+   * - C4
+     - Row ``cap_ratio`` reads -2.6e-6 % because without mismatch every
+       unit is the same model instance, so it shows the systematic error
+       of the extracted layout only.
+     - misread figure
+     - Said so in doc/caps_bench.md and R6. The random C1/Co error of
+       ``caps_142`` is measured over 40 fixed-seed samples.
+     - Row ``cap_ratio_random`` (stretch): mean - 3 sigma -0.098 % against
+       0.15 %, hand value 0.096 % (doc/caps_bench.md, Section 6).
+   * - C5
+     - The configuration called the source-bus resistance the mirror's
+       systematic ratio error, and this table said the mirror bench tests
+       start-up. The ratio error moves about 0.86 % per 100 mV of drain
+       difference, and the reference is an ideal source.
+     - misread figure
+     - Both statements corrected (R9, Section 6). The mirror bench prints
+       the output compliance, the drain range within 1 %.
+     - Bench ``mirror`` (doc/mirror_bench.md): 0.703 V to 0.933 V at
+       ss_cold_low and 0.628 V to 0.848 V at the ff corners, slope within
+       1.4 % of 100 gds/Id at three corners on the schematic.
+   * - C6
+     - README and the reports claimed more than was run: every layout
+       simulated on its extracted netlist, tcllib needed, no systematic
+       offset from a capacitance-only extraction, three figures of the caps
+       deck where six are printed.
+     - wrong statement
+     - Each statement corrected, and tcllib dropped from README and
+       ``.ci/run``.
+     - README Section 1 and doc/pair_bench.md Section 5, doc/caps_bench.md.
+
+6 Left open
 ===========
 
 Start-up of the bias loop at each corner and the first clock cycles after

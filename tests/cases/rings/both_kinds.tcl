@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# both_kinds.tcl : an nfet in a p+ ring and a pfet in an n+ ring
+# both_kinds.tcl : nfet and pfet, each in its ring
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] case.tcl]
 

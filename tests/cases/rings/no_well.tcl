@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# no_well.tcl : pfet row in an n+ ring with the n-well cut away inside
+# no_well.tcl : pfet row in an n+ ring, no n-well
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] case.tcl]
 

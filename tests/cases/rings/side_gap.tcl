@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# side_gap.tcl : p+ ring with a short piece of its right side cut
+# side_gap.tcl : p+ ring with its right side cut
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] case.tcl]
 
