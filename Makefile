@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors study-summing-node study-clamp clean
+        model-errors gmid-tables study-summing-node study-clamp clean
 
 all: layouts
 
@@ -83,6 +83,14 @@ CASE ?= tests/cases/evolution_5.tcl
 
 model-errors:
 	@tclsh tools/model_errors.tcl $(CASE)
+
+# ==============================================================================
+# Device tables
+# ==============================================================================
+
+# Rewrites model/gmid/*.tbl from ngspice sweeps, three runs at a time
+gmid-tables:
+	tclsh model/gmid.tcl generate $(BUILD)/gmid
 
 # ==============================================================================
 # Studies

@@ -37,6 +37,7 @@ The other targets are listed below.
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
 | `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
+| `make gmid-tables` | rewrites the gm/Id tables `model/gmid/*.tbl` from ngspice sweeps at the locked corners, `doc/gmid_tables.md` (outside CI) |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
 
@@ -56,7 +57,7 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
-| `model/` | settling model (`settle.tcl`) and its case runner (`cases.tcl`), plain Tcl |
+| `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
 | `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
