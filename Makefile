@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors gmid-tables study-summing-node study-clamp clean
+        model-errors gmid-tables study-summing-node study-clamp study-ota clean
 
 all: layouts
 
@@ -130,6 +130,12 @@ study-clamp:
 	@if grep -qi '^error' $(CLAMP)/run.out || ! grep -E '^[a-z0-9_]+ = ' $(CLAMP)/run.out; then \
 	    tail -20 $(CLAMP)/run.out; exit 1; \
 	fi
+
+# OTA candidates with the bias stand-in at the locked corners, three runs at a
+# time, one folder per run
+study-ota:
+	@rm -rf $(BUILD)/study/ota
+	tclsh tools/study_ota.tcl $(BUILD)/study/ota
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------
+# study_ota.tcl : OTA candidates at the locked corners
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model settle.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh tools/study_ota.tcl OUTPUT_FOLDER"
+    exit 2
+}
+set output [file normalize [lindex $argv 0]]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set combined [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+set spicelib [file join $pdk sky130A libs.tech ngspice sky130.lib.spice]
+set decks [file join $root benches study ota]
+set blocks [file join $root blocks fc_ota candidates]
+
+# ==============================================================================
+# Corners and candidates
+# ==============================================================================
+
+# name, fet section, vdd, temperature, resistor section of libs.tech/ngspice
+set corners {
+    tt           tt  1.80   27  tt
+    ss_cold_low  ss  1.62  -40  hh
+    ff_hot_high  ff  1.98  125  ll
+    ff_hot_low   ff  1.62  125  hh
+}
+
+# name, pins after vss, reference current of the vbn branch (fraction of iref),
+# gm of the whole OTA over gm of Xin1
+set candidates {
+    fc_plain      {vbp vbn vcn vcp}  1  1
+    fc_recycling  {vbp vcn vcp}      0  4
+}
+
+set iref_tt   10e-6
+set kelvin_tt 300.15
+set figures {i_ota i_bias i_total i_offset tail_vsd tail_vdsat tail_margin gm_in1 id_in1
+             v_fold1 v_diode gm io_source io_sink gain_db gain_low_db gain_high_db
+             margin_vicm vicm_top}
+
+# plan's integrator
+set integrator {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 Vn2 0.4
+                window_i 22e-9 window_s 22e-9}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+proc prepare {folder title lines} {
+    file delete -force $folder
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $init
+    set deck [open [file join $folder top.sp] w]
+    puts $deck $title
+    puts $deck [join $lines \n]
+    puts $deck ".end"
+    close $deck
+}
+
+# At most three ngspice processes at a time, one thread each.
+proc run_all {folders} {
+    set pending $folders
+    set running {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < 3 && [llength $pending]} {
+            set folder [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            exec sh -c "cd '$folder' && ngspice -b top.sp > run.out 2>&1; echo \$? > status" &
+            lappend running $folder
+        }
+        after 200
+        set still {}
+        foreach folder $running {
+            if {![file exists [file join $folder status]]} {
+                lappend still $folder
+            }
+        }
+        set running $still
+    }
+}
+
+proc read_figures {folder names} {
+    set status [string trim [read_file [file join $folder status]]]
+    set text [read_file [file join $folder run.out]]
+    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
+        || ![regexp -line {^end of figures$} $text]} {
+        error "$folder: ngspice failed (status $status)"
+    }
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]
+            || ![string is double -strict $value]
+            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "$folder: figure $name missing or not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ==============================================================================
+# Stand-in bias current
+# ==============================================================================
+
+set folders {}
+foreach {corner process vdd temp section} $corners {
+    set folder [file join $output resistor $corner]
+    prepare $folder "res_xhigh_po for the bias stand-in, $corner" [list \
+        ".lib $spicelib $section" ".temp $temp" ".include [file join $decks standin_resistor.cir]"]
+    lappend folders $folder
+}
+run_all $folders
+
+set failed 0
+foreach {corner process vdd temp section} $corners {
+    if {[catch {read_figures [file join $output resistor $corner] r_xhigh} values]} {
+        puts stderr $values
+        set failed 1
+        continue
+    }
+    dict set resistor $corner [dict get $values r_xhigh]
+}
+if {$failed} {
+    exit 1
+}
+
+# Current of a constant-gm reference: proportional to T/R.
+foreach {corner process vdd temp section} $corners {
+    dict set iref $corner [expr {$iref_tt * ($temp + 273.15) / $kelvin_tt
+                                 * [dict get $resistor tt] / [dict get $resistor $corner]}]
+}
+
+# ==============================================================================
+# Candidates
+# ==============================================================================
+
+set folders {}
+foreach {name pins vbn_share gm_ratio} $candidates {
+    foreach {corner process vdd temp section} $corners {
+        set current [dict get $iref $corner]
+        set folder [file join $output $name $corner]
+        prepare $folder "ota study, $name at $corner" [list \
+            ".lib $combined $process" \
+            ".temp $temp" \
+            ".param vdd=$vdd iref=$current ibn=[expr {$vbn_share * $current}]" \
+            ".include [file join $blocks $name.spice]" \
+            ".include [file join $blocks bias_standin.spice]" \
+            "Xdut inp inn out vdda vss $pins $name" \
+            ".include [file join $decks ota_static.cir]"]
+        lappend folders $folder
+    }
+}
+run_all $folders
+
+foreach {name pins vbn_share gm_ratio} $candidates {
+    foreach {corner process vdd temp section} $corners {
+        if {[catch {read_figures [file join $output $name $corner] $figures} values]} {
+            puts stderr $values
+            set failed 1
+            continue
+        }
+        set io [expr {min([dict get $values io_source], [dict get $values io_sink])}]
+        set errors [settle::errors [dict merge $integrator [list gm [dict get $values gm] Io $io]]]
+        dict set values eps_g [dict get $errors eps_g]
+        dict set values eps_o [dict get $errors eps_o]
+        dict set values gm_hand [expr {$gm_ratio * [dict get $values gm_in1]}]
+        dict set results $name $corner $values
+    }
+}
+if {$failed} {
+    exit 1
+}
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+set report [open [file join $output figures.txt] w]
+foreach channel [list stdout $report] {
+    puts $channel "stand-in bias, res_xhigh_po w=1.41 l=10 (libs.tech/ngspice) and iref per branch"
+    foreach {corner process vdd temp section} $corners {
+        puts $channel [format "  %-12s %-3s %8.0f Ohm %7.2f uA" $corner $section \
+            [dict get $resistor $corner] [expr {1e6 * [dict get $iref $corner]}]]
+    }
+    puts $channel ""
+    puts $channel [format "%-13s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
+        candidate corner i_total i_ota i_bias gm gm_hand io_src io_sink eps_g eps_o \
+        tail_m vicm_top gain A_0.55 A_1.25 fold1]
+    puts $channel [format "%-13s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
+        "" "" uA uA uA mS mS uA uA % % mV V dB dB dB V]
+    foreach {name pins vbn_share gm_ratio} $candidates {
+        foreach {corner process vdd temp section} $corners {
+            set v [dict get $results $name $corner]
+            puts $channel [format "%-13s %-12s %7.1f %7.1f %7.1f %7.3f %7.3f %7.1f %7.1f %8.4f %8.4f %7.0f %7.3f %7.1f %7.1f %6.1f %6.3f" \
+                $name $corner \
+                [expr {1e6 * [dict get $v i_total]}] [expr {1e6 * [dict get $v i_ota]}] \
+                [expr {1e6 * [dict get $v i_bias]}] \
+                [expr {1e3 * [dict get $v gm]}] [expr {1e3 * [dict get $v gm_hand]}] \
+                [expr {1e6 * [dict get $v io_source]}] [expr {1e6 * [dict get $v io_sink]}] \
+                [expr {100 * [dict get $v eps_g]}] [expr {100 * [dict get $v eps_o]}] \
+                [expr {1e3 * [dict get $v tail_margin]}] [dict get $v vicm_top] \
+                [dict get $v gain_db] [dict get $v gain_low_db] [dict get $v gain_high_db] \
+                [dict get $v v_fold1]]
+        }
+    }
+}
+close $report
