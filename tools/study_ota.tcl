@@ -41,7 +41,7 @@ set figures {i_ota i_bias i_total i_offset tail_vsd tail_vdsat tail_margin gm_in
              v_fold1 v_diode gm io_source io_sink gain_db gain_low_db gain_high_db
              margin_vicm vicm_top}
 
-# plan's integrator
+# integrator loads
 set integrator {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 Vn2 0.4
                 window_i 22e-9 window_s 22e-9}
 

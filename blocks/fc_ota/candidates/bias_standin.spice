@@ -2,10 +2,9 @@
 * bias_standin.spice : study stand-in for cgm_bias, ideal currents
 * ------------------------------------------------------------------------------
 
-* STUDY STAND-IN, not a block. The references are ideal current sources of
-* value iref, which the runner scales as T/R with R of res_xhigh_po from the
-* kit's libs.tech/ngspice library. It is replaced by cgm_bias once that cell
-* is on this branch.
+* Study stand-in only, never part of a signed-off block. The references are
+* ideal current sources, which tools/study_ota.tcl scales as T/R with R of
+* res_xhigh_po from the kit's libs.tech/ngspice library. cgm_bias replaces it.
 
 .subckt bias_standin vdda vss vbp vbn vcn vcp iref=10u ibn=10u
 
