@@ -1,3 +1,7 @@
+<!-- ---------------------------------------------------------------------------
+     gmid_tables.md : gm/Id tables of the 1.8 V devices
+---------------------------------------------------------------------------- -->
+
 # gm/Id tables
 
 The OTA and bias devices are sized from gm/Id tables of `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. `model/gmid.tcl` (plain Tcl) writes the tables from ngspice DC sweeps at the locked corners of `signoff/primitives.limits.toml` and reads them back with linear interpolation. The tables are committed in `model/gmid/` and are generated files, so they are changed only by `make gmid-tables`.
