@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors study-summing-node study-clamp clean
+        model-errors study-summing-node study-clamp study-bias clean
 
 all: layouts
 
@@ -122,6 +122,10 @@ study-clamp:
 	@if grep -qi '^error' $(CLAMP)/run.out || ! grep -E '^[a-z0-9_]+ = ' $(CLAMP)/run.out; then \
 	    tail -20 $(CLAMP)/run.out; exit 1; \
 	fi
+
+# cgm_bias start-up at the locked corners and crossings, both kit libraries
+study-bias:
+	tclsh tools/study_bias.tcl $(BUILD)/study/bias
 
 clean:
 	rm -rf $(BUILD)

@@ -39,6 +39,7 @@ The other targets are listed below.
 | `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
+| `make study-bias` | `cgm_bias` start-up on both ramps at the locked corners and crossings, on both kit libraries, `doc/bias_study.md` |
 
 `signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so its rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 
