@@ -40,6 +40,7 @@ The other targets are listed below.
 | `make gmid-tables` | rewrites the gm/Id tables `model/gmid/*.tbl` from ngspice sweeps at the locked corners, `doc/gmid_tables.md` (outside CI) |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
+| `make study-bias` | `cgm_bias` start-up on both ramps at the locked corners and crossings, on both kit libraries, `doc/bias_study.md` |
 
 `signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so its rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 
@@ -57,6 +58,7 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
+| `blocks/` | schematics of the blocks (`cgm_bias/cgm_bias.spice`); layouts to follow |
 | `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
 | `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
