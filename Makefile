@@ -13,11 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-<<<<<<< HEAD
-        model-errors gmid-tables study-summing-node study-clamp clean
-=======
-        model-errors study-summing-node study-clamp study-bias clean
->>>>>>> ota-bias
+        model-errors gmid-tables study-summing-node study-clamp study-bias clean
 
 all: layouts
 
