@@ -13,7 +13,7 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors gmid-tables study-summing-node study-clamp study-ota clean
+        model-errors gmid-tables study-summing-node study-clamp study-bias study-ota clean
 
 all: layouts
 
@@ -136,6 +136,10 @@ study-clamp:
 study-ota:
 	@rm -rf $(BUILD)/study/ota
 	tclsh tools/study_ota.tcl $(BUILD)/study/ota
+
+# cgm_bias start-up at the locked corners and crossings, both kit libraries
+study-bias:
+	tclsh tools/study_bias.tcl $(BUILD)/study/bias
 
 clean:
 	rm -rf $(BUILD)
