@@ -20,19 +20,20 @@ set blocks [file join $root blocks fc_ota candidates]
 # Corners and candidates
 # ==============================================================================
 
-# name, fet section, vdd, temperature, resistor section of libs.tech/ngspice
+# name, fet section, vdd, temperature, resistor section of libs.tech/ngspice,
+# resistor and capacitor files of libs.tech/ngspice/r+c
 set corners {
-    tt           tt  1.80   27  tt
-    ss_cold_low  ss  1.62  -40  hh
-    ff_hot_high  ff  1.98  125  ll
-    ff_hot_low   ff  1.62  125  hh
+    tt           tt  1.80   27  tt  res_typical__cap_typical
+    ss_cold_low  ss  1.62  -40  hh  res_high__cap_high
+    ff_hot_high  ff  1.98  125  ll  res_low__cap_low
+    ff_hot_low   ff  1.62  125  hh  res_high__cap_high
 }
 
-# name, pins after vss, reference current of the vbn branch (fraction of iref),
-# gm of the whole OTA over gm of Xin1
+# name, pins after vss, bias, gm of the whole OTA over gm of Xin1
 set candidates {
-    fc_plain      {vbp vbn vcn vcp}  1  1
-    fc_recycling  {vbp vcn vcp}      0  4
+    fc_plain          {vbp vbn vcn vcp}  standin  1
+    fc_recycling      {vbp vcn vcp}      standin  4
+    fc_recycling_cgm  {vbp vcn vcp}      cgm      4
 }
 
 set iref_tt   10e-6
@@ -60,6 +61,18 @@ proc prepare {folder title lines} {
     puts $deck [join $lines \n]
     puts $deck ".end"
     close $deck
+}
+
+# cgm_bias runs on the libs.tech/ngspice library, whose res_xhigh_po follows
+# temperature. Its named sections pair resistor corners with tt fets only, so
+# the process and resistor files are included one by one.
+proc spicelib_header {process temp rescap} {
+    global pdk
+    set base [file join $pdk sky130A libs.tech ngspice]
+    return [list ".param mc_mm_switch=0" ".param mc_pr_switch=0" \
+        ".include $base/corners/$process.spice" \
+        ".include $base/r+c/$rescap.spice" ".include $base/r+c/${rescap}__lin.spice" \
+        ".include $base/corners/$process/specialized_cells.spice" ".temp $temp"]
 }
 
 # At most three ngspice processes at a time, one thread each.
@@ -115,7 +128,7 @@ proc read_file {path} {
 # ==============================================================================
 
 set folders {}
-foreach {corner process vdd temp section} $corners {
+foreach {corner process vdd temp section rescap} $corners {
     set folder [file join $output resistor $corner]
     prepare $folder "res_xhigh_po for the bias stand-in, $corner" [list \
         ".lib $spicelib $section" ".temp $temp" ".include [file join $decks standin_resistor.cir]"]
@@ -124,7 +137,7 @@ foreach {corner process vdd temp section} $corners {
 run_all $folders
 
 set failed 0
-foreach {corner process vdd temp section} $corners {
+foreach {corner process vdd temp section rescap} $corners {
     if {[catch {read_figures [file join $output resistor $corner] r_xhigh} values]} {
         puts stderr $values
         set failed 1
@@ -137,7 +150,7 @@ if {$failed} {
 }
 
 # Current of a constant-gm reference: proportional to T/R.
-foreach {corner process vdd temp section} $corners {
+foreach {corner process vdd temp section rescap} $corners {
     dict set iref $corner [expr {$iref_tt * ($temp + 273.15) / $kelvin_tt
                                  * [dict get $resistor tt] / [dict get $resistor $corner]}]
 }
@@ -147,25 +160,31 @@ foreach {corner process vdd temp section} $corners {
 # ==============================================================================
 
 set folders {}
-foreach {name pins vbn_share gm_ratio} $candidates {
-    foreach {corner process vdd temp section} $corners {
+foreach {name pins bias gm_ratio} $candidates {
+    foreach {corner process vdd temp section rescap} $corners {
         set current [dict get $iref $corner]
         set folder [file join $output $name $corner]
-        prepare $folder "ota study, $name at $corner" [list \
-            ".lib $combined $process" \
-            ".temp $temp" \
-            ".param vdd=$vdd iref=$current ibn=[expr {$vbn_share * $current}]" \
-            ".include [file join $blocks $name.spice]" \
-            ".include [file join $blocks bias_standin.spice]" \
-            "Xdut inp inn out vdda vss $pins $name" \
-            ".include [file join $decks ota_static.cir]"]
+        set lines [list ".param vdd=$vdd" ".include [file join $blocks $name.spice]" \
+                       "Xdut inp inn out vdda vss $pins $name"]
+        if {$bias eq "standin"} {
+            set vbn_current [expr {"vbn" in $pins ? $current : 0}]
+            lappend lines ".lib $combined $process" ".temp $temp" \
+                ".include [file join $blocks bias_standin.spice]" \
+                "Xbias vddb vss vbp vbn vcn vcp bias_standin iref=$current ibn=$vbn_current"
+        } else {
+            lappend lines {*}[spicelib_header $process $temp $rescap] \
+                ".include [file join $root blocks cgm_bias cgm_bias.spice]" \
+                "Xbias vddb vss vbp vbn vcn vcp cgm_bias"
+        }
+        lappend lines ".include [file join $decks ota_static.cir]"
+        prepare $folder "ota study, $name at $corner" $lines
         lappend folders $folder
     }
 }
 run_all $folders
 
-foreach {name pins vbn_share gm_ratio} $candidates {
-    foreach {corner process vdd temp section} $corners {
+foreach {name pins bias gm_ratio} $candidates {
+    foreach {corner process vdd temp section rescap} $corners {
         if {[catch {read_figures [file join $output $name $corner] $figures} values]} {
             puts stderr $values
             set failed 1
@@ -190,7 +209,7 @@ if {$failed} {
 set report [open [file join $output figures.txt] w]
 foreach channel [list stdout $report] {
     puts $channel "stand-in bias, res_xhigh_po w=1.41 l=10 (libs.tech/ngspice) and iref per branch"
-    foreach {corner process vdd temp section} $corners {
+    foreach {corner process vdd temp section rescap} $corners {
         puts $channel [format "  %-12s %-3s %8.0f Ohm %7.2f uA" $corner $section \
             [dict get $resistor $corner] [expr {1e6 * [dict get $iref $corner]}]]
     }
@@ -200,8 +219,8 @@ foreach channel [list stdout $report] {
         tail_m vicm_top gain A_0.55 A_1.25 fold1]
     puts $channel [format "%-13s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
         "" "" uA uA uA mS mS uA uA % % mV V dB dB dB V]
-    foreach {name pins vbn_share gm_ratio} $candidates {
-        foreach {corner process vdd temp section} $corners {
+    foreach {name pins bias gm_ratio} $candidates {
+        foreach {corner process vdd temp section rescap} $corners {
             set v [dict get $results $name $corner]
             puts $channel [format "%-13s %-12s %7.1f %7.1f %7.1f %7.3f %7.3f %7.1f %7.1f %8.4f %8.4f %7.0f %7.3f %7.1f %7.1f %6.1f %6.3f" \
                 $name $corner \

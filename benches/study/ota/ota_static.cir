@@ -2,8 +2,8 @@
 * ota_static.cir : static output current, quiescent current and headroom
 * ------------------------------------------------------------------------------
 
-* The deck that includes this file sets vdd, iref, ibn and the corner, and
-* places the candidate as Xdut with the pins used here.
+* The deck that includes this file sets vdd and the corner, and places the
+* candidate as Xdut and its bias as Xbias on vddb, with the pins used here.
 
 * ==============================================================================
 * Supplies and inputs
@@ -23,8 +23,6 @@ Einn   inn   cm   id 0 -0.5
 
 * i(Vout) is the current the OTA sources into its output.
 Vout   out   0    {vhold}
-
-Xbias  vddb  vss  vbp vbn vcn vcp bias_standin iref={iref} ibn={ibn}
 
 * ==============================================================================
 * Runs
