@@ -131,8 +131,8 @@ study-clamp:
 	    tail -20 $(CLAMP)/run.out; exit 1; \
 	fi
 
-# OTA candidates with the bias stand-in at the locked corners, three runs at a
-# time, one folder per run
+# OTA candidates on the bias stand-in and on cgm_bias at the locked corners,
+# three runs at a time, one folder per run
 study-ota:
 	@rm -rf $(BUILD)/study/ota
 	tclsh tools/study_ota.tcl $(BUILD)/study/ota

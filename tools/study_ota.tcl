@@ -40,7 +40,7 @@ set iref_tt   10e-6
 set kelvin_tt 300.15
 set figures {i_ota i_bias i_total i_offset tail_vsd tail_vdsat tail_margin gm_in1 id_in1
              v_fold1 v_diode gm io_source io_sink gain_db gain_low_db gain_high_db
-             margin_vicm vicm_top}
+             margin_vicm vicm_top ugf_i ugf_s pm_i pm_s}
 
 # integrator loads
 set integrator {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 Vn2 0.4
@@ -165,7 +165,9 @@ foreach {name pins bias gm_ratio} $candidates {
         set current [dict get $iref $corner]
         set folder [file join $output $name $corner]
         set lines [list ".param vdd=$vdd" ".include [file join $blocks $name.spice]" \
-                       "Xdut inp inn out vdda vss $pins $name"]
+                       "Xdut inp inn out vdda vss $pins $name" \
+                       "Xinteg ini nni outi vddi vss $pins $name" \
+                       "Xsample ins nns outs vdds vss $pins $name"]
         if {$bias eq "standin"} {
             set vbn_current [expr {"vbn" in $pins ? $current : 0}]
             lappend lines ".lib $combined $process" ".temp $temp" \
@@ -214,15 +216,15 @@ foreach channel [list stdout $report] {
             [dict get $resistor $corner] [expr {1e6 * [dict get $iref $corner]}]]
     }
     puts $channel ""
-    puts $channel [format "%-13s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
+    puts $channel [format "%-17s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
         candidate corner i_total i_ota i_bias gm gm_hand io_src io_sink eps_g eps_o \
         tail_m vicm_top gain A_0.55 A_1.25 fold1]
-    puts $channel [format "%-13s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
+    puts $channel [format "%-17s %-12s %7s %7s %7s %7s %7s %7s %7s %8s %8s %7s %7s %7s %7s %6s %6s" \
         "" "" uA uA uA mS mS uA uA % % mV V dB dB dB V]
     foreach {name pins bias gm_ratio} $candidates {
         foreach {corner process vdd temp section rescap} $corners {
             set v [dict get $results $name $corner]
-            puts $channel [format "%-13s %-12s %7.1f %7.1f %7.1f %7.3f %7.3f %7.1f %7.1f %8.4f %8.4f %7.0f %7.3f %7.1f %7.1f %6.1f %6.3f" \
+            puts $channel [format "%-17s %-12s %7.1f %7.1f %7.1f %7.3f %7.3f %7.1f %7.1f %8.4f %8.4f %7.0f %7.3f %7.1f %7.1f %6.1f %6.3f" \
                 $name $corner \
                 [expr {1e6 * [dict get $v i_total]}] [expr {1e6 * [dict get $v i_ota]}] \
                 [expr {1e6 * [dict get $v i_bias]}] \
@@ -232,6 +234,17 @@ foreach channel [list stdout $report] {
                 [expr {1e3 * [dict get $v tail_margin]}] [dict get $v vicm_top] \
                 [dict get $v gain_db] [dict get $v gain_low_db] [dict get $v gain_high_db] \
                 [dict get $v v_fold1]]
+        }
+    }
+    puts $channel ""
+    puts $channel [format "%-17s %-12s %9s %7s %9s %7s" candidate corner ugf_integ pm_integ ugf_samp pm_samp]
+    puts $channel [format "%-17s %-12s %9s %7s %9s %7s" "" "" MHz deg MHz deg]
+    foreach {name pins bias gm_ratio} $candidates {
+        foreach {corner process vdd temp section rescap} $corners {
+            set v [dict get $results $name $corner]
+            puts $channel [format "%-17s %-12s %9.1f %7.1f %9.1f %7.1f" $name $corner \
+                [expr {1e-6 * [dict get $v ugf_i]}] [dict get $v pm_i] \
+                [expr {1e-6 * [dict get $v ugf_s]}] [dict get $v pm_s]]
         }
     }
 }
