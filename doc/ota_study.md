@@ -1,6 +1,6 @@
 # OTA candidate study
 
-Two PMOS-input folded-cascode OTAs are compared as candidates for `fc_ota`: a plain folded cascode as the baseline and a recycling folded cascode. Both are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) with the same input pair of 160/0.25 um a side. Both were first biased by a study stand-in, and the recycling candidate was then run on the constant-gm bias cell `cgm_bias` once that cell was merged. Each configuration is simulated at the four locked corners, and its measured gm and output current are put into the settling model. The recycling folded cascode on `cgm_bias` meets the settling target with -0.044 % and the 400 uA current row with 369 uA at their worst corners. The plain folded cascode meets the settling target but draws 596 uA at `ff_hot_high` with the stand-in.
+Two PMOS-input folded-cascode OTAs are compared as candidates for `fc_ota`: a plain folded cascode as the baseline and a recycling folded cascode. Both are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) with the same input pair of 160/0.25 um a side. Both were first biased by a study stand-in, and the recycling candidate was then run on the constant-gm bias cell `cgm_bias` once that cell was merged. Each configuration is simulated at the four locked corners, and its measured gm and output current are put into the settling model. The recycling folded cascode on `cgm_bias` meets the settling target with -0.044 % in the settling model and the 400 uA current row with 369 uA at their worst corners, but its phase margin of 31 degrees in the integration phase is not yet sufficient. The plain folded cascode meets the settling target but draws 596 uA at `ff_hot_high` with the stand-in.
 
 ## 1 Candidates
 
@@ -41,7 +41,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 
 `fc_recycling_cgm` is biased by `blocks/cgm_bias/cgm_bias.spice` as merged from main (`vbp_tail`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vcn` and `vcp`). Its tail of 36/1 is nine times the cell's 4/1 reference device. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so the runner includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner, as `tools/study_bias.tcl` does. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), which is more than the stand-in's 2.91, because its reference device is not in weak inversion.
 
-A first run with a 32/1 tail (eight times the reference) gave eps_g = -0.101 % at `ss_cold_low` and 338.9 uA at `ff_hot_high`, so the tail was widened to 36/1.
+A first `make study-ota` run with a 32/1 tail (eight times the reference) gave eps_g = -0.101 % at `ss_cold_low` and 338.9 uA at `ff_hot_high`, so the tail was widened to 36/1.
 
 ## 3 Method
 
@@ -49,13 +49,16 @@ A first run with a 32/1 tail (eight times the reference) gave eps_g = -0.101 % a
 
 | figure | run |
 |---|---|
-| `i_ota`, `i_bias` | operating point at `vid` = 0, supply currents of the OTA and of the stand-in |
+| `i_ota`, `i_bias` | operating point at `vid` = 0, supply currents of the OTA and of its bias |
 | `tail_margin` | operating point, tail Vsd minus its `vdsat` |
 | gm | slope of the output current at `vid` = 0, DC sweep of `vid` from -0.5 V to 0.5 V in 1 mV steps |
 | `io_source`, `io_sink` | largest output current in each direction over that sweep |
 | DC gain | gm over the output conductance at 0.9 V, DC sweep of the output from 0.4 V to 1.5 V |
 | gain at 0.55 V and 1.25 V | the same, at the ends of the output range |
 | `vicm_top` | DC sweep of `vicm` from 0 V to 1.2 V, the level where the tail margin falls to 50 mV |
+| unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of two more copies of the candidate, each closed by the capacitors of one phase |
+
+The loop-gain copies are placed as `Xinteg` and `Xsample` on their own supplies, so that they do not enter the quiescent current of `Xdut`. The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Switch resistance is not included.
 
 A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `make study-ota` stop with exit status 1.
 
@@ -93,6 +96,29 @@ The recycling folded cascode on `cgm_bias` gives the figures below.
 | `ff_hot_low` | 200.0 | 156.8 | 0.918 | 169.2 | 174.2 | -0.0003 | -0.0003 | 456 | 70.1 |
 
 With the stand-in, both candidates reach almost the same gm at `ss_cold_low`. The recycling folded cascode does it with 35 % of the plain candidate's OTA current and gives 39 % more output current. Finite DC gain is budgeted as 1.35/A0 <= 0.07 %, which needs 65.7 dB. The recycling candidate meets it at every corner (68.1 dB at least, 69.5 dB on `cgm_bias`) and the plain candidate misses it at every corner. With `cgm_bias` the OTA current spreads by 4.65 between `ss_cold_low` and `ff_hot_high`, against 3.67 with the stand-in, so the real cell costs the recycling candidate 62 uA at `ff_hot_high` for a lower gm at `ss_cold_low`.
+
+### 4.1 Loop gain
+
+The unity-gain frequency and phase margin of each phase are listed below. They were read from the run folders of `make study-ota` (`build/study/ota/CANDIDATE/CORNER/run.out`, lines `ugf_i`, `pm_i`, `ugf_s`, `pm_s`), which the runner also prints as a second table.
+
+| candidate | corner | UGF integration (MHz) | PM integration (deg) | UGF sampling (MHz) | PM sampling (deg) |
+|---|---|---|---|---|---|
+| `fc_plain` | `tt` | 141.2 | 77.0 | 94.9 | 83.4 |
+| `fc_plain` | `ss_cold_low` | 102.3 | 80.0 | 68.4 | 85.3 |
+| `fc_plain` | `ff_hot_high` | 198.9 | 73.8 | 135.6 | 81.1 |
+| `fc_plain` | `ff_hot_low` | 39.0 | 97.7 | 25.4 | 97.6 |
+| `fc_recycling` | `tt` | 87.7 | 32.0 | 68.7 | 42.2 |
+| `fc_recycling` | `ss_cold_low` | 60.7 | 31.6 | 47.7 | 41.9 |
+| `fc_recycling` | `ff_hot_high` | 129.5 | 30.9 | 101.8 | 40.8 |
+| `fc_recycling` | `ff_hot_low` | 96.5 | 34.3 | 75.4 | 44.3 |
+| `fc_recycling_cgm` | `tt` | 88.5 | 31.0 | 69.4 | 41.5 |
+| `fc_recycling_cgm` | `ss_cold_low` | 54.0 | 31.9 | 42.3 | 42.6 |
+| `fc_recycling_cgm` | `ff_hot_high` | 143.2 | 30.5 | 56.3 | 61.6 |
+| `fc_recycling_cgm` | `ff_hot_low` | 84.4 | 33.3 | 65.6 | 43.9 |
+
+The recycling candidates have a phase margin of only 31 to 34 degrees in the integration phase at every corner. Such a loop rings, which the single-pole settling model does not include, so the eps figures of Section 4 are not yet valid for them. The likely non-dominant poles are the gates of the 96/1 output mirror and of the 16/1 and 48/1 recycling mirrors. A single hand run of `fc_recycling_cgm` at `tt` with the output mirror at 48/0.5 (ngspice on a copy of the `tt` deck, not part of `make study-ota`) raised the phase margin to 41.4 and 53.2 degrees at the same gm, with a DC gain of 74.0 dB, which supports the first. The plain candidate's figures at `ff_hot_low` (39.0 MHz, 97.7 degrees) do not follow its other corners and were not explained.
+
+For `fc_recycling_cgm` at `tt` the hand value gm Co/(Co + C1 + Cp) / (2 pi (Cl + Co (C1 + Cp)/(Co + C1 + Cp))) is 165 MHz in the integration phase and 105 MHz in the sampling phase. The measured 88.5 MHz and 69.4 MHz lie lower, because the OTA's own output capacitance adds to the load and the non-dominant poles lie near the crossing.
 
 ## 5 Hand checks
 
@@ -160,7 +186,7 @@ The recycling folded cascode on `cgm_bias` (`fc_recycling_cgm`, tail 36/1) is th
 | DC gain at 0.9 V | `ff_hot_high` | 69.5 dB | 65.7 dB | 3.8 dB |
 | tail margin at vicm = 0.3 V | `ss_cold_low` | 183 mV | 50 mV | 133 mV |
 
-The two margins pull against each other through the tail: the 32/1 tail of Section 2.2 missed the settling target and the 36/1 tail leaves 31 uA. A mirror ratio closer to the drawn 3 (Section 5) would raise gm without current and is the first item to improve.
+The two margins pull against each other through the tail. The 32/1 tail of Section 2.2 missed the settling target, and the 36/1 tail leaves 31 uA. The choice holds only for gm, Io and current. Its phase margin of 31 degrees in the integration phase (Section 4.1) must be raised before the eps figures can be relied on, which needs smaller gates on the output and recycling mirrors. A mirror ratio closer to the drawn 3 (Section 5) would also raise gm without current.
 
 ## 9 Not run
 
@@ -171,7 +197,9 @@ The items below were not run or not covered by this study.
 | `cgm_bias` on the combined library, which `signoff` loads | not run; its `res_xhigh_po` does not follow temperature in ngspice-45 |
 | `fc_plain` on `cgm_bias` | not run |
 | start-up of `cgm_bias` with the OTA attached | not run; DC solutions only |
-| unity-gain frequency and phase margin with the integrator's load in each phase | not run |
+| phase margin of the recycling candidates | 31 to 34 degrees in the integration phase, not yet mended; one hand run at `tt` only |
+| switch resistance in the loop-gain runs | not included |
+| loop figures of `fc_plain` at `ff_hot_low` | not explained |
 | slew-rate enhancement or class-AB candidate | not drawn, not run |
 | output boost candidate of the earlier run | not drawn, not run |
 | input and output capacitance of the candidates | not extracted, Cp = Cl = 0.2 pF used in the model |
