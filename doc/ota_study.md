@@ -99,7 +99,7 @@ With the stand-in, both candidates reach almost the same gm at `ss_cold_low`. Th
 
 ### 4.1 Loop gain
 
-The unity-gain frequency and phase margin of each phase are listed below. They were read from the run folders of `make study-ota` (`build/study/ota/CANDIDATE/CORNER/run.out`, lines `ugf_i`, `pm_i`, `ugf_s`, `pm_s`), which the runner also prints as a second table.
+The unity-gain frequency and phase margin of each phase are listed below, as printed by `make study-ota` in its second table (`build/study/ota/figures.txt`), each at the corner named in its row.
 
 | candidate | corner | UGF integration (MHz) | PM integration (deg) | UGF sampling (MHz) | PM sampling (deg) |
 |---|---|---|---|---|---|
