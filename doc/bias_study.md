@@ -1,3 +1,7 @@
+<!-- ---------------------------------------------------------------------------
+     bias_study.md : constant-gm bias start-up and spread
+---------------------------------------------------------------------------- -->
+
 # Constant-gm bias cell (`cgm_bias`)
 
 `cgm_bias` is the bias cell of the folded-cascode OTA. It is a beta multiplier with a pair of `pfet_01v8` devices of ratio K = 4, a `res_xhigh_po` resistor in the source of the wide side, and an `nfet_01v8` mirror. Two low-voltage branches derive the cascode gate voltages from the loop. A start-up branch pulls the pfet gate line low while the loop carries no current and is turned off by the loop once it runs. The schematic is `blocks/cgm_bias/cgm_bias.spice`, and the start-up testbench is `benches/bias.sp`. No layout is drawn yet.

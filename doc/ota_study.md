@@ -1,3 +1,7 @@
+<!-- ---------------------------------------------------------------------------
+     ota_study.md : OTA candidates against the settling model
+---------------------------------------------------------------------------- -->
+
 # OTA candidate study
 
 Two PMOS-input folded-cascode OTAs are compared as candidates for `fc_ota`: a plain folded cascode as the baseline and a recycling folded cascode. Both are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) with the same input pair of 160/0.25 um a side. Both were first biased by a study stand-in, and the recycling candidate was then run on the constant-gm bias cell `cgm_bias` once that cell was merged. Each configuration is simulated at the four locked corners, and its measured gm and output current are put into the settling model. The recycling folded cascode on `cgm_bias` meets the settling target with -0.044 % in the settling model and the 400 uA current row with 369 uA at their worst corners, but its phase margin of 31 degrees in the integration phase is not yet sufficient. The plain folded cascode meets the settling target but draws 596 uA at `ff_hot_high` with the stand-in.
