@@ -531,6 +531,21 @@ proc rings::escapes {grid wallsName outsideName key cells} {
     return 0
 }
 
+# In-grid 4-neighbours of a cell, each with 1 for a step in x, 0 in y
+proc rings::neighbours {nx ny cell} {
+    set i [expr {$cell / $ny}]
+    set j [expr {$cell % $ny}]
+    set result {}
+    foreach {di dj} {-1 0 1 0 0 -1 0 1} {
+        set a [expr {$i + $di}]
+        set b [expr {$j + $dj}]
+        if {$a >= 0 && $b >= 0 && $a < $nx && $b < $ny} {
+            lappend result [expr {$a * $ny + $b}] [expr {$di != 0}]
+        }
+    }
+    return $result
+}
+
 # 4-neighbour group of flagged cells that holds the start cell
 proc rings::group {grid flags start} {
     set nx [dict get $grid nx]
@@ -540,15 +555,7 @@ proc rings::group {grid flags start} {
     while {[llength $queue]} {
         set next {}
         foreach cell $queue {
-            set i [expr {$cell / $ny}]
-            set j [expr {$cell % $ny}]
-            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
-                    continue
-                }
-                set neighbour [expr {$a * $ny + $b}]
+            foreach {neighbour across} [neighbours $nx $ny $cell] {
                 if {[lindex $flags $neighbour] && ![dict exists $seen $neighbour]} {
                     dict set seen $neighbour 1
                     lappend next $neighbour
@@ -716,19 +723,13 @@ proc rings::contacted {grid wall contacts reach} {
             if {[lindex $best $cell] != $distance} {
                 continue
             }
-            set i [expr {$cell / $ny}]
-            set j [expr {$cell % $ny}]
-            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
-                    continue
-                }
-                set neighbour [expr {$a * $ny + $b}]
+            foreach {neighbour across} [neighbours $nx $ny $cell] {
                 if {![lindex $wall $neighbour]} {
                     continue
                 }
-                if {$di} {
+                set a [expr {$neighbour / $ny}]
+                set b [expr {$neighbour % $ny}]
+                if {$across} {
                     set step [expr {[lindex $xs [expr {$a + 1}]] - [lindex $xs $a]}]
                 } else {
                     set step [expr {[lindex $ys [expr {$b + 1}]] - [lindex $ys $b]}]

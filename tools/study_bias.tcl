@@ -4,6 +4,7 @@
 # Usage: tclsh tools/study_bias.tcl RUN_FOLDER
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools study_runs.tcl]
 set folder [lindex $argv 0]
 if {$folder eq ""} {
     puts stderr "usage: tclsh tools/study_bias.tcl RUN_FOLDER"
@@ -48,7 +49,7 @@ set figures {i_branch i_branch_early gm_ref i_start i_supply v_tail v_fold v_nca
 # library has a section that pairs an ss or ff transistor corner with a
 # resistor corner. The combined one copies what signoff writes.
 proc header {library process temp res cap} {
-    global tech
+    global tech pdk
     set rescap "res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]"
     set lines {}
     if {$library eq "combined"} {
@@ -62,76 +63,37 @@ proc header {library process temp res cap} {
         lappend lines ".include $base/corners/$process.spice" \
             ".include $base/corners/$process/specialized_cells.spice" \
             ".include $base/rescap/$rescap.spice" ".include $base/rescap/${rescap}__lin.spice"
+        lappend lines ".temp $temp"
     } else {
-        set base [file join $tech ngspice]
-        lappend lines ".param mc_mm_switch=0" ".param mc_pr_switch=0" \
-            ".include $base/corners/$process.spice" \
-            ".include $base/r+c/$rescap.spice" ".include $base/r+c/${rescap}__lin.spice" \
-            ".include $base/corners/$process/specialized_cells.spice"
+        set lines [study::spicelib_header $pdk $process $temp $rescap]
     }
-    lappend lines ".temp $temp"
     return [join $lines \n]
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Deck body without its title line, with its parameters replaced
 proc body {deck replacements} {
-    set lines [lrange [split [read_text $deck] \n] 1 end]
+    set lines [lrange [split [study::read_text $deck] \n] 1 end]
     return [string map $replacements [join $lines \n]]
 }
 
 proc prepare {run title header body} {
-    file mkdir $run
-    write_text [file join $run .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_text [file join $run run.sp] "$title\n$header\n$body"
+    study::folder $run
+    study::write_text [file join $run run.sp] "$title\n$header\n$body"
 }
 
 # ==============================================================================
 # Runs, at most three at a time
 # ==============================================================================
 
-proc start {run} {
-    exec bash -c "cd '$run' && TIMEFORMAT=%R; { time ngspice -b run.sp > run.out 2>&1; echo \$? > status.tmp; } 2> seconds; mv status.tmp status" &
-}
-
 proc run_all {runs} {
     global parallel
-    set waiting $runs
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        set still {}
-        foreach run $running {
-            if {![file exists [file join $run status]]} {
-                lappend still $run
-            }
-        }
-        set running $still
-        while {[llength $running] < $parallel && [llength $waiting]} {
-            set run [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            start $run
-            lappend running $run
-        }
-        after 200
-    }
+    study::run_all $runs run.sp $parallel
 }
 
 # Figures of one run, or an error that names what is wrong
 proc collect {run names} {
-    set status [string trim [read_text [file join $run status]]]
-    set output [read_text [file join $run run.out]]
+    set status [string trim [study::read_text [file join $run status]]]
+    set output [study::read_text [file join $run run.out]]
     if {$status ne "0"} {
         error "ngspice exit status $status"
     }
@@ -147,7 +109,7 @@ proc collect {run names} {
             error "no figure $name"
         }
     }
-    dict set values seconds [string trim [read_text [file join $run seconds]]]
+    dict set values seconds [string trim [study::read_text [file join $run seconds]]]
     return $values
 }
 
@@ -171,12 +133,12 @@ foreach library $libraries {
 }
 # Control runs with the start-up device's gate tied low, which must not start
 set dead [file join $folder cgm_bias_no_start.spice]
-set text [read_text $cell]
+set text [study::read_text $cell]
 if {![regsub -line {^(XS3\s+\S+\s+)nstart } $text {\1vss } text]} {
     puts stderr "study-bias: no XS3 gate on nstart in $cell"
     exit 1
 }
-write_text $dead $text
+study::write_text $dead $text
 set controls {}
 foreach ramp $ramps {
     set run [file join $folder no_start_tt_$ramp]
@@ -312,7 +274,7 @@ if {!$failures} {
     }
 }
 
-write_text [file join $folder summary.txt] "[join $table \n]\n"
+study::write_text [file join $folder summary.txt] "[join $table \n]\n"
 puts [join $table \n]
 if {$failures} {
     puts "study-bias: $failures failed"

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model settle.tcl]
+source [file join $root tools study_runs.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh tools/study_ota.tcl OUTPUT_FOLDER"
@@ -51,55 +52,22 @@ set integrator {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 
 # ==============================================================================
 
 proc prepare {folder title lines} {
-    file delete -force $folder
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck"
-    close $init
-    set deck [open [file join $folder top.sp] w]
-    puts $deck $title
-    puts $deck [join $lines \n]
-    puts $deck ".end"
-    close $deck
+    study::folder $folder
+    study::write_text [file join $folder top.sp] "$title\n[join $lines \n]\n.end\n"
 }
 
-# cgm_bias runs on the libs.tech/ngspice library, whose res_xhigh_po follows
-# temperature. Its named sections pair resistor corners with tt fets only, so
-# the process and resistor files are included one by one.
 proc spicelib_header {process temp rescap} {
     global pdk
-    set base [file join $pdk sky130A libs.tech ngspice]
-    return [list ".param mc_mm_switch=0" ".param mc_pr_switch=0" \
-        ".include $base/corners/$process.spice" \
-        ".include $base/r+c/$rescap.spice" ".include $base/r+c/${rescap}__lin.spice" \
-        ".include $base/corners/$process/specialized_cells.spice" ".temp $temp"]
+    return [study::spicelib_header $pdk $process $temp $rescap]
 }
 
-# At most three ngspice processes at a time, one thread each.
 proc run_all {folders} {
-    set pending $folders
-    set running {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < 3 && [llength $pending]} {
-            set folder [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            exec sh -c "cd '$folder' && ngspice -b top.sp > run.out 2>&1; echo \$? > status" &
-            lappend running $folder
-        }
-        after 200
-        set still {}
-        foreach folder $running {
-            if {![file exists [file join $folder status]]} {
-                lappend still $folder
-            }
-        }
-        set running $still
-    }
+    study::run_all $folders top.sp 3
 }
 
 proc read_figures {folder names} {
-    set status [string trim [read_file [file join $folder status]]]
-    set text [read_file [file join $folder run.out]]
+    set status [string trim [study::read_text [file join $folder status]]]
+    set text [study::read_text [file join $folder run.out]]
     if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
         || ![regexp -line {^end of figures$} $text]} {
         error "$folder: ngspice failed (status $status)"
@@ -114,13 +82,6 @@ proc read_figures {folder names} {
         dict set values $name $value
     }
     return $values
-}
-
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # ==============================================================================

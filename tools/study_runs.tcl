@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# study_runs.tcl : ngspice run folders shared by the studies
+# ------------------------------------------------------------------------------
+
+namespace eval study {}
+
+proc study::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc study::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Empty run folder with the kit's ngspice settings
+proc study::folder {path} {
+    file delete -force $path
+    file mkdir $path
+    write_text [file join $path .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# Header lines for the kit's libs.tech/ngspice library at a fet and a
+# resistor-capacitor corner. Its named sections pair resistor corners with tt
+# fets only, so the files are included one by one.
+proc study::spicelib_header {pdk process temp rescap} {
+    set base [file join $pdk sky130A libs.tech ngspice]
+    return [list ".param mc_mm_switch=0" ".param mc_pr_switch=0" \
+        ".include $base/corners/$process.spice" \
+        ".include $base/r+c/$rescap.spice" ".include $base/r+c/${rescap}__lin.spice" \
+        ".include $base/corners/$process/specialized_cells.spice" ".temp $temp"]
+}
+
+# Runs DECK in every folder, at most PARALLEL at a time, one thread each.
+# Each folder gets run.out, seconds and, once ngspice has ended, status.
+proc study::run_all {folders deck parallel} {
+    set waiting $folders
+    set running {}
+    while {[llength $waiting] || [llength $running]} {
+        set still {}
+        foreach folder $running {
+            if {![file exists [file join $folder status]]} {
+                lappend still $folder
+            }
+        }
+        set running $still
+        while {[llength $running] < $parallel && [llength $waiting]} {
+            set folder [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            exec bash -c "cd '$folder' && TIMEFORMAT=%R; { time ngspice -b $deck > run.out 2>&1; echo \$? > status.tmp; } 2> seconds; mv status.tmp status" &
+            lappend running $folder
+        }
+        after 200
+    }
+}
