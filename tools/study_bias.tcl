@@ -11,7 +11,6 @@ if {$folder eq ""} {
     exit 2
 }
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set tech [file join $pdk sky130A libs.tech]
 
 # ==============================================================================
 # Points
@@ -45,29 +44,14 @@ set figures {i_branch i_branch_early gm_ref i_start i_supply v_tail v_fold v_nca
 # Model headers
 # ==============================================================================
 
-# Both headers spell out the includes of a process section, because neither
-# library has a section that pairs an ss or ff transistor corner with a
-# resistor corner. The combined one copies what signoff writes.
+# Model header of one library at a fet and a resistor-capacitor corner
 proc header {library process temp res cap} {
-    global tech pdk
-    set rescap "res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]"
-    set lines {}
+    global pdk
     if {$library eq "combined"} {
-        set base [file join $tech combined]
-        lappend lines ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-            ".param process_mc_factor=1" ".param mismatch_factor=1"
-        foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
-                          models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-            lappend lines ".include $base/continuous/$file.spice"
-        }
-        lappend lines ".include $base/corners/$process.spice" \
-            ".include $base/corners/$process/specialized_cells.spice" \
-            ".include $base/rescap/$rescap.spice" ".include $base/rescap/${rescap}__lin.spice"
-        lappend lines ".temp $temp"
-    } else {
-        set lines [study::spicelib_header $pdk $process $temp $rescap]
+        return [join [study::combined_header $pdk $process $temp $res $cap] \n]
     }
-    return [join $lines \n]
+    set rescap "res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]"
+    return [join [study::spicelib_header $pdk $process $temp $rescap] \n]
 }
 
 # Deck body without its title line, with its parameters replaced

@@ -35,6 +35,26 @@ proc study::spicelib_header {pdk process temp rescap} {
         ".include $base/corners/$process/specialized_cells.spice" ".temp $temp"]
 }
 
+# Header lines for the kit's combined library as signoff writes them. Neither
+# library has a section that pairs an ss or ff fet corner with a resistor
+# corner, so the files of a section are spelled out. RES and CAP are nom,
+# high or low.
+proc study::combined_header {pdk process temp res cap} {
+    set base [file join $pdk sky130A libs.tech combined]
+    set rescap "res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]"
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+                      models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $base/continuous/$file.spice"
+    }
+    lappend lines ".include $base/corners/$process.spice" \
+        ".include $base/corners/$process/specialized_cells.spice" \
+        ".include $base/rescap/$rescap.spice" ".include $base/rescap/${rescap}__lin.spice" \
+        ".temp $temp"
+    return $lines
+}
+
 # Runs DECK in every folder, at most PARALLEL at a time, one thread each.
 # Each folder gets run.out, seconds and, once ngspice has ended, status.
 proc study::run_all {folders deck parallel} {

@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
-* ota_static.cir : static figures, headroom and loop gain of the OTA
+* ota_static.cir : static figures and headroom of the OTA
 * ------------------------------------------------------------------------------
 
 * The deck that includes this file sets vdd and the corner, and places the
-* candidate as Xdut on vdda, as Xinteg on vddi and as Xsample on vdds, and its
-* bias as Xbias on vddb, with the pins used here.
+* candidate as Xdut on vdda and its bias as Xbias on vddb, with the pins used
+* here. The loop-gain copies are in ota_loop.cir, because their servos slowed
+* every point of the DC sweeps here.
 
 * ==============================================================================
 * Supplies and inputs
@@ -20,48 +21,11 @@ Vss    vss   0    0
 Vicm   cm    0    {vicm}
 Vid    id    0    0
 Einp   inp   cm   id 0  0.5
-Einn   inn   cm   id 0 -0.5
+Einn   innx  cm   id 0 -0.5
+Vcin   inn   innx dc 0 ac 0
 
 * i(Vout) is the current the OTA sources into its output.
-Vout   out   0    {vhold}
-
-* ==============================================================================
-* Loop gain with the integrator's load in each phase
-* ==============================================================================
-
-.param c1=0.5p co=2p cn=1p cp=0.2p cl=0.2p
-
-* Every copy has its own supply so that the quiescent current of Xdut is
-* read alone.
-Vddi   vddi  0    {vdd}
-Vdds   vdds  0    {vdd}
-Vcml   cml   0    {vicm}
-
-* A slow servo on the positive input holds each output at vhold. Its 1 F
-* capacitor keeps it out of the loop above a few hertz.
-Ginteg srvi  0    outi hold 1u
-Csrvi  srvi  0    1
-Rsrvi  srvi  0    1e12
-Einteg ini   cml  srvi 0    1
-Gsamp  srvs  0    outs hold 1u
-Csrvs  srvs  0    1
-Rsrvs  srvs  0    1e12
-Esamp  ins   cml  srvs 0    1
-Vhold  hold  0    {vhold}
-
-* integration phase: C1 and Cp at the summing node, Cl at the output
-Ccoi   outi  fbi  {co}
-Cfbi   fbi   0    {c1 + cp}
-Cli    outi  0    {cl}
-Rfbi   fbi   cml  1e12
-Vtesti nni   fbi  dc 0 ac 1
-
-* sampling phase: Cp at the summing node, Cl and Cn at the output
-Ccos   outs  fbs  {co}
-Cfbs   fbs   0    {cp}
-Cls    outs  0    {cl + cn}
-Rfbs   fbs   cml  1e12
-Vtests nns   fbs  dc 0 ac 1
+Vout   out   0    dc {vhold} ac 0
 
 * ==============================================================================
 * Runs
@@ -131,24 +95,17 @@ meas dc vicm_top when margin=0.05 fall=1
 echo "margin_vicm = $&margin_vicm"
 echo "vicm_top = $&vicm_top"
 
-* loop gain, -v(fb)/v(inn) around each loop
-ac dec 50 1k 10g
-let loop_i  = -v(fbi) / v(nni)
-let loop_s  = -v(fbs) / v(nns)
-let mag_i   = db(loop_i)
-let mag_s   = db(loop_s)
-let phase_i = 180 / pi * cph(loop_i)
-let phase_s = 180 / pi * cph(loop_s)
-meas ac ugf_i   when mag_i=0 fall=1
-meas ac ugf_s   when mag_s=0 fall=1
-meas ac phase_ugf_i find phase_i when mag_i=0 fall=1
-meas ac phase_ugf_s find phase_s when mag_s=0 fall=1
-let pm_i = 180 + phase_ugf_i
-let pm_s = 180 + phase_ugf_s
-echo "ugf_i = $&ugf_i"
-echo "ugf_s = $&ugf_s"
-echo "pm_i = $&pm_i"
-echo "pm_s = $&pm_s"
+* input and output capacitance of Xdut at 10 MHz, the other node held
+alter @vcin[acmag] = 1
+ac lin 1 10meg 10meg
+let cin = -imag(i(vcin)) / (2 * pi * 10meg)
+echo "cin = $&cin"
+alter @vcin[acmag] = 0
+alter @vout[acmag] = 1
+ac lin 1 10meg 10meg
+let cout = -imag(i(vout)) / (2 * pi * 10meg)
+echo "cout = $&cout"
+alter @vout[acmag] = 0
 
 echo "end of figures"
 .endc

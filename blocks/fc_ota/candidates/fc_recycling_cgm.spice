@@ -5,7 +5,7 @@
 .subckt fc_recycling_cgm inp inn out vdda vss vbp vcn vcp
 
 * tail and split input pair
-Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=36  l=1
+Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=34  l=1
 Xin1   fold1  inp    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
 Xin1x  cross1 inp    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
 Xin2   fold2  inn    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
@@ -14,10 +14,10 @@ Xin2x  cross2 inn    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
 * recycling mirrors, 1:3
 * Each mirror takes its current from one side and sinks it at the other
 * side's folding node, so the small-signal currents of the two halves add.
-Xrc1   cross1 cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=1
-Xrs1   fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=48  l=1
-Xrc2   cross2 cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=1
-Xrs2   fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=48  l=1
+Xrc1   cross1 cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs1   fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5
+Xrc2   cross2 cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs2   fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5
 
 * cascodes
 Xcn1   diode  vcn    fold1 vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5
@@ -26,7 +26,9 @@ Xcp1   diode  vcp    top1  vdda sky130_fd_pr__pfet_01v8 w=48  l=0.5
 Xcp2   out    vcp    top2  vdda sky130_fd_pr__pfet_01v8 w=48  l=0.5
 
 * output mirror
-Xtop1  top1   diode  vdda vdda  sky130_fd_pr__pfet_01v8 w=96  l=1
-Xtop2  top2   diode  vdda vdda  sky130_fd_pr__pfet_01v8 w=96  l=1
+* Both mirrors have 0.5 um gates, because at 1 um their gate poles left 31
+* degrees of phase margin in the integration phase.
+Xtop1  top1   diode  vdda vdda  sky130_fd_pr__pfet_01v8 w=24  l=0.5
+Xtop2  top2   diode  vdda vdda  sky130_fd_pr__pfet_01v8 w=24  l=0.5
 
 .ends fc_recycling_cgm
