@@ -13,7 +13,8 @@ LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
-        model-errors gmid-tables study-summing-node study-clamp study-bias study-ota clean
+        model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
+        study-ota-tran clean
 
 all: layouts
 
@@ -136,6 +137,14 @@ study-clamp:
 study-ota:
 	@rm -rf $(BUILD)/study/ota
 	tclsh tools/study_ota.tcl $(BUILD)/study/ota
+
+# One candidate in the integrator transient at ss_cold_low over the fit grid,
+# with the B-source OTA at its gm and Io beside it. Reads make study-ota.
+OTA_CANDIDATE ?= fc_recycling_cgm
+
+study-ota-tran:
+	@rm -rf $(BUILD)/study/ota_tran
+	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(BUILD)/study/ota_tran $(OTA_CANDIDATE)
 
 # cgm_bias start-up at the locked corners and crossings, both kit libraries
 study-bias:
