@@ -253,6 +253,8 @@ foreach ota $otas {
 study::run_all $folders top.sp $parallel
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 
+# The previous output of eq. (18) is the one read at the end of the hold
+# window, which the OTA's own offset and gain move off the grid level.
 set failed 0
 foreach ota $otas {
     set samples {}
