@@ -113,7 +113,7 @@ proc read_figures {folder names {form meas}} {
 
 # gm, Io and gain come from make study-ota at the same corner, on cgm_bias.
 # The transient places the candidate with the pins of that run.
-set static_run [file join $static_folder $candidate $corner]
+set static_run [file join $static_folder $candidate $corner static]
 if {![file isdirectory $static_run]} {
     fail "no static run $static_run; run make study-ota first"
 }
