@@ -143,8 +143,8 @@ study-ota:
 OTA_CANDIDATE ?= fc_recycling_cgm
 
 study-ota-tran:
-	@rm -rf $(BUILD)/study/ota_tran
-	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(BUILD)/study/ota_tran $(OTA_CANDIDATE)
+	@rm -rf $(BUILD)/study/ota_tran/$(OTA_CANDIDATE)
+	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(BUILD)/study/ota_tran/$(OTA_CANDIDATE) $(OTA_CANDIDATE)
 
 # cgm_bias start-up at the locked corners and crossings, both kit libraries
 study-bias:

@@ -19,7 +19,10 @@
 .csparam t_int_end    = {t_int + window_i}
 .csparam t_samp_jump  = {t_samp + 10p}
 .csparam t_end        = {t_end}
-.csparam t_stop       = {t_end + 20p}
+
+* A stop 20 ps after the last read ended one point with a time step too
+* small on its final step, so the run goes on for 50 ps.
+.csparam t_stop       = {t_end + 50p}
 
 * ==============================================================================
 * Clocks

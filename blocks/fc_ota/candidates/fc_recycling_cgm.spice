@@ -5,19 +5,25 @@
 .subckt fc_recycling_cgm inp inn out vdda vss vbp vcn vcp
 
 * tail and split input pair
-Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=34  l=1
-Xin1   fold1  inp    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin1x  cross1 inp    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin2   fold2  inn    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin2x  cross2 inn    tail tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
+Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=42  l=1
+Xin1   fold1  inp    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin1x  cross1 inp    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin2   fold2  inn    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin2x  cross2 inn    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
 
 * recycling mirrors, 1:3
 * Each mirror takes its current from one side and sinks it at the other
 * side's folding node, so the small-signal currents of the two halves add.
+* The outputs repeat the 8/0.5 diode, because a single 24/0.5 device falls in
+* another model bin and mirrors 3.54 times at ss, -40 C.
 Xrc1   cross1 cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
-Xrs1   fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5
+Xrs1a  fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs1b  fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs1c  fold2  cross1 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
 Xrc2   cross2 cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
-Xrs2   fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5
+Xrs2a  fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs2b  fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
+Xrs2c  fold1  cross2 vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
 
 * cascodes
 Xcn1   diode  vcn    fold1 vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5
