@@ -35,6 +35,7 @@ set candidates {
     fc_plain          {vbp vbn vcn vcp}  standin  1
     fc_recycling      {vbp vcn vcp}      standin  4
     fc_recycling_cgm  {vbp vcn vcp}      cgm      4
+    fc_sre_cgm        {vbp vcn vcp}      cgm      4
 }
 
 set iref_tt   10e-6
@@ -140,6 +141,12 @@ foreach {name pins bias gm_ratio} $candidates {
                 "Xbias vddb vss vbp vbn vcn vcp cgm_bias"
         }
         lappend lines ".include [file join $decks ota_static.cir]"
+
+        # The loop-gain copies can settle in a false operating point, with the
+        # servo driving the positive input to kilovolts, so the servo is started
+        # at vicm. Seen for fc_recycling_cgm at ff_hot_high and fc_sre_cgm at
+        # ss_cold_low.
+        lappend lines ".nodeset v(ini)=0.3 v(ins)=0.3 v(srvi)=0 v(srvs)=0"
         prepare $folder "ota study, $name at $corner" $lines
         lappend folders $folder
     }
