@@ -48,4 +48,9 @@ Xsre2  boost  fold2  vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.5
 Xsrd   boost  boost  vdda  vdda sky130_fd_pr__pfet_01v8 w=8   l=0.5
 Xsrp   out    boost  vdda  vdda sky130_fd_pr__pfet_01v8 w=16  l=0.5
 
+* The boost node recovers through the diode's own weak-inversion current, which
+* left tens of nanoamperes at the output 90 ns after a step. The always-on
+* bleed pulls it back to vdda. At rest it carries only the leakage of Xsre2.
+Xsrb   boost  vss    vdda  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2
+
 .ends fc_sre_cgm
