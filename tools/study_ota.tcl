@@ -41,6 +41,7 @@ set candidates {
     fc_recycling              fc_recycling      {vbp vcn vcp}      standin       4
     fc_recycling_cgm          fc_recycling_cgm  {vbp vcn vcp}      cgm           4
     fc_recycling_cgm_combined fc_recycling_cgm  {vbp vcn vcp}      cgm_combined  4
+    fc_sre_cgm                fc_sre_cgm        {vbp vcn vcp}      cgm           4
     fc_recycling_cgm_halved   fc_recycling_cgm  {vbp vcn vcp}      cgm           4
 }
 

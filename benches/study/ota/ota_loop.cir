@@ -35,9 +35,9 @@ Rsrvs  srvs  0    1e12
 Esamp  ins   cml  srvs 0    1
 Vhold  hold  0    {vhold}
 
-* Without a start the operating point can settle with a servo at its
-* rail, because the servo loop has a gain of 1e6 at DC.
-.nodeset v(srvi)=0 v(srvs)=0
+* Without a start the operating point can settle with a servo driving its
+* positive input to kilovolts, because the servo loop has a gain of 1e6 at DC.
+.nodeset v(ini)=0.3 v(ins)=0.3 v(srvi)=0 v(srvs)=0
 
 * ==============================================================================
 * Loads
