@@ -138,13 +138,15 @@ study-ota:
 	@rm -rf $(BUILD)/study/ota
 	tclsh tools/study_ota.tcl $(BUILD)/study/ota
 
-# One candidate in the integrator transient at ss_cold_low over the fit grid,
+# One candidate in the integrator transient at one corner over the fit grid,
 # with the B-source OTA at its gm and Io beside it. Reads make study-ota.
-OTA_CANDIDATE ?= fc_recycling_cgm
+OTA_CANDIDATE ?= fc_sre_cgm
+OTA_CORNER    ?= ss_cold_low
+OTA_TRAN      := $(BUILD)/study/ota_tran/$(OTA_CANDIDATE)_$(OTA_CORNER)
 
 study-ota-tran:
-	@rm -rf $(BUILD)/study/ota_tran/$(OTA_CANDIDATE)
-	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(BUILD)/study/ota_tran/$(OTA_CANDIDATE) $(OTA_CANDIDATE)
+	@rm -rf $(OTA_TRAN)
+	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(OTA_TRAN) $(OTA_CANDIDATE) $(OTA_CORNER)
 
 # cgm_bias start-up at the locked corners and crossings, both kit libraries
 study-bias:

@@ -407,7 +407,7 @@ is in Section 2, and the lost charge per cycle in case 2 of Section 3.
        start-up. The ratio error moves about 0.86 % per 100 mV of drain
        difference, and the reference is an ideal source.
      - misread figure
-     - Both statements corrected (R9, Section 6). The mirror bench prints
+     - Both statements corrected (R9, Section 7). The mirror bench prints
        the output compliance, the drain range within 1 %.
      - Bench ``mirror`` (doc/mirror_bench.md): 0.703 V to 0.933 V at
        ss_cold_low and 0.628 V to 0.848 V at the ff corners, slope within
@@ -422,7 +422,92 @@ is in Section 2, and the lost charge per cycle in case 2 of Section 3.
        ``.ci/run``.
      - README Section 1 and doc/pair_bench.md Section 5, doc/caps_bench.md.
 
-6 Left open
+6 OTA study
+===========
+
+The OTA candidates were run against the settling model and then in a
+transient of the integrator (doc/ota_study.md). The faults found in the
+candidates and in the study's own runs are listed below with the repair and
+the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - O1
+     - The recycling candidate with 1 um output and recycling mirrors had
+       31 to 34 degrees of phase margin in the integration phase. In the
+       integrator transient at ss_cold_low it rang at about 50 MHz and
+       fitted eps_g = +13.6 % where the model gave -0.044 %.
+     - blocks eps_g
+     - Mirror gates at 0.5 um, output mirror 24/0.5: 58 to 66 degrees at
+       every corner for both cgm_bias candidates.
+     - ``make study-ota`` loop figures, ``make study-ota-tran``
+       (doc/ota_study.md, Sections 4.1 and 6).
+   * - O2
+     - The static output current, with the output held at 0.9 V, counts on
+       the idle folding node rising to the tail. In the transient the
+       recycling candidate delivered 66 % of it and did not settle (fitted
+       eps_g +0.80 % against -0.076 % by the model).
+     - blocks eps_g
+     - The chosen candidate clamps each folding node with a small diode and
+       copies the clamp current to the output (``fc_sre_cgm``). It fits
+       eps_g = -0.015 % in the same transient.
+     - ``make study-ota-tran`` at ss_cold_low, both candidates.
+   * - O3
+     - A recycling mirror output drawn as one device three times the
+       diode's width falls in another model bin and mirrors 3.54 times
+       (8/0.5 against 24/0.5) or 3.94 times (4/0.5 against 12/0.5) at ss,
+       -40 C. It flattered gm by 22 %, and a layout of unit fingers would
+       not reproduce it.
+     - wrong result
+     - Mirror outputs repeat the diode device. Ratio-critical devices are
+       sized in whole units of one finger.
+     - ``make study-ota``, candidate netlists.
+   * - O4
+     - The candidate's input pair adds 0.06 to 0.12 pF to the summing node,
+       which the model's Cp of 0.2 pF did not hold. With the first 80/0.25
+       pair eps_g at ss_cold_low went from -0.047 % to -0.093 %.
+     - costs margin
+     - The runner measures Cin and Cout and reports eps with them. The pair
+       is in weak inversion, so it was halved to 40/0.25 at 0.7 % of gm.
+     - Column "own C" of ``make study-ota``; the transient's Ceq.
+   * - O5
+     - The loop-gain copies' servos have a DC loop gain of 1e6, and some
+       operating points settled with a positive input at kilovolts. The
+       figures came out plausible but wrong (fc_plain at ff_hot_low,
+       fc_recycling_cgm sampling copy at ff_hot_high).
+     - wrong result
+     - The servos start at vicm with a ``.nodeset``, and the runner fails a
+       run whose loop outputs are more than 1 mV from 0.9 V. The loop copies
+       have their own deck, because their servos also slowed the DC sweeps
+       of the static run, one of them more than 20 times.
+     - ``make study-ota`` (check in tools/study_ota.tcl).
+   * - O6
+     - The halved input pair moves eps_g at ss_cold_low from -0.042 % to
+       -0.055 % (tables) or -0.051 % (simulated), inside the 0.25 % limit,
+       so the fault will not be caught by the eps_g row (R4).
+     - uncaught fault
+     - None in the design, because the OTA is not sized to catch the fault.
+       Listed in the reason of the ``build:fault:halved_input_pair`` row.
+     - ``make study-ota``, halved-pair table.
+   * - O7
+     - The combined library that signoff loads gives the chosen candidate
+       11 % more bias current at ss_cold_low and 14 % less at ff_hot_high
+       than the temperature-following resistor, so signoff runs flatter
+       both eps_g and the current row.
+     - flatters rows
+     - Sizing uses the libs.tech/ngspice figures. A ``tool:`` row and a
+       libs.tech check of the bias current belong to the bias cell's
+       sign-off.
+     - ``make study-ota``, rows ``fc_sre_cgm`` and ``fc_sre_cgm_combined``.
+
+7 Left open
 ===========
 
 Start-up of the bias loop at each corner and the first clock cycles after

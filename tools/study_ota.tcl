@@ -40,14 +40,14 @@ set candidates {
     fc_plain                  fc_plain          {vbp vbn vcn vcp}  standin       1
     fc_recycling              fc_recycling      {vbp vcn vcp}      standin       4
     fc_recycling_cgm          fc_recycling_cgm  {vbp vcn vcp}      cgm           4
-    fc_recycling_cgm_combined fc_recycling_cgm  {vbp vcn vcp}      cgm_combined  4
     fc_sre_cgm                fc_sre_cgm        {vbp vcn vcp}      cgm           4
-    fc_recycling_cgm_halved   fc_recycling_cgm  {vbp vcn vcp}      cgm           4
+    fc_sre_cgm_combined       fc_sre_cgm        {vbp vcn vcp}      cgm_combined  4
+    fc_sre_cgm_halved         fc_sre_cgm        {vbp vcn vcp}      cgm           4
 }
 
 # The halved run takes the chosen candidate with every input device at half
 # width, from a copy written into the output folder.
-set chosen fc_recycling_cgm
+set chosen fc_sre_cgm
 set halved ${chosen}_halved
 
 set iref_tt   10e-6

@@ -6,15 +6,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model settle.tcl]
 source [file join $root tools study_runs.tcl]
 
-if {[llength $argv] < 2 || [llength $argv] > 3} {
-    puts stderr "usage: tclsh tools/study_ota_tran.tcl STATIC_FOLDER OUTPUT_FOLDER ?CANDIDATE?"
+if {[llength $argv] < 2 || [llength $argv] > 4} {
+    puts stderr "usage: tclsh tools/study_ota_tran.tcl STATIC_FOLDER OUTPUT_FOLDER ?CANDIDATE? ?CORNER?"
     exit 2
 }
-lassign $argv static_folder output candidate
+lassign $argv static_folder output candidate corner
 set static_folder [file normalize $static_folder]
 set output [file normalize $output]
 if {$candidate eq ""} {
-    set candidate fc_recycling_cgm
+    set candidate fc_sre_cgm
+}
+if {$corner eq ""} {
+    set corner ss_cold_low
 }
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set deck [file join $root benches study ota ota_integrator.cir]
@@ -25,12 +28,20 @@ set bias_file [file join $root blocks cgm_bias cgm_bias.spice]
 # Corner, integrator and fit grid
 # ==============================================================================
 
-set corner  ss_cold_low
-set process ss
-set vdd     1.62
-set temp    -40
-set rescap  res_high__cap_high
-set vicm    0.3
+# fet section, vdd, temperature, resistor and capacitor files of
+# libs.tech/ngspice/r+c, as make study-ota runs them
+set corners {
+    tt           {tt  1.80   27  res_typical__cap_typical}
+    ss_cold_low  {ss  1.62  -40  res_high__cap_high}
+    ff_hot_high  {ff  1.98  125  res_low__cap_low}
+    ff_hot_low   {ff  1.62  125  res_high__cap_high}
+}
+if {![dict exists $corners $corner]} {
+    puts stderr "study-ota-tran: no corner $corner (known: [dict keys $corners])"
+    exit 1
+}
+lassign [dict get $corners $corner] process vdd temp rescap
+set vicm 0.3
 
 set integrator {C 0.5e-12 V1 0.9 V2 0.4 Cp 0.2e-12 Cl 0.2e-12 Co 2e-12 Cn 1e-12 Vn2 0.4
                 window_i 22e-9 window_s 22e-9}

@@ -5,7 +5,7 @@
 .subckt fc_recycling_cgm inp inn out vdda vss vbp vcn vcp
 
 * tail and split input pair
-Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=42  l=1
+Xtail  tail   vbp    vdda vdda sky130_fd_pr__pfet_01v8 w=40  l=1
 Xin1   fold1  inp    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
 Xin1x  cross1 inp    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
 Xin2   fold2  inn    tail tail sky130_fd_pr__pfet_01v8 w=40  l=0.25

@@ -6,10 +6,10 @@
 
 * tail and split input pair
 Xtail  tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=36  l=1
-Xin1   fold1  inp    tail  tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin1x  cross1 inp    tail  tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin2   fold2  inn    tail  tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
-Xin2x  cross2 inn    tail  tail sky130_fd_pr__pfet_01v8 w=80  l=0.25
+Xin1   fold1  inp    tail  tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin1x  cross1 inp    tail  tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin2   fold2  inn    tail  tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
+Xin2x  cross2 inn    tail  tail sky130_fd_pr__pfet_01v8 w=40  l=0.25
 
 * recycling mirrors, 1:3
 * The outputs are three repeats of the 4/0.5 diode. A single 12/0.5 device

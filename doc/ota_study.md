@@ -4,31 +4,39 @@
 
 # OTA candidate study
 
-Two PMOS-input folded-cascode OTAs are compared as candidates for `fc_ota`: a plain folded cascode as the baseline and a recycling folded cascode. Both are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) with the same input pair of 160/0.25 um a side. Both were first biased by a study stand-in, and the recycling candidate was then run on the constant-gm bias cell `cgm_bias` once that cell was merged. Each configuration is simulated at the four locked corners, and its measured gm and output current are put into the settling model. The recycling folded cascode on `cgm_bias` meets the settling target with -0.044 % in the settling model and the 400 uA current row with 369 uA at their worst corners, but its phase margin of 31 degrees in the integration phase is not yet sufficient. The plain folded cascode meets the settling target but draws 596 uA at `ff_hot_high` with the stand-in.
+The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.042 % at `ss_cold_low` (-0.070 % with its own input capacitance) against the 0.09 % target, and it draws 342.3 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.015 % and eps_o = +0.006 %. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
 
 ## 1 Candidates
 
-The candidates are `blocks/fc_ota/candidates/fc_plain.spice` and `fc_recycling.spice`. `fc_recycling_cgm.spice` is the recycling candidate with its tail at the 1 um length of the bias cell's reference device. Their pins are `inp`, `inn`, `out`, `vdda`, `vss` and the bias inputs `vbp`, `vcn`, `vcp`, plus `vbn` for the plain folded cascode. Device sizes are listed below (W/L in um, one finger each).
+The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) in `blocks/fc_ota/candidates/`. Their pins are `inp`, `inn`, `out`, `vdda`, `vss` and the bias inputs `vbp`, `vcn`, `vcp`, plus `vbn` for the plain folded cascode. `fc_plain` and `fc_recycling` are biased by a study stand-in (Section 2.1), `fc_recycling_cgm` and `fc_sre_cgm` by `cgm_bias` (Section 2.2). Device sizes are listed below (W/L in um). A size given as "3 x" is that many repeats of the device.
 
-| device | function | `fc_plain` | `fc_recycling` |
-|---|---|---|---|
-| `Xtail` | tail source, gate `vbp` | 150/0.5 | 80/0.5 (36/1 in `fc_recycling_cgm`) |
-| `Xin1`, `Xin2` | input pair, well tied to the tail node | 160/0.25 | 80/0.25 (half to the folding node) |
-| `Xin1x`, `Xin2x` | input pair, half to the recycling mirror | | 80/0.25 |
-| `Xsink1`, `Xsink2` | folding sinks, gate `vbn` | 60/0.5 | |
-| `Xrc1`, `Xrc2` | recycling mirror inputs (diodes) | | 16/1 |
-| `Xrs1`, `Xrs2` | recycling mirror outputs, to the opposite folding node | | 48/1 |
-| `Xcn1`, `Xcn2` | nfet cascodes, gate `vcn` | 20/0.5 | 10/0.5 |
-| `Xcp1`, `Xcp2` | pfet cascodes, gate `vcp` | 100/0.5 | 48/0.5 |
-| `Xtop1`, `Xtop2` | pfet output mirror (wide-swing) | 100/0.5 | 96/1 |
+| device | function | `fc_plain` | `fc_recycling` | `fc_recycling_cgm` | `fc_sre_cgm` |
+|---|---|---|---|---|---|
+| `Xtail` | tail source, gate `vbp` | 150/0.5 | 80/0.5 | 40/1 | 36/1 |
+| `Xin1`, `Xin2` | input pair, to the folding nodes | 160/0.25 | 80/0.25 | 40/0.25 | 40/0.25 |
+| `Xin1x`, `Xin2x` | input pair, to the recycling mirrors | | 80/0.25 | 40/0.25 | 40/0.25 |
+| `Xsink1`, `Xsink2` | folding sinks, gate `vbn` | 60/0.5 | | | |
+| `Xrc1`, `Xrc2` | recycling mirror diodes | | 16/1 | 8/0.5 | 4/0.5 |
+| `Xrs1*`, `Xrs2*` | recycling mirror outputs, to the opposite folding node | | 48/1 | 3 x 8/0.5 | 3 x 4/0.5 |
+| `Xcn1`, `Xcn2` | nfet cascodes, gate `vcn` | 20/0.5 | 10/0.5 | 10/0.5 | 10/0.5 |
+| `Xcp1`, `Xcp2` | pfet cascodes, gate `vcp` | 100/0.5 | 48/0.5 | 48/0.5 | 48/0.5 |
+| `Xtop1`, `Xtop2` | pfet output mirror | 100/0.5 | 96/1 | 24/0.5 | 24/0.5 |
+| `Xsrc1`, `Xsrc2` | clamp diodes on the folding nodes | | | | 1/0.5 |
+| `Xsre1` | sink booster, gate `fold1`, drain `out` | | | | 6/0.5 |
+| `Xsre2` | source booster, gate `fold2`, drain `boost` | | | | 4/0.5 |
+| `Xsrd` | diode on `boost` | | | | 8/0.5 |
+| `Xsrp` | source booster, gate `boost`, drain `out` | | | | 16/0.5 |
+| `Xsrb` | bleed on `boost`, gate `vss` | | | | 0.42/2 |
 
-In the recycling folded cascode each input device is split in halves. One half feeds its own folding node, and the other half feeds a 1:3 nfet mirror whose output sinks at the opposite folding node, so the small-signal currents of both halves reach the output. The static output current exceeds 1.5 times the tail current (K/2 with K = 3), because at full imbalance the folding node of the idle side rises until its input half cuts off, and the tail current then flows through the recycling half.
+In the recycling folded cascode each input device is split in halves. One half feeds its own folding node, and the other half feeds a 1:3 nfet mirror whose output sinks at the opposite folding node, so the small-signal currents of both halves reach the output. The recycling mirror outputs of the `cgm_bias` candidates repeat the diode device. A single output device of three times the width falls in another model bin of the kit's ss file and mirrors 3.54 times (8/0.5 against 24/0.5) or 3.94 times (4/0.5 against 12/0.5) at -40 C, which a layout of unit fingers would not reproduce. An earlier state of this study used the 8/24 pair, and in scratch runs with a 34/1 tail it gave 22 % more gm at `ss_cold_low` than three repeats (0.608 mS against 0.498 mS).
+
+In `fc_sre_cgm` a folding node stays at its rest level (0.20 V to 0.39 V) while the recycling sink at that node carries more than its input half. For a large input the input half overtakes the sink and the node rises. The clamp diode then takes the excess current and the booster copies it to the output: `Xsre1` sinks from `out` directly, and `Xsre2` pulls from the diode `Xsrd`, whose mirror `Xsrp` sources into `out`. The bleed `Xsrb` returns `boost` to `vdda` after a step, because the diode's own weak-inversion current left 39 nA in the source boost 90 ns after a step without it. Without the clamp the folding node runs up to the tail during slewing and must be discharged afterwards, which is the slow recovery of `fc_recycling_cgm` in Section 6.
 
 ## 2 Bias
 
 ### 2.1 Stand-in
 
-The bias cell `cgm_bias` was not on this branch when the study started, so `fc_plain` and `fc_recycling` are biased by `blocks/fc_ota/candidates/bias_standin.spice`. This is a study stand-in and is never part of a signed-off block. It holds one ideal reference current `iref` per branch into a diode-connected kit device: the tail reference (pfet 10/0.5), the folding reference (nfet 4/0.5, used by `fc_plain` only), and the two cascode references, each a diode-connected device over a long triode foot (nfet 2/0.5 over 1/2, pfet 5/0.5 over 2/2).
+`fc_plain` and `fc_recycling` are biased by `blocks/fc_ota/candidates/bias_standin.spice`, a study stand-in that is never part of a signed-off block. It holds one ideal reference current `iref` per branch into a diode-connected kit device: the tail reference (pfet 10/0.5), the folding reference (nfet 4/0.5, `fc_plain` only), and the two cascode references, each a diode-connected device over a long triode foot (nfet 2/0.5 over 1/2, pfet 5/0.5 over 2/2).
 
 `iref` follows a constant-gm cell, which is proportional to T/R. R is the `res_xhigh_po` (w = 1.41 um, l = 10 um) of the kit's `libs.tech/ngspice` library, because the combined library's device does not follow temperature in ngspice-45. The runner simulates that resistor at each corner first and sets `iref` = 10 uA x (T/300.15 K) x (R_tt/R). The values below were printed by `make study-ota`.
 
@@ -43,13 +51,17 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 
 ### 2.2 Constant-gm cell
 
-`fc_recycling_cgm` is biased by `blocks/cgm_bias/cgm_bias.spice` as merged from main (`vbp_tail`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vcn` and `vcp`). Its tail of 36/1 is nine times the cell's 4/1 reference device. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so the runner includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner, as `tools/study_bias.tcl` does. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), which is more than the stand-in's 2.91, because its reference device is not in weak inversion.
+`fc_recycling_cgm` and `fc_sre_cgm` are biased by `blocks/cgm_bias/cgm_bias.spice` (`vbp_tail`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vcn` and `vcp`). Both tails are multiples of the cell's 4/1 reference device, ten times for `fc_recycling_cgm` and nine times for `fc_sre_cgm`. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so `tools/study_runs.tcl` includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), more than the stand-in's 2.91, because its reference device is not in weak inversion (`doc/bias_study.md`).
 
-A first `make study-ota` run with a 32/1 tail (eight times the reference) gave eps_g = -0.101 % at `ss_cold_low` and 338.9 uA at `ff_hot_high`, so the tail was widened to 36/1.
+### 2.3 Combined library
+
+`signoff` loads the kit's combined library, whose `res_xhigh_po` keeps its 27 C value at every temperature. The chosen candidate was therefore also run on that library (`fc_sre_cgm_combined`), with the include lines that `signoff` writes for a corner (`study::combined_header` in `tools/study_runs.tcl`). Both figures are given at each corner in Section 4.
 
 ## 3 Method
 
-`make study-ota` runs `tools/study_ota.tcl`. It writes one folder per run under `build/study/ota/` with a `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), loads `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` at the corner's process section (stand-in runs) or the `libs.tech/ngspice` files of Section 2.2 (`cgm_bias` runs), and runs ngspice 45 with one thread, at most three runs at a time. The operating point of `cgm_bias` is taken from a DC solution without a supply ramp, and its branch currents agree with `doc/bias_study.md` (36.6 uA at `tt` against 36.9 uA there). The testbench `benches/study/ota/ota_static.cir` drives the inputs as `vicm` = 0.3 V plus and minus half of `vid` and holds the output at 0.9 V with a voltage source. Its figures are listed below.
+### 3.1 Static and loop-gain runs
+
+`make study-ota` runs `tools/study_ota.tcl`. It writes two folders per candidate and corner under `build/study/ota/`, each with a `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), and runs ngspice 45 with one thread, at most three runs at a time. It took 2.5 min here. The static run (`benches/study/ota/ota_static.cir`) places the candidate as `Xdut` with its bias, drives the inputs as `vicm` = 0.3 V plus and minus half of `vid`, and holds the output at 0.9 V with a voltage source. The loop run (`benches/study/ota/ota_loop.cir`) places two more copies, each closed by the capacitors of one phase. The two were first one deck, but the loop copies' servos slowed every point of the DC sweeps, and one run at `ss_cold_low` on the combined library had spent 11 min on less than half of its first sweep when it was stopped. The figures are listed below.
 
 | figure | run |
 |---|---|
@@ -60,153 +72,254 @@ A first `make study-ota` run with a 32/1 tail (eight times the reference) gave e
 | DC gain | gm over the output conductance at 0.9 V, DC sweep of the output from 0.4 V to 1.5 V |
 | gain at 0.55 V and 1.25 V | the same, at the ends of the output range |
 | `vicm_top` | DC sweep of `vicm` from 0 V to 1.2 V, the level where the tail margin falls to 50 mV |
-| unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of two more copies of the candidate, each closed by the capacitors of one phase |
+| Cin, Cout | imaginary part of the current into `inn` (output held) and into `out` (inputs held) at 10 MHz |
+| unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of each loop copy |
 
-The loop-gain copies are placed as `Xinteg` and `Xsample` on their own supplies, so that they do not enter the quiescent current of `Xdut`. The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Switch resistance is not included.
+The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high`, the first `fc_sre_cgm` at `ss_cold_low`, and the earlier `fc_plain` figures at `ff_hot_low`). The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. Switch resistance is not included.
 
 A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `make study-ota` stop with exit status 1.
 
-The settling errors come from `settle::errors` with the measured gm and the smaller of `io_source` and `io_sink`, C1 = 0.5 pF, Co = 2 pF, Cn = 1 pF, 22 ns windows and the default grid. Cp and Cl are the integrator's 0.2 pF, because the candidates' own input and output capacitances were not extracted.
+### 3.2 Settling errors
 
-## 4 Results
+The settling errors come from `settle::errors` with the measured gm and the smaller of `io_source` and `io_sink`, C1 = 0.5 pF, Co = 2 pF, Cn = 1 pF, 22 ns windows and the default grid. The first figures use Cp = Cl = 0.2 pF, the integrator's own parasitics. The column "own C" adds the candidate's Cin to Cp and its Cout to Cl.
 
-All figures in this section were printed by `make study-ota` (written to `build/study/ota/figures.txt`), each at the corner named in its row. Currents include the bias, and the settling target is |eps| <= 0.09 %.
+### 3.3 Transient second simulation
 
-The plain folded cascode gives the figures below.
+`make study-ota-tran` (`tools/study_ota_tran.tcl`, after `make study-ota`) places the candidate with `cgm_bias` in the settling model's testbench in place of its B-source (`benches/study/ota/ota_integrator.cir`, a study fixture with ideal switches and capacitors). `inp` is at `vicm`, `inn` on the summing node and `out` on the integrator output, with the capacitors of Section 3.2 and 22 ns windows. A transistor OTA cannot be switched off during the preset as the B-source is. The state of each grid point (summing node at `vicm`, output at the grid level) is forced through two switches for the first 1 ns only, and the OTA then holds it in closed loop for 22 ns, with Co in its feedback and a 1 pF capacitor on its output, as at the end of a sampling phase. The output read at the end of this hold is the previous output in equation (18) of the reference analysis (Reliable Analysis of Settling Errors in SC Integrators, Section 3.2).
 
-| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | tail margin (mV) | DC gain (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 349.1 | 309.1 | 0.961 | 131.4 | 131.6 | -0.0004 | -0.0004 | 500 | 62.1 |
-| `ss_cold_low` | 224.0 | 199.6 | 0.689 | 74.3 | 74.9 | -0.0412 | -0.0413 | 217 | 61.9 |
-| `ff_hot_high` | 596.2 | 525.4 | 1.392 | 245.5 | 245.1 | -0.0000 | -0.0000 | 802 | 57.1 |
-| `ff_hot_low` | 434.8 | 382.4 | 1.029 | 175.4 | 175.9 | -0.0001 | -0.0001 | 492 | 53.9 |
+One run is made per point of the model's default grid whose ideal output stays within 0.55 V to 1.25 V (76 points), with the candidate and again with the B-source at the candidate's gm and Io, and each set is fitted with `settle::fit`. The target fails when a run fails, prints an error, or leaves a figure missing or not a number, and when the B-source fit misses `settle::errors` by more than 1 %. `OTA_CANDIDATE` (default `fc_sre_cgm`) and `OTA_CORNER` (default `ss_cold_low`) select the run. The 152 runs take 3.5 min to 3.9 min.
 
-The recycling folded cascode gives the figures below.
+### 3.4 Halved input pair
 
-| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | tail margin (mV) | DC gain (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 158.1 | 128.1 | 1.000 | 183.4 | 186.0 | -0.0001 | -0.0001 | 533 | 76.6 |
-| `ss_cold_low` | 87.4 | 69.1 | 0.694 | 103.5 | 106.0 | -0.0134 | -0.0135 | 242 | 78.3 |
-| `ff_hot_high` | 306.7 | 253.6 | 1.524 | 338.4 | 341.1 | -0.0000 | -0.0000 | 846 | 69.9 |
-| `ff_hot_low` | 216.9 | 177.7 | 1.107 | 232.6 | 244.4 | -0.0000 | -0.0000 | 534 | 68.1 |
+For the chosen candidate the runner predicts gm with every input device at half width from the gm/Id tables of `model/gmid.tcl`. The tail current and the recycling path set Io, so only gm is scaled, by gm/Id of the `pfet_01v8` table at twice the current density of `Xin1` over gm/Id at its own density, at the length of `Xin1` and the corner's table. The density is turned into a gate voltage by bisection on the table's Id/W. The runner also writes a copy of the candidate with the input devices at half width and runs it as `fc_sre_cgm_halved`, so that the prediction is compared with a simulation.
+
+## 4 Results at the locked corners
+
+All figures in this section were printed by `make study-ota` (`build/study/ota/figures.txt`), each at the corner named in its row. Currents include the bias, and the settling target is |eps| <= 0.09 %. Finite DC gain is budgeted separately as 1.35/A0 <= 0.07 %, which needs 65.7 dB.
+
+The plain folded cascode on the stand-in gives the figures below.
+
+| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 349.1 | 309.1 | 0.961 | 131.4 | 131.6 | -0.0004 | -0.0004 | -0.0013 | 500 | 62.1 |
+| `ss_cold_low` | 224.0 | 199.6 | 0.689 | 74.3 | 74.9 | -0.0412 | -0.0413 | -0.0829 | 217 | 61.9 |
+| `ff_hot_high` | 596.2 | 525.4 | 1.392 | 245.5 | 245.1 | 0.0000 | 0.0000 | 0.0000 | 802 | 57.1 |
+| `ff_hot_low` | 434.8 | 382.4 | 1.029 | 175.4 | 175.9 | -0.0001 | -0.0001 | -0.0005 | 492 | 53.9 |
+
+The recycling folded cascode on the stand-in gives the figures below.
+
+| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 158.1 | 128.1 | 1.000 | 183.4 | 186.0 | -0.0001 | -0.0001 | -0.0004 | 533 | 76.6 |
+| `ss_cold_low` | 87.4 | 69.1 | 0.694 | 103.5 | 106.0 | -0.0134 | -0.0135 | -0.0299 | 242 | 78.3 |
+| `ff_hot_high` | 306.7 | 253.6 | 1.524 | 338.4 | 341.1 | 0.0000 | 0.0000 | 0.0000 | 846 | 69.9 |
+| `ff_hot_low` | 216.9 | 177.7 | 1.107 | 232.6 | 244.4 | 0.0000 | 0.0000 | -0.0001 | 534 | 68.1 |
 
 The recycling folded cascode on `cgm_bias` gives the figures below.
 
-| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | tail margin (mV) | DC gain (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 166.9 | 130.3 | 1.006 | 166.0 | 169.5 | -0.0001 | -0.0001 | 441 | 75.0 |
-| `ss_cold_low` | 82.2 | 62.9 | 0.608 | 92.8 | 96.2 | -0.0438 | -0.0437 | 183 | 76.9 |
-| `ff_hot_high` | 369.0 | 292.6 | 1.656 | 323.5 | 325.7 | -0.0000 | -0.0000 | 682 | 69.5 |
-| `ff_hot_low` | 200.0 | 156.8 | 0.918 | 169.2 | 174.2 | -0.0003 | -0.0003 | 456 | 70.1 |
+| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 165.8 | 129.1 | 0.972 | 159.8 | 164.9 | -0.0002 | -0.0002 | -0.0004 | 391 | 72.5 |
+| `ss_cold_low` | 80.1 | 60.8 | 0.575 | 85.2 | 89.4 | -0.0762 | -0.0760 | -0.1114 | 142 | 74.4 |
+| `ff_hot_high` | 375.7 | 299.3 | 1.618 | 319.4 | 326.0 | 0.0000 | 0.0000 | 0.0000 | 617 | 67.1 |
+| `ff_hot_low` | 200.7 | 157.4 | 0.903 | 165.1 | 172.8 | -0.0004 | -0.0004 | -0.0008 | 393 | 67.9 |
 
-With the stand-in, both candidates reach almost the same gm at `ss_cold_low`. The recycling folded cascode does it with 35 % of the plain candidate's OTA current and gives 39 % more output current. Finite DC gain is budgeted as 1.35/A0 <= 0.07 %, which needs 65.7 dB. The recycling candidate meets it at every corner (68.1 dB at least, 69.5 dB on `cgm_bias`) and the plain candidate misses it at every corner. With `cgm_bias` the OTA current spreads by 4.65 between `ss_cold_low` and `ff_hot_high`, against 3.67 with the stand-in, so the real cell costs the recycling candidate 62 uA at `ff_hot_high` for a lower gm at `ss_cold_low`.
+The slew-boosted recycling folded cascode on `cgm_bias` gives the figures below.
 
-### 4.1 Loop gain
+| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 152.4 | 115.8 | 0.881 | 322.0 | 308.2 | -0.0002 | -0.0002 | -0.0006 | 397 | 73.0 |
+| `ss_cold_low` | 74.3 | 55.0 | 0.526 | 172.4 | 182.5 | -0.0423 | -0.0419 | -0.0701 | 147 | 75.1 |
+| `ff_hot_high` | 342.3 | 265.8 | 1.454 | 480.0 | 449.4 | 0.0000 | 0.0000 | 0.0000 | 624 | 67.0 |
+| `ff_hot_low` | 183.5 | 140.2 | 0.811 | 263.5 | 254.6 | -0.0007 | -0.0007 | -0.0014 | 400 | 68.0 |
 
-The unity-gain frequency and phase margin of each phase are listed below, as printed by `make study-ota` in its second table (`build/study/ota/figures.txt`), each at the corner named in its row.
+With the stand-in, the recycling folded cascode reaches the plain candidate's gm at `ss_cold_low` with 35 % of its OTA current. The plain candidate misses the 400 uA row by 196 uA and the 65.7 dB of finite gain at every corner. On `cgm_bias`, the boost gives `fc_sre_cgm` twice the static output current of `fc_recycling_cgm`, which lets its tail shrink from 40/1 to 36/1 and its current at `ff_hot_high` fall by 33.4 uA, for a lower error at `ss_cold_low`.
 
-| candidate | corner | UGF integration (MHz) | PM integration (deg) | UGF sampling (MHz) | PM sampling (deg) |
-|---|---|---|---|---|---|
-| `fc_plain` | `tt` | 141.2 | 77.0 | 94.9 | 83.4 |
-| `fc_plain` | `ss_cold_low` | 102.3 | 80.0 | 68.4 | 85.3 |
-| `fc_plain` | `ff_hot_high` | 198.9 | 73.8 | 135.6 | 81.1 |
-| `fc_plain` | `ff_hot_low` | 39.0 | 97.7 | 25.4 | 97.6 |
-| `fc_recycling` | `tt` | 87.7 | 32.0 | 68.7 | 42.2 |
-| `fc_recycling` | `ss_cold_low` | 60.7 | 31.6 | 47.7 | 41.9 |
-| `fc_recycling` | `ff_hot_high` | 129.5 | 30.9 | 101.8 | 40.8 |
-| `fc_recycling` | `ff_hot_low` | 96.5 | 34.3 | 75.4 | 44.3 |
-| `fc_recycling_cgm` | `tt` | 88.5 | 31.0 | 69.4 | 41.5 |
-| `fc_recycling_cgm` | `ss_cold_low` | 54.0 | 31.9 | 42.3 | 42.6 |
-| `fc_recycling_cgm` | `ff_hot_high` | 143.2 | 30.5 | 56.3 | 61.6 |
-| `fc_recycling_cgm` | `ff_hot_low` | 84.4 | 33.3 | 65.6 | 43.9 |
+### 4.1 Loop gain and candidate capacitance
 
-The recycling candidates have a phase margin of only 31 to 34 degrees in the integration phase at every corner. Such a loop rings, which the single-pole settling model does not include, so the eps figures of Section 4 are not yet valid for them. The likely non-dominant poles are the gates of the 96/1 output mirror and of the 16/1 and 48/1 recycling mirrors. A single hand run of `fc_recycling_cgm` at `tt` with the output mirror at 48/0.5 (ngspice on a copy of the `tt` deck, not part of `make study-ota`) raised the phase margin to 41.4 and 53.2 degrees at the same gm, with a DC gain of 74.0 dB, which supports the first. The plain candidate's figures at `ff_hot_low` (39.0 MHz, 97.7 degrees) do not follow its other corners and were not explained.
+The unity-gain frequency and phase margin of each phase, and the candidate's own input and output capacitance, are listed below (`make study-ota`, second table, each at the corner named in its row).
 
-For `fc_recycling_cgm` at `tt` the hand value gm Co/(Co + C1 + Cp) / (2 pi (Cl + Co (C1 + Cp)/(Co + C1 + Cp))) is 165 MHz in the integration phase and 105 MHz in the sampling phase. The measured 88.5 MHz and 69.4 MHz lie lower, because the OTA's own output capacitance adds to the load and the non-dominant poles lie near the crossing.
+| candidate | corner | UGF integration (MHz) | PM integration (deg) | UGF sampling (MHz) | PM sampling (deg) | Cin (fF) | Cout (fF) |
+|---|---|---|---|---|---|---|---|
+| `fc_plain` | `tt` | 140.8 | 76.8 | 94.9 | 83.2 | 115.2 | 33.7 |
+| `fc_plain` | `ss_cold_low` | 102.1 | 79.7 | 68.4 | 85.2 | 113.7 | 35.5 |
+| `fc_plain` | `ff_hot_high` | 197.6 | 73.6 | 135.3 | 80.8 | 120.4 | 34.2 |
+| `fc_plain` | `ff_hot_low` | 143.6 | 78.7 | 98.4 | 84.2 | 116.7 | 84.9 |
+| `fc_recycling` | `tt` | 87.4 | 31.4 | 68.9 | 41.8 | 115.0 | 16.9 |
+| `fc_recycling` | `ss_cold_low` | 60.6 | 30.9 | 47.8 | 41.5 | 113.9 | 17.7 |
+| `fc_recycling` | `ff_hot_high` | 128.9 | 30.5 | 101.8 | 40.3 | 120.6 | 17.7 |
+| `fc_recycling` | `ff_hot_low` | 96.4 | 34.2 | 75.4 | 44.3 | 116.8 | 46.6 |
+| `fc_recycling_cgm` | `tt` | 142.0 | 59.2 | 96.1 | 70.5 | 60.7 | 15.9 |
+| `fc_recycling_cgm` | `ss_cold_low` | 84.3 | 60.2 | 57.0 | 71.4 | 64.8 | 17.6 |
+| `fc_recycling_cgm` | `ff_hot_high` | 233.8 | 58.0 | 159.2 | 69.3 | 58.3 | 15.4 |
+| `fc_recycling_cgm` | `ff_hot_low` | 133.4 | 62.5 | 89.8 | 72.6 | 55.0 | 17.1 |
+| `fc_sre_cgm` | `tt` | 131.4 | 63.2 | 88.0 | 73.5 | 60.5 | 23.1 |
+| `fc_sre_cgm` | `ss_cold_low` | 78.6 | 64.3 | 52.6 | 74.5 | 64.5 | 25.4 |
+| `fc_sre_cgm` | `ff_hot_high` | 214.6 | 61.4 | 144.6 | 72.1 | 58.6 | 22.3 |
+| `fc_sre_cgm` | `ff_hot_low` | 121.9 | 66.2 | 81.3 | 75.4 | 55.0 | 24.1 |
 
-## 5 Hand checks
+`fc_recycling` keeps the 1 um output and recycling mirrors of the first version of this study, whose gate poles leave only 31 to 34 degrees in the integration phase. `fc_recycling_cgm` had the same mirrors at first, and its transient at `ss_cold_low` rang at about 50 MHz, with the summing node still 35 mV and 57 mV from zero at the window ends and a fitted eps_g of +13.6 %. Shortening the mirror gates to 0.5 um gave 58 to 66 degrees at every corner for both `cgm_bias` candidates. The wide-swing output still needs the wide 24/0.5 output mirror, because at 1.62 V the two pfets above the output have 0.37 V between them at 1.25 V.
 
-The gm of one input device was read from its operating point (`make study-ota`, each corner). The measured gm is compared with gm of `Xin1` for the plain candidate and with 4 gm of `Xin1` for the recycling candidate, as (1 + K) times the half device with K = 3. The comparison is listed below.
+The input pair of 80/0.25 um a side of the first version added about 0.12 pF to the summing node, which took eps_g at `ss_cold_low` to -0.093 % with its own capacitance. The pair runs in weak inversion, so the halved copy of that version lost only 0.7 % of gm at `ss_cold_low` (0.604 mS against 0.608 mS) while Cin halved, and both `cgm_bias` candidates now use 40/0.25.
+
+For `fc_sre_cgm` at `tt` the hand value gm Co/(Co + C1 + Cp) / (2 pi (Cl + Co (C1 + Cp)/(Co + C1 + Cp))) with gm = 0.881 mS is 144 MHz in the integration phase and 92 MHz in the sampling phase. The measured 131.4 MHz and 88.0 MHz lie lower, because Cin and Cout add to the load.
+
+### 4.2 Both libraries
+
+The chosen candidate on the combined library, which `signoff` loads, is listed below beside the `libs.tech/ngspice` figures of Section 4 (`make study-ota`, `fc_sre_cgm_combined` and `fc_sre_cgm`).
+
+| corner | total, combined (uA) | total, libs.tech (uA) | gm, combined (mS) | gm, libs.tech (mS) | eps_g, combined (%) | eps_g, libs.tech (%) | PM integration, combined (deg) |
+|---|---|---|---|---|---|---|---|
+| `tt` | 153.3 | 152.4 | 0.881 | 0.881 | -0.0002 | -0.0002 | 63.0 |
+| `ss_cold_low` | 80.6 | 74.3 | 0.588 | 0.526 | -0.0180 | -0.0423 | 63.0 |
+| `ff_hot_high` | 294.5 | 342.3 | 1.283 | 1.454 | 0.0000 | 0.0000 | 61.6 |
+| `ff_hot_low` | 158.2 | 183.5 | 0.728 | 0.811 | -0.0023 | -0.0007 | 65.6 |
+
+On the combined library the bias resistor keeps its 27 C value, so the cell gives 11 % more current at `ss_cold_low` and 14 % less at `ff_hot_high`. A `signoff` run therefore sees the chosen candidate with 47.8 uA less current at `ff_hot_high` and less than half the settling error at `ss_cold_low` than the temperature-following resistor gives. The study sizes with the `libs.tech/ngspice` figures.
+
+## 5 Slew boost
+
+The boost currents at rest are the only quiescent cost of the boost. They were read from a scratch operating point with the deck of `make study-ota` on the first version of `fc_sre_cgm` (input pair 80/0.25, the boost devices as now) and are listed below.
+
+| corner | `Xsre1` (uA) | `Xsre2`, `Xsrb` (uA) | `Xsrc1` + `Xsrc2` (uA) | share of the OTA current |
+|---|---|---|---|---|
+| `tt` | 0.0005 | 0.0004 | 0.0002 | below 0.001 % |
+| `ss_cold_low` | below 0.0001 | below 0.0001 | below 0.0001 | below 0.001 % |
+| `ff_hot_high` | 0.272 | 0.202 | 0.079 | 0.21 % |
+| `ff_hot_low` | 0.034 | 0.026 | 0.011 | 0.05 % |
+
+At `ff_hot_high` the folding nodes rest at 0.39 V, close to the nfet threshold at 125 C, so the boost leaks 0.55 uA there. A scratch DC sweep of `vid` on the same version put the boost on (1 uA) at -55 mV and +59 mV at `ss_cold_low` and at -51 mV and +87 mV at `ff_hot_high`. Without the six boost devices and the bleed, the same core gave 76.0 uA sourcing and 79.4 uA sinking at `ss_cold_low`, and `settle::errors` then gives eps_g = -0.163 %.
+
+The variants below were run on scratch copies of the `make study-ota` decks during the design of the boost, at the corners named, and were not kept.
+
+| variant | result | reason not kept |
+|---|---|---|
+| boost without clamp diodes (`ss_cold_low`) | static Io 235 uA, folding node up to 1.23 V, summing node 177 mV past its target and 27 mV off 22 ns after the step | overshoot |
+| source boost into the output mirror diode (`ss_cold_low`) | source Io 128 uA to 168 uA | headroom at 1.62 V |
+| booster ratio eight to one (`ss_cold_low`) | summing node 77 mV past its target, 3.3 mV off 22 ns after the step | overshoot |
+| booster ratio four to one (`ss_cold_low`) | Io 98 uA and 114 uA, eps_g -0.10 % | Io |
+| recycling ratio 4 of unit devices, tail 28/1 | 332.3 uA and PM 56.9 degrees at `ff_hot_high` | phase margin |
+| input halves 96/0.25 and 64/0.25, tail 34/1 | PM 53.5 degrees, summing node 7.8 mV and -13.8 mV off 22 ns after the steps at `ss_cold_low` | ringing |
+| no bleed on `boost` | 39 nA left in the source boost 90 ns after a step, output drift 131 uV | slow tail |
+
+## 6 Transient second simulation
+
+The fitted errors at `ss_cold_low` are listed below (`make study-ota-tran` for each candidate, `ss_cold_low`). The model row is `settle::errors` at the candidate's gm and Io from `make study-ota` with Cp = Cl = 0.2 pF, and the finite-gain row adds -(1 + (C1 + Cp)/Co)/A0 to eps_g and -(C1/Co)/A0 to eps_o with A0 at 0.9 V.
+
+| candidate | fit | eps_g (%) | eps_o (%) | eps_off (mV) | rms residual (uV) | largest residual (uV) |
+|---|---|---|---|---|---|---|
+| `fc_sre_cgm` | model | -0.0423 | -0.0419 | 0.377 | 188.5 | 215.5 |
+| `fc_sre_cgm` | ngspice, B-source | -0.0424 | -0.0419 | 0.377 | 188.8 | 215.8 |
+| `fc_sre_cgm` | model plus finite gain | -0.0660 | -0.0463 | | | |
+| `fc_sre_cgm` | ngspice, candidate | -0.0145 | +0.0056 | 0.084 | 120.4 | 214.1 |
+| `fc_recycling_cgm` | model | -0.0762 | -0.0760 | 0.684 | 203.5 | 365.7 |
+| `fc_recycling_cgm` | ngspice, B-source | -0.0763 | -0.0761 | 0.685 | 203.8 | 366.1 |
+| `fc_recycling_cgm` | ngspice, candidate | +0.795 | +0.855 | -8.03 | 3964 | 16070 |
+
+The B-source fits agree with the model within 0.2 %, so the testbench, the hold and the fit reproduce the model. `fc_sre_cgm` settles better than the model predicts, with a residual below the model's own, and its summing node is at most 0.46 mV (integration) and 0.19 mV (sampling) from zero at the window ends. `fc_recycling_cgm` does not settle, with up to 4.5 mV and 17.1 mV there. The table below gives, at grid point 33 (the point of largest model error with charge in both phases, vin = 0.9 V, vref = 0.4 V, vnext = 0.4 V, previous output 1.075 V), the load from the size of each jump and the largest current into it from the fastest return of the summing node.
+
+| candidate | static Io (uA) | Ceq integration (pF) | current, integration, B-source (uA) | current, integration, candidate (uA) | Ceq sampling (pF) | current, sampling, B-source (uA) | current, sampling, candidate (uA) |
+|---|---|---|---|---|---|---|---|
+| `fc_sre_cgm` | 172.4 | 1.061 | 148.9 | 128.5 | 1.646 | 172.8 | 160.3 |
+| `fc_recycling_cgm` | 85.2 | 1.057 | 85.5 | 56.8 | 1.641 | 85.3 | 82.0 |
+
+`fc_recycling_cgm` reaches only 66 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. The integration jump of `fc_sre_cgm` at this point stays below its Io/gm, so its B-source figure there is gm times the jump, not a slew limit. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 53.6 mV in integration and 25.6 mV in sampling and is 0.03 mV and 0.16 mV from zero at the window ends.
+
+The decay of the B-source at point 33 was compared with Ceq/gm by hand. With Ceq,i = Cp + C1 + Cl (1 + (Cp + C1)/Co) = 0.97 pF, Ceq,s = Cp + (Cl + Cn)(1 + Cp/Co) = 1.52 pF and gm = 0.5257 mS, the hand values are 1.845 ns and 2.891 ns, and the simulated decay gives 1.846 ns and 2.892 ns. A factor of 2 in gm or in any capacitor of the testbench would show here.
+
+## 7 Halved input pair
+
+The halved-pair fault must push eps_g past its 0.25 % limit. The prediction from the gm/Id tables and the simulated halved copy of `fc_sre_cgm` are listed below (`make study-ota`, third table). gm/Id at the operating point is the simulated gm of `Xin1` over its current, and the table columns are the `pfet_01v8` table at the density of `Xin1` and at twice that.
+
+| corner | gm/Id of `Xin1` (1/V) | gm/Id, table (1/V) | gm/Id, table at twice the density (1/V) | gm predicted (mS) | gm simulated (mS) | eps_g predicted (%) | eps_g simulated (%) | eps_g, full pair (%) |
+|---|---|---|---|---|---|---|---|---|
+| `tt` | 15.05 | 15.53 | 14.48 | 0.821 | 0.837 | -0.0005 | -0.0004 | -0.0002 |
+| `ss_cold_low` | 18.32 | 20.04 | 19.28 | 0.506 | 0.511 | -0.0550 | -0.0513 | -0.0423 |
+| `ff_hot_high` | 11.40 | 11.74 | 10.41 | 1.289 | 1.330 | 0.0000 | 0.0000 | 0.0000 |
+| `ff_hot_low` | 11.90 | 12.51 | 11.58 | 0.750 | 0.775 | -0.0016 | -0.0011 | -0.0007 |
+
+At `ss_cold_low` the pair is in weak inversion, so halving it lowers gm by 3.8 % (predicted) or 2.9 % (simulated), and eps_g moves from -0.042 % to -0.055 % (predicted) or -0.051 % (simulated). The fault is therefore not caught by the eps_g row, whose limit is 0.25 %. The OTA is not sized to make it catch. The table is 9 % above the operating point in gm/Id at `ss_cold_low`, because its 5 um finger falls in another model bin than the 40 um device and sits at a Vds of 0.9 V. Only the ratio of two table points enters the prediction. The halved copy also has half of Cin (33.8 fF against 64.5 fF at `ss_cold_low`), so its eps_g with its own capacitance (-0.0704 %) is the same as the full pair's (-0.0701 %).
+
+## 8 Hand checks
+
+The gm of one input device was read from its operating point (`make study-ota`, each corner). The measured gm is compared with gm of `Xin1` for the plain candidate and with 4 gm of `Xin1` for the recycling candidates, as (1 + K) times the half device with K = 3.
 
 | candidate, corner | Id of `Xin1` (uA) | gm/Id of `Xin1` (1/V) | hand gm (mS) | measured gm (mS) |
 |---|---|---|---|---|
 | `fc_plain`, `tt` | 67.0 | 15.2 | 1.016 | 0.961 |
 | `fc_plain`, `ss_cold_low` | 37.8 | 19.3 | 0.728 | 0.689 |
-| `fc_recycling`, `tt` | 19.6 | 15.5 | 1.213 | 1.000 |
-| `fc_recycling`, `ss_cold_low` | 11.3 | 19.4 | 0.876 | 0.694 |
-| `fc_recycling_cgm`, `tt` | 18.9 | 15.5 | 1.166 | 1.006 |
-| `fc_recycling_cgm`, `ss_cold_low` | 9.6 | 18.7 | 0.713 | 0.608 |
+| `fc_recycling_cgm`, `tt` | 20.8 | 15.0 | 1.246 | 0.972 |
+| `fc_recycling_cgm`, `ss_cold_low` | 10.5 | 18.3 | 0.768 | 0.575 |
+| `fc_sre_cgm`, `tt` | 19.0 | 15.1 | 1.143 | 0.881 |
+| `fc_sre_cgm`, `ss_cold_low` | 9.6 | 18.3 | 0.703 | 0.526 |
 
-The plain candidate lies 5 % below its hand value. The recycling candidate lies 14 % to 21 % below, which corresponds to an effective mirror ratio of 2.2 to 2.5 instead of 3. The quiescent currents of `fc_recycling` give the same ratio (2.3 at `tt`). A likely cause is drain-induced barrier lowering in the weakly inverted 1 um mirror, whose diode sits near 0.7 V and whose output near 0.3 V, but this was not verified.
+The plain candidate lies 5 % below its hand value. The recycling candidates lie 22 % to 25 % below. A scratch operating point of the first `fc_sre_cgm` split the cause: `Xin1x` carries 21 % (`tt`) to 24 % (`ss_cold_low`) less current than `Xin1`, because its drain sits at the mirror diode, and the mirror's current ratio is 2.70 to 2.85 rather than 3. With both taken in, gm of `Xin1` plus the measured ratio times gm of `Xin1x` came within 6 % (`ss_cold_low`) and 8 % (`tt`) of the measured gm.
 
-## 6 Headroom and output range
+## 9 Headroom and output range
 
-The input common mode is 0.3 V. The tail stays at least 183 mV above its saturation voltage at every corner (Section 4). The sweep of `vicm` gives the level at which the tail margin falls to 50 mV, listed below (`make study-ota`, each corner).
+The input common mode is 0.3 V. The sweep of `vicm` gives the level at which the tail margin falls to 50 mV, listed below (`make study-ota`, each corner). The tail margin at 0.3 V is in the tables of Section 4.
 
-| corner | `fc_plain` (V) | `fc_recycling` (V) | `fc_recycling_cgm` (V) |
-|---|---|---|---|
-| `tt` | 0.768 | 0.804 | 0.704 |
-| `ss_cold_low` | 0.473 | 0.500 | 0.438 |
-| `ff_hot_high` | 1.089 | 1.137 | 0.958 |
-| `ff_hot_low` | 0.766 | 0.811 | 0.724 |
+| corner | `fc_plain` (V) | `fc_recycling` (V) | `fc_recycling_cgm` (V) | `fc_sre_cgm` (V) |
+|---|---|---|---|---|
+| `tt` | 0.768 | 0.804 | 0.652 | 0.658 |
+| `ss_cold_low` | 0.473 | 0.500 | 0.395 | 0.400 |
+| `ff_hot_high` | 1.089 | 1.137 | 0.889 | 0.897 |
+| `ff_hot_low` | 0.766 | 0.811 | 0.658 | 0.665 |
 
-A vicm of 0.3 V therefore leaves at least 138 mV of common-mode range above it at the worst corner (`fc_recycling_cgm`, `ss_cold_low`). The output range was judged by the gain at the ends of the range with the output held there. At 1.62 V the figures are those below (`make study-ota`).
+A `vicm` of 0.3 V leaves 100 mV of common-mode range above it for `fc_sre_cgm` at `ss_cold_low`, and the tail keeps 147 mV of margin there. The output range was judged by the gain with the output held at the ends of the range. The figures at 1.62 V are those below (`make study-ota`).
 
 | candidate | corner | folding node (V) | gain at 0.55 V (dB) | gain at 0.9 V (dB) | gain at 1.25 V (dB) |
 |---|---|---|---|---|---|
 | `fc_plain` | `ss_cold_low` | 0.175 | 58.7 | 61.9 | 51.1 |
 | `fc_plain` | `ff_hot_low` | 0.367 | 41.4 | 53.9 | 35.6 |
-| `fc_recycling` | `ss_cold_low` | 0.208 | 75.1 | 78.3 | 67.8 |
-| `fc_recycling` | `ff_hot_low` | 0.383 | 53.6 | 68.1 | 50.5 |
-| `fc_recycling_cgm` | `ss_cold_low` | 0.191 | 74.0 | 76.9 | 75.9 |
-| `fc_recycling_cgm` | `ff_hot_low` | 0.262 | 63.1 | 70.1 | 51.0 |
+| `fc_recycling_cgm` | `ss_cold_low` | 0.199 | 71.8 | 74.4 | 72.7 |
+| `fc_recycling_cgm` | `ff_hot_low` | 0.269 | 61.4 | 67.9 | 45.2 |
+| `fc_sre_cgm` | `ss_cold_low` | 0.203 | 72.5 | 75.1 | 73.2 |
+| `fc_sre_cgm` | `ff_hot_low` | 0.278 | 61.6 | 68.0 | 45.4 |
 
-Every configuration keeps a gain of at least 35 dB over 0.55 V to 1.25 V at 1.62 V, but the gain falls toward the ends at `ff_hot_low`. With the stand-in the low end is set by the folding nodes, which its cascode bias lets rise from 0.21 V at `ss_cold_low` to 0.38 V at `ff_hot_low`, because its triode foot scales with the bias current. `cgm_bias` holds them at 0.19 V to 0.26 V at 1.62 V, which lifts the gain at 0.55 V to 63.1 dB. The high end stays at 51.0 dB at `ff_hot_low`, below the 65.7 dB of Section 4, and at 1.98 V the low end falls to 50.8 dB at `ff_hot_high` (folding node at 0.37 V).
+`fc_sre_cgm` keeps at least 45.4 dB over 0.55 V to 1.25 V at 1.62 V. The high end at `ff_hot_low` is set by the output mirror and pfet cascode, which share 0.37 V at 1.25 V. The 24/0.5 output mirror of the phase-margin repair has a larger saturation voltage than the first 96/1, which gave 51.0 dB there. Raising `vbp_casc` in a scratch run of `cgm_bias` (its 1/1 diode at 3/1) lifted that gain to 52.7 dB but cut the source current at `ss_cold_low` from 90 uA to 74 uA on an earlier `fc_recycling_cgm`, so the cell was left as it is. At 1.98 V the low end falls to 48.5 dB at `ff_hot_high`, with the folding node at 0.39 V.
 
-## 7 Earlier schematic run
+## 10 Earlier schematic run
 
-An earlier quick run outside the project reported, for a recycling folded cascode with the same pair, 0.89 mS and 118 uA sourcing and 125 uA sinking at `ss_cold_low`, and 312 uA with its bias at `ff_hot_high`. For a plain folded cascode of the same gm it reported 719 uA, and 462 uA for one with a simple output boost. The comparison with this study is given below.
+An earlier quick run outside the project reported, for a recycling folded cascode with a pair of 160/0.25 um a side and 1:3 mirrors, 0.89 mS and 118 uA sourcing and 125 uA sinking at `ss_cold_low`, and 312 uA with its bias at `ff_hot_high`. For a plain folded cascode of the same gm it reported 719 uA, and 462 uA for one with a simple output boost. The comparison with this study is given below.
 
 | claim | this study | outcome |
 |---|---|---|
-| recycling, total at `ff_hot_high` | 306.7 uA (stand-in) | reproduced within 2 % |
-| recycling, gm at `ss_cold_low` | 0.694 mS (stand-in) | not reproduced, 22 % lower at the same current |
+| recycling, total at `ff_hot_high` | 306.7 uA (`fc_recycling`, stand-in) | reproduced within 2 % |
+| recycling, gm at `ss_cold_low` | 0.694 mS (`fc_recycling`, stand-in) | not reproduced, 22 % lower at the same current |
 | recycling, Io at `ss_cold_low` | 103.5 uA sourcing, 106.0 uA sinking (stand-in) | 12 % to 15 % lower |
-| recycling on `cgm_bias`, total at `ff_hot_high` | 369.0 uA with 0.608 mS at `ss_cold_low` | the real cell costs more current for less gm |
 | plain, over 400 uA at the same gm | 596.2 uA at 0.689 mS (stand-in) | reproduced in kind; the sizes differ, so 719 uA was not checked |
-| output boost, 462 uA | | not run |
+| output boost, 462 uA | 342.3 uA for `fc_sre_cgm`, a recycling core with a boost | not comparable, the earlier circuit is not known |
 
-The earlier run's sizes other than the pair and the mirror ratio are not known, so the gm difference cannot be traced exactly. With the drawn ratio of 3 the hand value at `ss_cold_low` is 0.876 mS, close to the earlier 0.89 mS, so the effective mirror ratio of Section 5 is the likely cause.
+The earlier run's sizes other than the pair and the mirror ratio are not known. Its gm is close to the hand value with the drawn ratio of 3 (0.876 mS), so the lower current of `Xin1x` and mirror ratio of Section 8 are the likely cause of the difference.
 
-## 8 Choice and margins
+## 11 Choice and margins
 
-The recycling folded cascode on `cgm_bias` (`fc_recycling_cgm`, tail 36/1) is the choice so far. Its margins at the limiting corners are listed below (`make study-ota`).
+`fc_sre_cgm` on `cgm_bias` is the choice. Its margins at the limiting corners are listed below (`make study-ota` and `make study-ota-tran`, `libs.tech/ngspice` library).
 
 | item | corner | value | limit | margin |
 |---|---|---|---|---|
-| eps_g | `ss_cold_low` | -0.0438 % | 0.09 % | 0.046 % |
-| eps_o | `ss_cold_low` | -0.0437 % | 0.09 % | 0.046 % |
-| total current, bias included | `ff_hot_high` | 369.0 uA | 400 uA | 31.0 uA |
-| DC gain at 0.9 V | `ff_hot_high` | 69.5 dB | 65.7 dB | 3.8 dB |
-| tail margin at vicm = 0.3 V | `ss_cold_low` | 183 mV | 50 mV | 133 mV |
+| eps_g, model | `ss_cold_low` | -0.0423 % | 0.09 % | 0.048 % |
+| eps_g, model with own Cin and Cout | `ss_cold_low` | -0.0701 % | 0.09 % | 0.020 % |
+| eps_g, transient fit | `ss_cold_low` | -0.0145 % | 0.09 % | 0.076 % |
+| eps_o, transient fit | `ss_cold_low` | +0.0056 % | 0.09 % | 0.084 % |
+| total current, bias included | `ff_hot_high` | 342.3 uA | 400 uA | 57.7 uA |
+| DC gain at 0.9 V | `ff_hot_high` | 67.0 dB | 65.7 dB budget, 70 dB stretch row | 1.3 dB; stretch row missed by 3.0 dB |
+| phase margin, integration phase | `ff_hot_high` | 61.4 degrees | 60 degrees, study aim | 1.4 degrees |
+| tail margin at `vicm` = 0.3 V | `ss_cold_low` | 147 mV | 50 mV | 97 mV |
 
-The two margins pull against each other through the tail. The 32/1 tail of Section 2.2 missed the settling target, and the 36/1 tail leaves 31 uA. The choice holds only for gm, Io and current. Its phase margin of 31 degrees in the integration phase (Section 4.1) must be raised before the eps figures can be relied on, which needs smaller gates on the output and recycling mirrors. A mirror ratio closer to the drawn 3 (Section 5) would also raise gm without current.
+The settling target and the 400 uA row are met at every locked corner by the model. The `dc_gain` stretch row of 70 dB is missed at both fast corners (67.0 dB and 68.0 dB), and the gain at the ends of the output range is the weakest figure (Section 9). The halved-pair fault is not caught (Section 7).
 
-## 9 Not run
+## 12 Not run
 
 The items below were not run or not covered by this study.
 
 | item | state |
 |---|---|
-| `cgm_bias` on the combined library, which `signoff` loads | not run; its `res_xhigh_po` does not follow temperature in ngspice-45 |
+| transient second simulation at the other corners | `make study-ota-tran` takes `OTA_CORNER`, but only `ss_cold_low` is reported here |
 | `fc_plain` on `cgm_bias` | not run |
 | start-up of `cgm_bias` with the OTA attached | not run; DC solutions only |
-| phase margin of the recycling candidates | 31 to 34 degrees in the integration phase, not yet mended; one hand run at `tt` only |
-| switch resistance in the loop-gain runs | not included |
-| loop figures of `fc_plain` at `ff_hot_low` | not explained |
-| slew-rate enhancement or class-AB candidate | not drawn, not run |
-| output boost candidate of the earlier run | not drawn, not run |
-| input and output capacitance of the candidates | not extracted, Cp = Cl = 0.2 pF used in the model |
-| transient settling of a candidate in the integrator | not run; eps comes from the model with static gm and Io |
-| cause of the recycling mirror's ratio of 2.2 | not verified |
+| switch resistance in the loop-gain and transient runs | not included |
+| several cycles in a row in the transient | not run; each fit takes one cycle from a settled start |
+| boost currents at rest of the final `fc_sre_cgm` (input pair 40/0.25) | read on the first version with an 80/0.25 pair only |
 | offset, noise, mismatch, layout | not run |
