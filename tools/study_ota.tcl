@@ -39,6 +39,7 @@ set corners {
 set candidates {
     fc_plain                  fc_plain          {vbp vbn vcn vcp}  standin       1
     fc_recycling              fc_recycling      {vbp vcn vcp}      standin       4
+    fc_plain_cgm              fc_plain_cgm      {vbp vbn vcn vcp}  cgm           1
     fc_recycling_cgm          fc_recycling_cgm  {vbp vcn vcp}      cgm           4
     fc_sre_cgm                fc_sre_cgm        {vbp vcn vcp}      cgm           4
     fc_sre_cgm_combined       fc_sre_cgm        {vbp vcn vcp}      cgm_combined  4

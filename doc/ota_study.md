@@ -4,29 +4,29 @@
 
 # OTA candidate study
 
-The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.042 % at `ss_cold_low` (-0.070 % with its own input capacitance) against the 0.09 % target, and it draws 342.3 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.015 % and eps_o = +0.006 %. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
+The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.042 % at `ss_cold_low` (-0.070 % with its own input capacitance) against the 0.09 % target, and it draws 342.3 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.015 % and eps_o = +0.006 %, and at the fast corners its finite gain takes eps_g to -0.098 % at most, within the 0.16 % that settling and finite gain share. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
 
 ## 1 Candidates
 
-The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) in `blocks/fc_ota/candidates/`. Their pins are `inp`, `inn`, `out`, `vdda`, `vss` and the bias inputs `vbp`, `vcn`, `vcp`, plus `vbn` for the plain folded cascode. `fc_plain` and `fc_recycling` are biased by a study stand-in (Section 2.1), `fc_recycling_cgm` and `fc_sre_cgm` by `cgm_bias` (Section 2.2). Device sizes are listed below (W/L in um). A size given as "3 x" is that many repeats of the device.
+The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) in `blocks/fc_ota/candidates/`. Their pins are `inp`, `inn`, `out`, `vdda`, `vss` and the bias inputs `vbp`, `vcn`, `vcp`, plus `vbn` for the plain folded cascode. `fc_plain` and `fc_recycling` are biased by a study stand-in (Section 2.1), and `fc_plain_cgm`, `fc_recycling_cgm` and `fc_sre_cgm` by `cgm_bias` (Section 2.2). `fc_plain_cgm` is the plain folded cascode with its tail and sinks built from the cell's reference devices, and 48/0.5 pfets above the output, because ngspice found no model bin for a 100/0.5 pfet in the `libs.tech/ngspice` ss file. Device sizes are listed below (W/L in um). A size given as "3 x" is that many repeats of the device.
 
-| device | function | `fc_plain` | `fc_recycling` | `fc_recycling_cgm` | `fc_sre_cgm` |
-|---|---|---|---|---|---|
-| `Xtail` | tail source, gate `vbp` | 150/0.5 | 80/0.5 | 40/1 | 36/1 |
-| `Xin1`, `Xin2` | input pair, to the folding nodes | 160/0.25 | 80/0.25 | 40/0.25 | 40/0.25 |
-| `Xin1x`, `Xin2x` | input pair, to the recycling mirrors | | 80/0.25 | 40/0.25 | 40/0.25 |
-| `Xsink1`, `Xsink2` | folding sinks, gate `vbn` | 60/0.5 | | | |
-| `Xrc1`, `Xrc2` | recycling mirror diodes | | 16/1 | 8/0.5 | 4/0.5 |
-| `Xrs1*`, `Xrs2*` | recycling mirror outputs, to the opposite folding node | | 48/1 | 3 x 8/0.5 | 3 x 4/0.5 |
-| `Xcn1`, `Xcn2` | nfet cascodes, gate `vcn` | 20/0.5 | 10/0.5 | 10/0.5 | 10/0.5 |
-| `Xcp1`, `Xcp2` | pfet cascodes, gate `vcp` | 100/0.5 | 48/0.5 | 48/0.5 | 48/0.5 |
-| `Xtop1`, `Xtop2` | pfet output mirror | 100/0.5 | 96/1 | 24/0.5 | 24/0.5 |
-| `Xsrc1`, `Xsrc2` | clamp diodes on the folding nodes | | | | 1/0.5 |
-| `Xsre1` | sink booster, gate `fold1`, drain `out` | | | | 6/0.5 |
-| `Xsre2` | source booster, gate `fold2`, drain `boost` | | | | 4/0.5 |
-| `Xsrd` | diode on `boost` | | | | 8/0.5 |
-| `Xsrp` | source booster, gate `boost`, drain `out` | | | | 16/0.5 |
-| `Xsrb` | bleed on `boost`, gate `vss` | | | | 0.42/2 |
+| device | function | `fc_plain` | `fc_plain_cgm` | `fc_recycling` | `fc_recycling_cgm` | `fc_sre_cgm` |
+|---|---|---|---|---|---|---|
+| `Xtail*` | tail source, gate `vbp` | 150/0.5 | 14 x 4/1 | 80/0.5 | 40/1 | 36/1 |
+| `Xin1`, `Xin2` | input pair, to the folding nodes | 160/0.25 | 80/0.25 | 80/0.25 | 40/0.25 | 40/0.25 |
+| `Xin1x`, `Xin2x` | input pair, to the recycling mirrors | | | 80/0.25 | 40/0.25 | 40/0.25 |
+| `Xsink1*`, `Xsink2*` | folding sinks, gate `vbn` | 60/0.5 | 10 x 2/1 | | | |
+| `Xrc1`, `Xrc2` | recycling mirror diodes | | | 16/1 | 8/0.5 | 4/0.5 |
+| `Xrs1*`, `Xrs2*` | recycling mirror outputs, to the opposite folding node | | | 48/1 | 3 x 8/0.5 | 3 x 4/0.5 |
+| `Xcn1`, `Xcn2` | nfet cascodes, gate `vcn` | 20/0.5 | 20/0.5 | 10/0.5 | 10/0.5 | 10/0.5 |
+| `Xcp1`, `Xcp2` | pfet cascodes, gate `vcp` | 100/0.5 | 48/0.5 | 48/0.5 | 48/0.5 | 48/0.5 |
+| `Xtop1`, `Xtop2` | pfet output mirror | 100/0.5 | 48/0.5 | 96/1 | 24/0.5 | 24/0.5 |
+| `Xsrc1`, `Xsrc2` | clamp diodes on the folding nodes | | | | | 1/0.5 |
+| `Xsre1` | sink booster, gate `fold1`, drain `out` | | | | | 6/0.5 |
+| `Xsre2` | source booster, gate `fold2`, drain `boost` | | | | | 4/0.5 |
+| `Xsrd` | diode on `boost` | | | | | 8/0.5 |
+| `Xsrp` | source booster, gate `boost`, drain `out` | | | | | 16/0.5 |
+| `Xsrb` | bleed on `boost`, gate `vss` | | | | | 0.42/2 |
 
 In the recycling folded cascode each input device is split in halves. One half feeds its own folding node, and the other half feeds a 1:3 nfet mirror whose output sinks at the opposite folding node, so the small-signal currents of both halves reach the output. The recycling mirror outputs of the `cgm_bias` candidates repeat the diode device. A single output device of three times the width falls in another model bin of the kit's ss file and mirrors 3.54 times (8/0.5 against 24/0.5) or 3.94 times (4/0.5 against 12/0.5) at -40 C, which a layout of unit fingers would not reproduce. An earlier state of this study used the 8/24 pair, and in scratch runs with a 34/1 tail it gave 22 % more gm at `ss_cold_low` than three repeats (0.608 mS against 0.498 mS).
 
@@ -51,7 +51,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 
 ### 2.2 Constant-gm cell
 
-`fc_recycling_cgm` and `fc_sre_cgm` are biased by `blocks/cgm_bias/cgm_bias.spice` (`vbp_tail`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vcn` and `vcp`). Both tails are multiples of the cell's 4/1 reference device, ten times for `fc_recycling_cgm` and nine times for `fc_sre_cgm`. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so `tools/study_runs.tcl` includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), more than the stand-in's 2.91, because its reference device is not in weak inversion (`doc/bias_study.md`).
+`fc_plain_cgm`, `fc_recycling_cgm` and `fc_sre_cgm` are biased by `blocks/cgm_bias/cgm_bias.spice` (`vbp_tail`, `vbn_fold`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vbn`, `vcn` and `vcp`). The tails are multiples of the cell's 4/1 reference device, 14 times for `fc_plain_cgm`, ten times for `fc_recycling_cgm` and nine times for `fc_sre_cgm`, and the sinks of `fc_plain_cgm` are ten times its 2/1 nfet reference. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so `tools/study_runs.tcl` includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), more than the stand-in's 2.91, because its reference device is not in weak inversion (`doc/bias_study.md`).
 
 ### 2.3 Combined library
 
@@ -115,6 +115,15 @@ The recycling folded cascode on the stand-in gives the figures below.
 | `ff_hot_high` | 306.7 | 253.6 | 1.524 | 338.4 | 341.1 | 0.0000 | 0.0000 | 0.0000 | 846 | 69.9 |
 | `ff_hot_low` | 216.9 | 177.7 | 1.107 | 232.6 | 244.4 | 0.0000 | 0.0000 | -0.0001 | 534 | 68.1 |
 
+The plain folded cascode on `cgm_bias` gives the figures below.
+
+| corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `tt` | 209.4 | 172.8 | 0.828 | 59.0 | 59.1 | -0.0440 | -0.0447 | -0.0640 | 342 | 66.0 |
+| `ss_cold_low` | 111.6 | 92.3 | 0.530 | 41.7 | 41.9 | -1.8252 | -1.8348 | -2.0498 | 102 | 67.4 |
+| `ff_hot_high` | 443.4 | 367.0 | 1.283 | 113.9 | 113.8 | 0.0000 | 0.0000 | 0.0000 | 550 | 61.3 |
+| `ff_hot_low` | 251.2 | 207.9 | 0.763 | 68.7 | 68.8 | -0.0309 | -0.0312 | -0.0457 | 331 | 61.4 |
+
 The recycling folded cascode on `cgm_bias` gives the figures below.
 
 | corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
@@ -133,7 +142,7 @@ The slew-boosted recycling folded cascode on `cgm_bias` gives the figures below.
 | `ff_hot_high` | 342.3 | 265.8 | 1.454 | 480.0 | 449.4 | 0.0000 | 0.0000 | 0.0000 | 624 | 67.0 |
 | `ff_hot_low` | 183.5 | 140.2 | 0.811 | 263.5 | 254.6 | -0.0007 | -0.0007 | -0.0014 | 400 | 68.0 |
 
-With the stand-in, the recycling folded cascode reaches the plain candidate's gm at `ss_cold_low` with 35 % of its OTA current. The plain candidate misses the 400 uA row by 196 uA and the 65.7 dB of finite gain at every corner. On `cgm_bias`, the boost gives `fc_sre_cgm` twice the static output current of `fc_recycling_cgm`, which lets its tail shrink from 40/1 to 36/1 and its current at `ff_hot_high` fall by 33.4 uA, for a lower error at `ss_cold_low`.
+With the stand-in, the recycling folded cascode reaches the plain candidate's gm at `ss_cold_low` with 35 % of its OTA current. The plain candidate misses the 400 uA row by 196 uA and the 65.7 dB of finite gain at every corner. On `cgm_bias` it already draws 443.4 uA at `ff_hot_high` with an output current of only 41.7 uA at `ss_cold_low`, where its eps_g is -1.83 %, because its Io is bounded by the folding sink current and the cell's current spreads by 3.96. On `cgm_bias`, the boost gives `fc_sre_cgm` twice the static output current of `fc_recycling_cgm`, which lets its tail shrink from 40/1 to 36/1 and its current at `ff_hot_high` fall by 33.4 uA, for a lower error at `ss_cold_low`.
 
 ### 4.1 Loop gain and candidate capacitance
 
@@ -149,6 +158,10 @@ The unity-gain frequency and phase margin of each phase, and the candidate's own
 | `fc_recycling` | `ss_cold_low` | 60.6 | 30.9 | 47.8 | 41.5 | 113.9 | 17.7 |
 | `fc_recycling` | `ff_hot_high` | 128.9 | 30.5 | 101.8 | 40.3 | 120.6 | 17.7 |
 | `fc_recycling` | `ff_hot_low` | 96.4 | 34.2 | 75.4 | 44.3 | 116.8 | 46.6 |
+| `fc_plain_cgm` | `tt` | 122.9 | 68.4 | 82.8 | 77.0 | 62.6 | 19.9 |
+| `fc_plain_cgm` | `ss_cold_low` | 79.4 | 71.6 | 53.2 | 79.2 | 66.7 | 21.8 |
+| `fc_plain_cgm` | `ff_hot_high` | 190.3 | 68.3 | 128.5 | 76.8 | 59.9 | 19.0 |
+| `fc_plain_cgm` | `ff_hot_low` | 114.8 | 71.1 | 76.8 | 78.7 | 56.8 | 20.7 |
 | `fc_recycling_cgm` | `tt` | 142.0 | 59.2 | 96.1 | 70.5 | 60.7 | 15.9 |
 | `fc_recycling_cgm` | `ss_cold_low` | 84.3 | 60.2 | 57.0 | 71.4 | 64.8 | 17.6 |
 | `fc_recycling_cgm` | `ff_hot_high` | 233.8 | 58.0 | 159.2 | 69.3 | 58.3 | 15.4 |
@@ -224,6 +237,17 @@ The B-source fits agree with the model within 0.2 %, so the testbench, the hold 
 | `fc_recycling_cgm` | 85.2 | 1.057 | 85.5 | 56.8 | 1.641 | 85.3 | 82.0 |
 
 `fc_recycling_cgm` reaches only 66 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. The integration jump of `fc_sre_cgm` at this point stays below its Io/gm, so its B-source figure there is gm times the jump, not a slew limit. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 53.6 mV in integration and 25.6 mV in sampling and is 0.03 mV and 0.16 mV from zero at the window ends.
+
+The chosen candidate was also run at the other corners. The fits are listed below (`make study-ota-tran OTA_CORNER=...`, `fc_sre_cgm`). Each candidate fit holds settling and finite gain together, so it is set beside the model with the finite-gain terms added. The B-source fits agree with the model at every corner.
+
+| corner | eps_g, model (%) | eps_g, model plus finite gain (%) | eps_g, transient (%) | eps_o, model plus finite gain (%) | eps_o, transient (%) | rms residual, transient (uV) |
+|---|---|---|---|---|---|---|
+| `tt` | -0.0002 | -0.0303 | -0.0330 | -0.0058 | -0.0047 | 6.7 |
+| `ss_cold_low` | -0.0423 | -0.0660 | -0.0145 | -0.0463 | +0.0056 | 120.4 |
+| `ff_hot_high` | 0.0000 | -0.0603 | -0.0822 | -0.0112 | -0.0056 | 61.9 |
+| `ff_hot_low` | -0.0007 | -0.0547 | -0.0977 | -0.0107 | +0.0031 | 119.3 |
+
+At the fast corners the settling error of the model is nil, and the transient's eps_g is set by the gain. It exceeds the finite-gain estimate at 0.9 V by 0.022 % (`ff_hot_high`) and 0.043 % (`ff_hot_low`), because the gain falls toward the ends of the output range (Section 9). At `ff_hot_low` the summing node still drifts by 0.17 mV in the last 10 ns of the integration window at point 33, toward its static level of about 0.44 mV. Against the sum of the settling and finite-gain shares (0.09 % + 0.07 %) the largest transient fit leaves 0.062 %.
 
 The decay of the B-source at point 33 was compared with Ceq/gm by hand. With Ceq,i = Cp + C1 + Cl (1 + (Cp + C1)/Co) = 0.97 pF, Ceq,s = Cp + (Cl + Cn)(1 + Cp/Co) = 1.52 pF and gm = 0.5257 mS, the hand values are 1.845 ns and 2.891 ns, and the simulated decay gives 1.846 ns and 2.892 ns. A factor of 2 in gm or in any capacitor of the testbench would show here.
 
@@ -302,7 +326,8 @@ The earlier run's sizes other than the pair and the mirror ratio are not known. 
 | eps_g, model | `ss_cold_low` | -0.0423 % | 0.09 % | 0.048 % |
 | eps_g, model with own Cin and Cout | `ss_cold_low` | -0.0701 % | 0.09 % | 0.020 % |
 | eps_g, transient fit | `ss_cold_low` | -0.0145 % | 0.09 % | 0.076 % |
-| eps_o, transient fit | `ss_cold_low` | +0.0056 % | 0.09 % | 0.084 % |
+| eps_g, transient fit, settling and finite gain | `ff_hot_low` | -0.0977 % | 0.16 % (0.09 % + 0.07 %) | 0.062 % |
+| eps_o, transient fit | `ss_cold_low`, `ff_hot_high` | +0.0056 %, -0.0056 % | 0.09 % | 0.084 % |
 | total current, bias included | `ff_hot_high` | 342.3 uA | 400 uA | 57.7 uA |
 | DC gain at 0.9 V | `ff_hot_high` | 67.0 dB | 65.7 dB budget, 70 dB stretch row | 1.3 dB; stretch row missed by 3.0 dB |
 | phase margin, integration phase | `ff_hot_high` | 61.4 degrees | 60 degrees, study aim | 1.4 degrees |
@@ -316,8 +341,7 @@ The items below were not run or not covered by this study.
 
 | item | state |
 |---|---|
-| transient second simulation at the other corners | `make study-ota-tran` takes `OTA_CORNER`, but only `ss_cold_low` is reported here |
-| `fc_plain` on `cgm_bias` | not run |
+| transient of `fc_recycling_cgm` at the corners other than `ss_cold_low` | not run |
 | start-up of `cgm_bias` with the OTA attached | not run; DC solutions only |
 | switch resistance in the loop-gain and transient runs | not included |
 | several cycles in a row in the transient | not run; each fit takes one cycle from a settled start |
