@@ -189,7 +189,8 @@ proc gmid::interpolate {xs ys x} {
 # Points of one length along the key. Along gm_id only the tail of the
 # sweep where gm/Id falls strictly is used, because in weak inversion it is
 # flat to the printed digits and below that leakage folds it back, so one
-# value would have several answers.
+# value would have several answers. Along id_w the tail where it rises
+# strictly is used, for the same reason.
 proc gmid::branch {device corner length key field} {
     lassign [load $device $corner] lengths grid data
     set keys [dict get $data [list $length $key]]
@@ -197,12 +198,13 @@ proc gmid::branch {device corner length key field} {
     if {$key eq "vgs"} {
         return [list $keys $values]
     }
+    set sense [expr {$key eq "id_w" ? 1 : -1}]
     set start [expr {[llength $keys] - 1}]
-    while {$start > 0 && [lindex $keys $start-1] > [lindex $keys $start]} {
+    while {$start > 0 && $sense * ([lindex $keys $start] - [lindex $keys $start-1]) > 0} {
         incr start -1
     }
     if {$start == [llength $keys] - 1} {
-        error "gmid: $device $corner l $length: gm_id does not fall at the end of the sweep"
+        error "gmid: $device $corner l $length: $key does not [expr {$sense > 0 ? "rise" : "fall"}] at the end of the sweep"
     }
     return [list [lrange $keys $start end] [lrange $values $start end]]
 }
@@ -210,8 +212,8 @@ proc gmid::branch {device corner length key field} {
 # FIELD at KEY = VALUE and length L, linear between table points in both.
 proc gmid::lookup {device corner length key value field} {
     variable fields
-    if {$key ni {vgs gm_id}} {
-        error "gmid: lookup key $key is neither vgs nor gm_id"
+    if {$key ni {vgs gm_id id_w}} {
+        error "gmid: lookup key $key is not vgs, gm_id or id_w"
     }
     number l $length
     number $key $value

@@ -47,6 +47,20 @@ harness::test "between two gm_id points the value is linear" {
     # gm_id 17.5 lies halfway from 20 (1 uA/um) to 15 (2 uA/um)
     expr {abs([gmid::lookup nfet_01v8 tt 0.5 gm_id 17.5 id_w] - 1.5e-6) < 1e-18}
 }
+harness::test "by id_w, a table point and a point between two" {
+    # id_w 2 uA/um is the vgs 0.5 point; 3 uA/um lies halfway to 4 uA/um
+    expr {[gmid::lookup nfet_01v8 tt 0.5 id_w 2e-6 gm_id] == 15
+          && abs([gmid::lookup nfet_01v8 tt 0.5 id_w 3e-6 gm_id] - 12.5) < 1e-12}
+}
+harness::test_error "id_w just above the table fails" "*id_w 4.001e-6 is outside nfet_01v8 tt at l 0.5 (1e-6 to 4e-6)*" {
+    gmid::lookup nfet_01v8 tt 0.5 id_w 4.001e-6 gm_id
+}
+harness::test_error "id_w just below the table fails" "*id_w 0.999e-6 is outside*" {
+    gmid::lookup nfet_01v8 tt 0.5 id_w 0.999e-6 gm_id
+}
+harness::test_error "an unknown lookup key fails" "*lookup key gm is not vgs, gm_id or id_w*" {
+    gmid::lookup nfet_01v8 tt 0.5 gm 1e-3 gm_id
+}
 harness::test "between two lengths the value is linear" {
     # at vgs 0.45, gm_id is 17.5 at l 0.5 and 19 at l 1
     expr {abs([gmid::lookup nfet_01v8 tt 0.75 vgs 0.45 gm_id] - 18.25) < 1e-12}
@@ -89,6 +103,16 @@ foreach {name line pattern} {
     harness::test_error "a garbled table line ($name) fails" $pattern {
         gmid::lookup nfet_01v8 tt 0.5 vgs 0.4 id_w
     }
+}
+write_gmid_table [file join $garbled flat] nfet_01v8_tt [lreplace $small_rows 2 2 {0.5 0.60 10 2e-6 60 3e-15 0.12}]
+use_gmid_folder [file join $garbled flat]
+harness::test_error "id_w that does not rise at the end of the sweep fails" "*l 0.5: id_w does not rise at the end of the sweep*" {
+    gmid::lookup nfet_01v8 tt 0.5 id_w 2e-6 gm_id
+}
+write_gmid_table [file join $garbled level] nfet_01v8_tt [lreplace $small_rows 2 2 {0.5 0.60 15 4e-6 60 3e-15 0.12}]
+use_gmid_folder [file join $garbled level]
+harness::test_error "gm_id that does not fall at the end of the sweep fails" "*l 0.5: gm_id does not fall at the end of the sweep*" {
+    gmid::lookup nfet_01v8 tt 0.5 gm_id 15 id_w
 }
 write_gmid_table [file join $garbled grid] nfet_01v8_tt [lreplace $small_rows 4 4 {1 0.55 16 1e-6 150 4e-15 0.07}]
 use_gmid_folder [file join $garbled grid]

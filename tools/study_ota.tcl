@@ -111,24 +111,6 @@ proc write_halved {source target} {
     study::write_text $target "* Written by tools/study_ota.tcl: $source with the input pair at half width\n[join $lines \n]"
 }
 
-# Gate voltage of the pfet table at a current density, by bisection
-proc vgs_at_density {corner length density} {
-    set low 0.0
-    set high $gmid::vgs_end
-    if {[gmid::lookup pfet_01v8 $corner $length vgs $high id_w] < $density} {
-        error "gmid: density $density A/um is beyond the pfet_01v8 $corner table at l $length"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[gmid::lookup pfet_01v8 $corner $length vgs $middle id_w] < $density} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
 proc read_figures {folder names} {
     set status [string trim [study::read_text [file join $folder status]]]
     set text [study::read_text [file join $folder run.out]]
@@ -274,10 +256,8 @@ lassign [input_device [file join $blocks $chosen.spice]] pair_width pair_length
 foreach {corner process vdd temp section rescap res cap} $corners {
     set v [dict get $results $chosen $corner]
     set density [expr {[dict get $v id_in1] / $pair_width}]
-    set gmid_full [gmid::lookup pfet_01v8 $corner $pair_length vgs \
-        [vgs_at_density $corner $pair_length $density] gm_id]
-    set gmid_half [gmid::lookup pfet_01v8 $corner $pair_length vgs \
-        [vgs_at_density $corner $pair_length [expr {2.0 * $density}]] gm_id]
+    set gmid_full [gmid::lookup pfet_01v8 $corner $pair_length id_w $density gm_id]
+    set gmid_half [gmid::lookup pfet_01v8 $corner $pair_length id_w [expr {2.0 * $density}] gm_id]
     set gm_half [expr {[dict get $v gm] * $gmid_half / $gmid_full}]
     set io [expr {min([dict get $v io_source], [dict get $v io_sink])}]
     set errors [settle::errors [dict merge $integrator [list gm $gm_half Io $io]]]

@@ -51,7 +51,7 @@ The values are printed to five significant digits. Id/W and Cgg/W are taken at W
 
 ## 3 Lookup
 
-The procedures are listed below. `KEY` is `vgs` or `gm_id`, and `FIELD` is `vgs` or any column from `gm_id` to `vdsat`.
+The procedures are listed below. `KEY` is `vgs`, `gm_id` or `id_w`, and `FIELD` is `vgs` or any column from `gm_id` to `vdsat`.
 
 | procedure | returns |
 |---|---|
@@ -59,7 +59,7 @@ The procedures are listed below. `KEY` is `vgs` or `gm_id`, and `FIELD` is `vgs`
 | `gmid::least DEVICE CORNERS L KEY VALUE FIELD` | `{corner value}` of the corner with the least FIELD; the first listed wins a tie |
 | `gmid::load DEVICE CORNER` | the parsed table, `{lengths vgs data}` |
 
-The lookup is linear along the key between table points, then linear in L between the two neighbouring lengths. A table point is returned exactly. By `vgs` the whole sweep can be used. By `gm_id` only the top of the sweep is used, from the highest Vgs down to the point where gm/Id stops falling strictly. Below that point gm/Id is flat to the printed digits in weak inversion, and the pfet curves dip and rise again in deep subthreshold (near \|Vgs\| = 0.9 V at tt, l = 2 um), so one value would have several answers.
+The lookup is linear along the key between table points, then linear in L between the two neighbouring lengths. A table point is returned exactly. By `vgs` the whole sweep can be used. By `gm_id` only the top of the sweep is used, from the highest Vgs down to the point where gm/Id stops falling strictly. Below that point gm/Id is flat to the printed digits in weak inversion, and the pfet curves dip and rise again in deep subthreshold (near \|Vgs\| = 0.9 V at tt, l = 2 um), so one value would have several answers. By `id_w` the top of the sweep is used in the same way, down to the point where Id/W stops rising strictly.
 
 A lookup stops with an error that names the input for an unknown device or corner (for example `nokit`), a missing table file, an unknown key or field, an L or VALUE outside the table, and any garbled table line. The table is checked whole when it is first read: every value must be a finite number, every length must have the same rising Vgs points, and the lengths must rise.
 
@@ -95,7 +95,7 @@ The generator writes no table unless all six runs have passed. It stops on a non
 
 ## 6 Checks
 
-`tests/test_gmid.tcl` is part of `make test` and takes about 6 s, nearly all of it one ngspice run. It checks the lookup on a small hand-written table (a point returned exactly, linear values between two gm/Id points and between two lengths, points just outside in Vgs, gm/Id and L, a missing table, and the names `nokit` for device and corner), garbled tables (a word, a NaN, a short line, lengths on different Vgs points), `gmid::least` with the lower value in either corner and the corners in both orders, the generator's handling of a sweep file with a NaN, a missing value or no file, the corner list against the locked corners, and that all eight device and corner pairs load from the committed tables.
+`tests/test_gmid.tcl` is part of `make test` and takes about 6 s, nearly all of it one ngspice run. It checks the lookup on a small hand-written table (a point returned exactly, linear values between two gm/Id points, between two Id/W points and between two lengths, points just outside in Vgs, gm/Id, Id/W and L, an unknown key, a missing table, and the names `nokit` for device and corner), garbled tables (a word, a NaN, a short line, lengths on different Vgs points, gm/Id that does not fall and Id/W that does not rise at the end of the sweep), `gmid::least` with the lower value in either corner and the corners in both orders, the generator's handling of a sweep file with a NaN, a missing value or no file, the corner list against the locked corners, and that all eight device and corner pairs load from the committed tables.
 
 The committed tt tables are also compared with a second simulation. One nfet and one pfet of the table size (W = 5 um, L = 0.5 um, \|Vds\| = 0.9 V, tt, 27 C) are run in a separate deck at the table point and 5 mV either side. Id is read from the drain source and gm from the central difference, not from the device vectors that the tables are built from. The test fails beyond 0.5 % in Id/W or 2 % in gm/Id. The figures below are from `tclsh tests/all.tcl test_gmid.tcl`.
 

@@ -91,7 +91,7 @@ One run is made per point of the model's default grid whose ideal output stays w
 
 ### 3.4 Halved input pair
 
-For the chosen candidate the runner predicts gm with every input device at half width from the gm/Id tables of `model/gmid.tcl`. The tail current and the recycling path set Io, so only gm is scaled, by gm/Id of the `pfet_01v8` table at twice the current density of `Xin1` over gm/Id at its own density, at the length of `Xin1` and the corner's table. The density is turned into a gate voltage by bisection on the table's Id/W. The runner also writes a copy of the candidate with the input devices at half width and runs it as `fc_sre_cgm_halved`, so that the prediction is compared with a simulation.
+For the chosen candidate the runner predicts gm with every input device at half width from the gm/Id tables of `model/gmid.tcl`. The tail current and the recycling path set Io, so only gm is scaled, by gm/Id of the `pfet_01v8` table at twice the current density of `Xin1` over gm/Id at its own density, at the length of `Xin1` and the corner's table. The table is read with Id/W as its key. The runner also writes a copy of the candidate with the input devices at half width and runs it as `fc_sre_cgm_halved`, so that the prediction is compared with a simulation.
 
 ## 4 Results at the locked corners
 
