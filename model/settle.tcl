@@ -287,11 +287,10 @@ proc settle::solve {matrix right} {
     return $result
 }
 
-# Runs one cycle per grid point, from a relaxed summing node, and fits eq.
-# (18). Every input branch takes vin and the DAC level, every next-stage
-# branch the next-stage reference. Points whose ideal output leaves the range
-# are left out, as in the transistor-level sequence.
-proc settle::errors {parameters {grid ""}} {
+# Grid points in fit order, each {vin vref vnext vo x} with x of eq. (18).
+# Points whose ideal output leaves the range are left out, as in the
+# transistor-level sequence.
+proc settle::points {parameters {grid ""}} {
     variable default_grid
     if {$grid eq ""} {
         set grid $default_grid
@@ -306,13 +305,10 @@ proc settle::errors {parameters {grid ""}} {
     }
     lassign [dict get $grid range] low high
     check $parameters
-    set inputs [llength [dict get $parameters C]]
-    set nexts [llength [dict get $parameters Cn]]
     set c_in [tcl::mathop::+ 0.0 {*}[dict get $parameters C]]
     set co [dict get $parameters Co]
 
-    set samples {}
-    set evolutions [dict create]
+    set points {}
     foreach vin [dict get $grid vin] {
         foreach vref [dict get $grid vref] {
             foreach vnext [dict get $grid vnext] {
@@ -321,15 +317,32 @@ proc settle::errors {parameters {grid ""}} {
                     if {$vo + $x < $low || $vo + $x > $high} {
                         continue
                     }
-                    dict set parameters V1 [lrepeat $inputs $vin]
-                    dict set parameters V2 [lrepeat $inputs $vref]
-                    dict set parameters Vn2 [lrepeat $nexts $vnext]
-                    set result [cycle $parameters [dict create va 0.0 vo $vo]]
-                    lappend samples [list $vo $x [dict get $result vo]]
-                    dict incr evolutions [dict get $result evolution]
+                    lappend points [dict create vin $vin vref $vref vnext $vnext vo $vo x $x]
                 }
             }
         }
+    }
+    return $points
+}
+
+# Runs one cycle per grid point, from a relaxed summing node, and fits eq.
+# (18). Every input branch takes vin and the DAC level, every next-stage
+# branch the next-stage reference.
+proc settle::errors {parameters {grid ""}} {
+    set points [points $parameters $grid]
+    set inputs [llength [dict get $parameters C]]
+    set nexts [llength [dict get $parameters Cn]]
+
+    set samples {}
+    set evolutions [dict create]
+    foreach point $points {
+        dict with point {}
+        dict set parameters V1 [lrepeat $inputs $vin]
+        dict set parameters V2 [lrepeat $inputs $vref]
+        dict set parameters Vn2 [lrepeat $nexts $vnext]
+        set result [cycle $parameters [dict create va 0.0 vo $vo]]
+        lappend samples [list $vo $x [dict get $result vo]]
+        dict incr evolutions [dict get $result evolution]
     }
     set fitted [fit $samples]
     dict set fitted evolutions $evolutions

@@ -282,6 +282,19 @@ harness::test "more gm lowers both errors of the grid" {
     expr {abs([dict get $high eps_g]) < abs([dict get $low eps_g])
           && abs([dict get $high eps_o]) < abs([dict get $low eps_o])}
 }
+harness::test "grid points keep an ideal output at the range end and drop one just past it" {
+    # x = -(C1/Co)(vref - vin) = -0.25 V, so vo 0.8 ends at the 0.55 V end
+    set points [settle::points $model_base {vin {0.4} vref {1.4} vnext {0.4} vo {0.8 0.7999} range {0.55 1.25}}]
+    expr {[llength $points] == 1 && [dict get [lindex $points 0] vo] == 0.8
+          && [near [dict get [lindex $points 0] x] -0.25 1e-12]}
+}
+harness::test "errors fit exactly the points of settle::points" {
+    set fitted [settle::errors [dict replace $model_base Io 80e-6]]
+    expr {[dict get $fitted samples] == [llength [settle::points $model_base]]}
+}
+harness::test_error "a grid with a garbled level stops" "*grid vo is not a number*" {
+    settle::points $model_base {vin {0.4} vref {1.4} vnext {0.4} vo {0.8 x} range {0.55 1.25}}
+}
 harness::test_error "a grid without next-stage levels stops" "*grid has no vnext*" {
     settle::errors $model_base {vin {0.4 1.4} vref {0.4 1.4} vo {0.9} range {0 2}}
 }

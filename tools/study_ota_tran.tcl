@@ -166,30 +166,9 @@ set parameters [dict merge $integrator [list gm $gm Io $io]]
 # Grid points
 # ==============================================================================
 
-# Same loops and range test as settle::errors, so that both fits see the same
-# points in the same order.
-proc grid_points {grid parameters} {
-    lassign [dict get $grid range] low high
-    set c_in [tcl::mathop::+ 0.0 {*}[dict get $parameters C]]
-    set co [dict get $parameters Co]
-    set points {}
-    foreach vin [dict get $grid vin] {
-        foreach vref [dict get $grid vref] {
-            foreach vnext [dict get $grid vnext] {
-                foreach vo [dict get $grid vo] {
-                    set x [expr {-$c_in / $co * ($vref - $vin)}]
-                    if {$vo + $x < $low || $vo + $x > $high} {
-                        continue
-                    }
-                    lappend points [dict create vin $vin vref $vref vnext $vnext vo $vo x $x]
-                }
-            }
-        }
-    }
-    return $points
-}
-
-set points [grid_points $grid $parameters]
+# The points of settle::errors, so that both fits see the same points in the
+# same order.
+set points [settle::points $parameters $grid]
 if {[llength $points] < 4} {
     fail "the grid leaves [llength $points] points"
 }
