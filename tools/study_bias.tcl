@@ -33,9 +33,17 @@ set crossings {
 }
 set points [concat $locked $crossings]
 
+# Library "loaded" is libs.tech/ngspice with the chosen OTA on the bias
+# outputs, its inputs at the common mode and 2 pF on its output.
 set ramps     {100n 100u}
-set libraries {combined ngspice}
+set libraries {combined ngspice loaded}
 set parallel  3
+set ota       fc_sre_cgm
+set load_lines [join [list \
+    "Xdut vdda vss vbp_tail vbn_fold vbn_casc vbp_casc cgm_bias" \
+    "Vcm  cm   0 0.3" \
+    "Xota cm cm out vdda vss vbp_tail vbn_casc vbp_casc $ota" \
+    "Cout out  0 2p"] \n]
 
 # Figures the bench must print, in the order of the summary
 set figures {i_branch i_branch_early gm_ref i_start i_supply v_tail v_fold v_ncasc v_pcasc v_start v_res}
@@ -51,7 +59,12 @@ proc header {library process temp res cap} {
         return [join [study::combined_header $pdk $process $temp $res $cap] \n]
     }
     set rescap "res_[expr {$res eq "nom" ? "typical" : $res}]__cap_[expr {$cap eq "nom" ? "typical" : $cap}]"
-    return [join [study::spicelib_header $pdk $process $temp $rescap] \n]
+    set lines [study::spicelib_header $pdk $process $temp $rescap]
+    if {$library eq "loaded"} {
+        global root ota
+        lappend lines ".include [file join $root blocks fc_ota candidates $ota.spice]"
+    }
+    return [join $lines \n]
 }
 
 # Deck body without its title line, with its parameters replaced
@@ -108,7 +121,11 @@ foreach library $libraries {
     foreach {name process vdd temp res cap} $points {
         foreach ramp $ramps {
             set run [file join $folder ${library}_${name}_$ramp]
-            set text [body $bench [list ".param vdd=1.8" ".param vdd=$vdd" ".param ramp=100n" ".param ramp=$ramp"]]
+            set replacements [list ".param vdd=1.8" ".param vdd=$vdd" ".param ramp=100n" ".param ramp=$ramp"]
+            if {$library eq "loaded"} {
+                lappend replacements "Xdut vdda vss vbp_tail vbn_fold vbn_casc vbp_casc cgm_bias" $load_lines
+            }
+            set text [body $bench $replacements]
             prepare $run "cgm_bias start-up, $library $name, $ramp ramp" \
                 "[header $library $process $temp $res $cap]\n.include $cell" $text
             lappend runs $run
@@ -133,7 +150,7 @@ foreach ramp $ramps {
 }
 # One resistor at three temperatures, per library
 set resistors {}
-foreach library $libraries {
+foreach library {combined ngspice} {
     set run [file join $folder resistor_$library]
     prepare $run "res_xhigh_po against temperature, $library tt" [header $library tt 27 nom nom] \
         [body [file join $root benches study res_xhigh.sp] {}]
@@ -154,7 +171,7 @@ set table {}
 lappend table [format "%-8s %-16s %-4s %9s %8s %9s %9s %7s %7s %7s %7s %7s %6s" \
     library point ramp i_uA gm_uS supply_uA start_nA v_tail v_fold v_ncasc v_pcasc v_start sec]
 foreach run $runs {
-    regexp {^(combined|ngspice)_(.+)_(100n|100u)$} [file tail $run] - library name ramp
+    regexp {^(combined|ngspice|loaded)_(.+)_(100n|100u)$} [file tail $run] - library name ramp
     if {[catch {collect $run $figures} values]} {
         puts "study-bias: [file tail $run]: $values"
         incr failures

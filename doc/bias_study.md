@@ -149,7 +149,23 @@ The loop started and settled at every point, on both libraries and both ramps. T
 | `fs_cold` | combined | 6.518 | 6.518 | 0.0000 | 4.8 | 0.85 / 2.44 |
 | `fs_cold` | libs.tech | 5.328 | 5.328 | 0.0000 | 6.3 | 8.28 / 9.78 |
 
-The two ramps end at the same current within 0.001 uA. The injector leaks at most 0.031 nA at 125 C, which is below 0.0002 % of the branch current. With the gate of `XS3` tied to `vss` (runs `no_start_tt_100n` and `no_start_tt_100u`, combined tt), the loop stays in its zero-current state with a branch current of 7.2e-17 A and 1.0e-16 A and `vbp_tail` near 1.66 V, so the start-up branch is needed and the testbench detects a loop that does not start. The whole of `make study-bias` (32 bias runs, 2 controls, 2 resistor runs, 1 hand check, three at a time) took 45 s of wall time. The run times are those of that run, on a machine shared with other work.
+The two ramps end at the same current within 0.001 uA. The injector leaks at most 0.031 nA at 125 C, which is below 0.0002 % of the branch current. With the gate of `XS3` tied to `vss` (runs `no_start_tt_100n` and `no_start_tt_100u`, combined tt), the loop stays in its zero-current state with a branch current of 7.2e-17 A and 1.0e-16 A and `vbp_tail` near 1.66 V, so the start-up branch is needed and the testbench detects a loop that does not start. The whole of `make study-bias` (32 bias runs, 2 controls, 2 resistor runs, 1 hand check, three at a time) took 45 s of wall time before the loaded runs of Section 5.1 were added, and 74 s with them. The run times are those of that run, on a machine shared with other work.
+
+### 5.1 With the OTA attached
+
+The same points were run on `libs.tech/ngspice` with the chosen OTA on the bias outputs (library `loaded` of `make study-bias`). `fc_sre_cgm` of `doc/ota_study.md` is placed on `vbp_tail`, `vbn_casc` and `vbp_casc`, with both inputs at 0.3 V and 2 pF on its output, and is powered from the ramped supply. The loop started and settled at every point on both ramps, and the branch currents agree with those of the unloaded cell within 0.001 uA. The supply current now holds the OTA's and is listed below (`make study-bias`, 100 us ramp).
+
+| point | I (uA) | supply, cell and OTA (uA) |
+|---|---|---|
+| `tt` | 9.074 | 152.44 |
+| `ss_cold_low` | 4.756 | 74.32 |
+| `ff_hot_high` | 19.159 | 342.21 |
+| `ff_hot_low` | 10.844 | 183.50 |
+| `ss_cold_res_low` | 7.414 | 120.24 |
+| `sf_cold` | 5.756 | 91.41 |
+| `fs_cold` | 5.328 | 75.80 |
+
+The supply currents at the locked corners agree within 0.1 uA with the totals of `make study-ota`, which takes the cell's operating point without a ramp. The crossings stay below the 342.2 uA of `ff_hot_high`.
 
 ## 6 Spread
 
@@ -191,4 +207,5 @@ The following was not done:
 - the supply current at which `XS3` turns off, and ramps outside 100 ns to 100 us
 - the saturation margin of `XN4` at the cold 1.62 V points
 - the characterisation points of the architecture's Section 7.3 beyond the seven listed here
-- the bias voltages against the OTA's devices, which belongs to the OTA study
+- the bias voltages against the OTA's devices, which belongs to the OTA study (`doc/ota_study.md`)
+- start-up with the OTA attached on the combined library

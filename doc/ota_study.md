@@ -342,7 +342,7 @@ The items below were not run or not covered by this study.
 | item | state |
 |---|---|
 | transient of `fc_recycling_cgm` at the corners other than `ss_cold_low` | not run |
-| start-up of `cgm_bias` with the OTA attached | not run; DC solutions only |
+| start-up of `cgm_bias` with the OTA attached | run by `make study-bias` on `libs.tech/ngspice` (`doc/bias_study.md`, Section 5.1); the runs of this study take DC solutions only |
 | switch resistance in the loop-gain and transient runs | not included |
 | several cycles in a row in the transient | not run; each fit takes one cycle from a settled start |
 | boost currents at rest of the final `fc_sre_cgm` (input pair 40/0.25) | read on the first version with an 80/0.25 pair only |
