@@ -69,7 +69,7 @@ Every point is a transient from a supply ramp with no `.nodeset` and no `.ic`. T
 | settled | branch current within 1 % of its value 5 us earlier |
 | start-up off | `XS3` current below 1 % of the branch current |
 | control | `XS3` gate tied to `vss`, tt, both ramps, must stay below 1 nA |
-| libraries | combined (`libs.tech/combined`) and `libs.tech/ngspice` |
+| libraries | combined (`libs.tech/combined`) and `libs.tech/ngspice`, the latter also with `fc_sre_cgm` on the outputs (Section 5.1) |
 | ngspice | version 45, `.spiceinit` with `ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1` |
 | runs | one folder each under `build/study/bias`, at most three at a time |
 
