@@ -479,9 +479,9 @@ the run that covers each.
      - Column "own C" of ``make study-ota``; the transient's Ceq.
    * - O5
      - The loop-gain copies' servos have a DC loop gain of 1e6, and some
-       operating points settled with a positive input at kilovolts. The
-       figures came out plausible but wrong (fc_plain at ff_hot_low,
-       fc_recycling_cgm sampling copy at ff_hot_high).
+       operating points settled with a positive input at kilovolts
+       (fc_recycling_cgm sampling copy at ff_hot_high, fc_sre_cgm at
+       ss_cold_low). The first gave plausible but wrong loop figures.
      - wrong result
      - The servos start at vicm with a ``.nodeset``, and the runner fails a
        run whose loop outputs are more than 1 mV from 0.9 V. The loop copies

@@ -61,7 +61,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 
 ### 3.1 Static and loop-gain runs
 
-`make study-ota` runs `tools/study_ota.tcl`. It writes two folders per candidate and corner under `build/study/ota/`, each with a `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), and runs ngspice 45 with one thread, at most three runs at a time. It took 2.5 min here. The static run (`benches/study/ota/ota_static.cir`) places the candidate as `Xdut` with its bias, drives the inputs as `vicm` = 0.3 V plus and minus half of `vid`, and holds the output at 0.9 V with a voltage source. The loop run (`benches/study/ota/ota_loop.cir`) places two more copies, each closed by the capacitors of one phase. The two were first one deck, but the loop copies' servos slowed every point of the DC sweeps, and one run at `ss_cold_low` on the combined library had spent 11 min on less than half of its first sweep when it was stopped. The figures are listed below.
+`make study-ota` runs `tools/study_ota.tcl`. It writes two folders per candidate and corner under `build/study/ota/`, each with a `.spiceinit` (`ngbehavior=hsa`, `ng_nomodcheck`), and runs ngspice 45 with one thread, at most three runs at a time. It takes about 2.5 min here. The static run (`benches/study/ota/ota_static.cir`) places the candidate as `Xdut` with its bias, drives the inputs as `vicm` = 0.3 V plus and minus half of `vid`, and holds the output at 0.9 V with a voltage source. The loop run (`benches/study/ota/ota_loop.cir`) places two more copies, each closed by the capacitors of one phase. The two were first one deck, but the loop copies' servos slowed every point of the DC sweeps, and one run at `ss_cold_low` on the combined library had spent 11 min on less than half of its first sweep when it was stopped. The figures are listed below.
 
 | figure | run |
 |---|---|
@@ -75,7 +75,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 | Cin, Cout | imaginary part of the current into `inn` (output held) and into `out` (inputs held) at 10 MHz |
 | unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of each loop copy |
 
-The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high`, the first `fc_sre_cgm` at `ss_cold_low`, and the earlier `fc_plain` figures at `ff_hot_low`). The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. Switch resistance is not included.
+The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high` and the first `fc_sre_cgm` at `ss_cold_low`). The earlier loop figures of `fc_plain` at `ff_hot_low`, which did not follow its other corners, came right with the same change, but their operating point was not inspected. The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. Switch resistance is not included.
 
 A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `make study-ota` stop with exit status 1.
 
@@ -87,7 +87,7 @@ The settling errors come from `settle::errors` with the measured gm and the smal
 
 `make study-ota-tran` (`tools/study_ota_tran.tcl`, after `make study-ota`) places the candidate with `cgm_bias` in the settling model's testbench in place of its B-source (`benches/study/ota/ota_integrator.cir`, a study fixture with ideal switches and capacitors). `inp` is at `vicm`, `inn` on the summing node and `out` on the integrator output, with the capacitors of Section 3.2 and 22 ns windows. A transistor OTA cannot be switched off during the preset as the B-source is. The state of each grid point (summing node at `vicm`, output at the grid level) is forced through two switches for the first 1 ns only, and the OTA then holds it in closed loop for 22 ns, with Co in its feedback and a 1 pF capacitor on its output, as at the end of a sampling phase. The output read at the end of this hold is the previous output in equation (18) of the reference analysis (Reliable Analysis of Settling Errors in SC Integrators, Section 3.2).
 
-One run is made per point of the model's default grid whose ideal output stays within 0.55 V to 1.25 V (76 points), with the candidate and again with the B-source at the candidate's gm and Io, and each set is fitted with `settle::fit`. The target fails when a run fails, prints an error, or leaves a figure missing or not a number, and when the B-source fit misses `settle::errors` by more than 1 %. `OTA_CANDIDATE` (default `fc_sre_cgm`) and `OTA_CORNER` (default `ss_cold_low`) select the run. The 152 runs take 3.5 min to 3.9 min.
+One run is made per point of the model's default grid whose ideal output stays within 0.55 V to 1.25 V (76 points), with the candidate and again with the B-source at the candidate's gm and Io, and each set is fitted with `settle::fit`. The target fails when a run fails, prints an error, or leaves a figure missing or not a number, and when the B-source fit misses `settle::errors` by more than 1 %. `OTA_CANDIDATE` (default `fc_sre_cgm`) and `OTA_CORNER` (default `ss_cold_low`) select the run. The 152 runs took 3.5 min to 5.0 min here.
 
 ### 3.4 Halved input pair
 
