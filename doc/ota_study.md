@@ -75,9 +75,9 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 | Cin, Cout | imaginary part of the current into `inn` (output held) and into `out` (inputs held) at 10 MHz |
 | unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of each loop copy |
 
-The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high` and the first `fc_sre_cgm` at `ss_cold_low`). The earlier loop figures of `fc_plain` at `ff_hot_low`, which did not follow its other corners, came right with the same change, but their operating point was not inspected. The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. With the servo level moved to 0.85 V in a scratch copy of the loop deck, `make study-ota` stopped with exit status 1 and named every run. Switch resistance is not included.
+The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high` and the first `fc_sre_cgm` at `ss_cold_low`). The earlier loop figures of `fc_plain` at `ff_hot_low`, which did not follow its other corners, came right with the same change, but their operating point was not inspected. The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. With the servo level moved to 0.85 V in a scratch copy of the loop deck, `tools/study_ota.tcl` exited with status 1, naming every run, and `make study-ota` failed. Switch resistance is not included.
 
-A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `make study-ota` stop with exit status 1.
+A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `tools/study_ota.tcl` exit with status 1.
 
 ### 3.2 Settling errors
 
