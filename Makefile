@@ -14,7 +14,7 @@ PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
         model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
-        study-ota-tran clean
+        study-ota-tran ota-sizing ota-sizing-check clean
 
 all: layouts
 
@@ -92,6 +92,24 @@ model-errors:
 # Rewrites model/gmid/*.tbl from ngspice sweeps, three runs at a time
 gmid-tables:
 	tclsh model/gmid.tcl generate $(BUILD)/gmid
+
+# ==============================================================================
+# Sizing
+# ==============================================================================
+
+# Rewrites doc/ota_sizing.md from the gm/Id tables and the settling model
+ota-sizing:
+	tclsh model/size.tcl doc/ota_sizing.md
+
+# One size of fc_sre_cgm in the decks of make study-ota at the locked corners,
+# beside the sizing's prediction. The report takes the figures of a run from
+# size::checks in model/size.tcl, not from build/.
+TAIL  ?= 9
+WIDTH ?= 35
+
+ota-sizing-check:
+	@rm -rf $(BUILD)/sizing/check_$(TAIL)_$(WIDTH)
+	tclsh tools/check_sizing.tcl $(BUILD)/sizing/check_$(TAIL)_$(WIDTH) $(TAIL) $(WIDTH)
 
 # ==============================================================================
 # Studies

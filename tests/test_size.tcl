@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------------------
+# test_size.tcl : fc_sre_cgm sizing
+# ------------------------------------------------------------------------------
+source [file join $harness::root model size.tcl]
+
+proc use_size_tables {folder} {
+    set gmid::folder $folder
+    size::forget
+}
+
+# test_gmid.tcl points the lookup at its scratch tables
+set size_tables [file join $harness::root model gmid]
+use_size_tables $size_tables
+
+# ==============================================================================
+# Reference current
+# ==============================================================================
+
+harness::test "the reference current solves the loop equation at every corner" {
+    set good 1
+    foreach corner $size::corners {
+        set current [dict get [size::reference $corner] current]
+        set resistance [dict get $size::resistor $corner]
+        set narrow [gmid::lookup pfet_01v8 $corner 1 id_w [expr {$current / 4}] vgs]
+        set wide [gmid::lookup pfet_01v8 $corner 1 id_w [expr {$current / 16}] vgs]
+        if {abs($narrow - $wide - $current * $resistance) > 1e-6} {
+            set good 0
+        }
+    }
+    set good
+}
+
+# Branch current of cgm_bias simulated by make study-bias on libs.tech/ngspice
+harness::test "the table reference current is within 20 % of the bias study at every corner" {
+    set good 1
+    foreach {corner simulated} {tt 9.074e-6 ss_cold_low 4.756e-6 ff_hot_high 19.159e-6 ff_hot_low 10.844e-6} {
+        set ratio [expr {[dict get [size::reference $corner] current] / $simulated}]
+        if {$ratio < 0.8 || $ratio > 1.2} {
+            set good 0
+        }
+    }
+    set good
+}
+
+harness::test "a larger resistor gives a smaller reference current" {
+    expr {[dict get [size::reference tt 20000] current] < [dict get [size::reference tt 14808] current]}
+}
+
+# ==============================================================================
+# Prediction at the drawn size
+# ==============================================================================
+
+# gm 0.881 mS at tt and 342.3 uA at ff_hot_high in make study-ota. Neither
+# gm at tt nor the bias part of the total is a calibration.
+harness::test "predicted gm at tt is within 20 % of the study" {
+    set gm [dict get [size::predict tt 9 40 {}] gm]
+    expr {abs($gm / 0.881e-3 - 1) < 0.2}
+}
+harness::test "predicted total at ff_hot_high is within 10 % of the study" {
+    set total [dict get [size::predict ff_hot_high 9 40 {}] total]
+    expr {abs($total / 342.3e-6 - 1) < 0.1}
+}
+harness::test "at its calibration corner the drawn size gives the study's eps_g" {
+    set figures [size::predict ss_cold_low 9 40 plain]
+    expr {abs([dict get $figures eps_g_plain] - (-0.0423e-2)) < 0.001e-2}
+}
+harness::test "twice the tail doubles Io and the OTA current" {
+    set one [size::predict tt 9 40 {}]
+    set two [size::predict tt 18 40 {}]
+    expr {abs([dict get $two io] / [dict get $one io] - 2) < 1e-9
+          && abs([dict get $two ota] / [dict get $one ota] - 2) < 1e-9}
+}
+
+# ==============================================================================
+# Worst over corners
+# ==============================================================================
+
+foreach {label values expected} {
+    "larger positive last"   {tt -0.0004 ss_cold_low 0.0007}  {ss_cold_low 0.0007}
+    "larger positive first"  {ss_cold_low 0.0007 tt -0.0004}  {ss_cold_low 0.0007}
+    "larger negative last"   {tt 0.0004 ss_cold_low -0.0007}  {ss_cold_low -0.0007}
+    "larger negative first"  {ss_cold_low -0.0007 tt 0.0004}  {ss_cold_low -0.0007}
+} {
+    harness::test "worst of unequal errors, $label" {
+        expr {[size::worst $values] eq $expected}
+    }
+}
+harness::test "worst of equal magnitudes is the first listed" {
+    expr {[size::worst {tt 0.0005 ss_cold_low -0.0005}] eq {tt 0.0005}}
+}
+harness::test_error "worst of a garbled error fails" "*error at ss_cold_low is not a number ('x')*" {
+    size::worst {tt 0.0005 ss_cold_low x}
+}
+
+# ==============================================================================
+# Choice near the target
+# ==============================================================================
+
+# With a tail of 9, input devices of 80 um miss 0.09 % at ss_cold_low by
+# about 0.003 % and 70 um meet it by about 0.005 %.
+set past [size::choose 9 80]
+set inside [size::choose 9 70]
+
+harness::test "a size just past the target is not chosen and is given as the best" {
+    set worst [expr {abs([dict get $past best worst_own value])}]
+    expr {![dict get $past met] && [dict get $past best width] == 80
+          && $worst > 0.09e-2 && $worst < 0.095e-2}
+}
+harness::test "a size just inside the target is chosen" {
+    set worst [expr {abs([dict get $inside chosen worst_own value])}]
+    expr {[dict get $inside met] && [dict get $inside chosen width] == 70
+          && $worst <= 0.09e-2 && $worst > 0.08e-2}
+}
+harness::test "the worst error of the size just past is eps_g at ss_cold_low" {
+    expr {[dict get $past best worst_own corner] eq "ss_cold_low"
+          && [dict get $past best worst_own error] eq "eps_g"}
+}
+harness::test "the least current that meets the target is chosen, in either tail order" {
+    set rising [size::choose {8 9 10} 35]
+    set falling [size::choose {10 9 8} 35]
+    expr {[dict get $rising met] && [dict get $rising chosen tail] == 9
+          && [dict get $falling chosen tail] == 9}
+}
+harness::test "a size over the current budget is never chosen" {
+    set result [size::choose 11 40]
+    expr {![dict get $result met] && ![llength [dict get $result best]]
+          && [dict get [lindex [dict get $result points] 0] meets]}
+}
+
+# ==============================================================================
+# Halved input pair
+# ==============================================================================
+
+harness::test "the halved pair has less gm and a larger eps_g at ss_cold_low" {
+    set full [size::predict ss_cold_low 9 40 plain]
+    set half [size::halved ss_cold_low 9 40]
+    set ratio [expr {[dict get $half gm_id_half] / [dict get $half gm_id]}]
+    expr {abs([dict get $half gm] / [dict get $full gm] - $ratio) < 1e-12 && $ratio < 1
+          && abs([dict get $half eps_g_plain]) > abs([dict get $full eps_g_plain])}
+}
+
+# ==============================================================================
+# Bad inputs
+# ==============================================================================
+
+set empty_tables [file join [harness::scratch] size_empty]
+file mkdir $empty_tables
+use_size_tables $empty_tables
+harness::test_error "a missing gm/Id table fails" "*missing table *pfet_01v8_tt.tbl" {
+    size::reference tt
+}
+harness::test_error "a missing gm/Id table stops the choice" "*missing table *pfet_01v8_*.tbl" {
+    size::choose 9 40
+}
+use_size_tables $size_tables
+
+harness::test_error "a resistor value x fails" "*resistor at tt is not a number ('x')*" {
+    size::reference tt x
+}
+harness::test_error "a resistor value NaN fails" "*resistor at ss_cold_low is not a number ('NaN')*" {
+    size::reference ss_cold_low NaN
+}
+harness::test_error "a garbled resistor in the corner list stops the choice" "*resistor at ff_hot_low is not a number ('15k')*" {
+    set saved $size::resistor
+    dict set size::resistor ff_hot_low 15k
+    try {
+        size::choose 9 40
+    } finally {
+        set size::resistor $saved
+        size::forget
+    }
+}
+harness::test_error "a garbled study figure stops the calibration" "*study gm at ss_cold_low is not a number ('NaN')*" {
+    set saved $size::study
+    dict set size::study ss_cold_low gm NaN
+    size::forget
+    try {
+        size::predict tt 9 40 {}
+    } finally {
+        set size::study $saved
+        size::forget
+    }
+}
+harness::test_error "a tail of zero fails" "*tail must be positive (0)*" {
+    size::predict tt 0 40 {}
+}
+harness::test_error "a resistor with no loop solution fails" "*no reference current*" {
+    size::reference tt 1e9
+}
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+# The committed report must be what make ota-sizing writes.
+harness::test "doc/ota_sizing.md is what model/size.tcl writes" {
+    set channel [open [file join $harness::root doc ota_sizing.md]]
+    set committed [read $channel]
+    close $channel
+    set written "[size::report {tclsh model/size.tcl doc/ota_sizing.md}]\n"
+    expr {$committed eq $written
+          && [string match "*generated by `model/size.tcl` with `make ota-sizing`*" $committed]}
+}

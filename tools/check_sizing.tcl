@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# check_sizing.tcl : one fc_sre_cgm size simulated against the sizing
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model size.tcl]
+source [file join $root tools study_runs.tcl]
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh tools/check_sizing.tcl OUTPUT_FOLDER TAIL WIDTH"
+    exit 2
+}
+lassign $argv output tail width
+set output [file normalize $output]
+foreach {name value} [list tail $tail width $width] {
+    if {[catch {size::positive $name $value} message]} {
+        puts stderr $message
+        exit 2
+    }
+}
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set decks [file join $root benches study ota]
+set source [file join $root blocks fc_ota candidates $size::candidate.spice]
+
+# name, fet section, vdd, temperature, resistor and capacitor files of
+# libs.tech/ngspice/r+c, as in tools/study_ota.tcl
+set corners {
+    tt           tt  1.80   27  res_typical__cap_typical
+    ss_cold_low  ss  1.62  -40  res_high__cap_high
+    ff_hot_high  ff  1.98  125  res_low__cap_low
+    ff_hot_low   ff  1.62  125  res_high__cap_high
+}
+set static_figures {i_ota i_bias i_total gm_in1 id_in1 gm io_source io_sink tail_margin cin cout}
+set loop_figures   {out_integ out_sample ugf_i pm_i ugf_s pm_s}
+
+# ==============================================================================
+# Cell copy
+# ==============================================================================
+
+# The tail stays one device of 4 x TAIL um, as the study drew it, because
+# the calibrations were read from that device.
+proc resize {source target tail width} {
+    set lines {}
+    set inputs 0
+    set tails 0
+    foreach line [split [study::read_text $source] \n] {
+        if {[regexp {^Xin} $line]} {
+            regsub {\sw=\S+} $line " w=$width" line
+            incr inputs
+        } elseif {[regexp {^Xtail\s} $line]} {
+            regsub {\sw=\S+} $line " w=[expr {4 * $tail}]" line
+            incr tails
+        }
+        lappend lines $line
+    }
+    if {$inputs != 4 || $tails != 1} {
+        error "$source: $inputs input devices and $tails tails, expected 4 and 1"
+    }
+    study::write_text $target "* Written by tools/check_sizing.tcl: $source, tail $tail x 4/1 and input devices $width um wide\n[join $lines \n]"
+}
+
+proc read_figures {folder names} {
+    set status [string trim [study::read_text [file join $folder status]]]
+    set text [study::read_text [file join $folder run.out]]
+    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
+        || ![regexp -line {^end of figures$} $text]} {
+        error "$folder: ngspice failed (status $status)"
+    }
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            error "$folder: figure $name missing"
+        }
+        dict set values $name [size::number "$folder $name" $value]
+    }
+    return $values
+}
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+file mkdir $output
+set cell [file join $output $size::candidate.spice]
+resize $source $cell $tail $width
+
+set folders {}
+foreach {corner process vdd temp rescap} $corners {
+    set header [concat [study::spicelib_header $pdk $process $temp $rescap] [list \
+        ".include [file join $root blocks cgm_bias cgm_bias.spice]" \
+        "Xbias vddb vss vbp vbn vcn vcp cgm_bias"]]
+    set folder [file join $output $corner static]
+    study::folder $folder
+    study::write_text [file join $folder top.sp] [join [concat \
+        [list "sizing check, $corner, static" ".param vdd=$vdd" ".include $cell" \
+             "Xdut inp inn out vdda vss vbp vcn vcp $size::candidate"] \
+        $header [list ".include [file join $decks ota_static.cir]" ".end" ""]] \n]
+    lappend folders $folder
+
+    set folder [file join $output $corner loop]
+    study::folder $folder
+    study::write_text [file join $folder top.sp] [join [concat \
+        [list "sizing check, $corner, loop gain" ".param vdd=$vdd" ".include $cell" \
+             "Xinteg ini nni outi vddi vss vbp vcn vcp $size::candidate" \
+             "Xsample ins nns outs vdds vss vbp vcn vcp $size::candidate"] \
+        $header [list ".include [file join $decks ota_loop.cir]" ".end" ""]] \n]
+    lappend folders $folder
+}
+study::run_all $folders top.sp 3
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+set failed 0
+set rows {}
+foreach {corner process vdd temp rescap} $corners {
+    if {[catch {
+        set simulated [dict merge \
+            [read_figures [file join $output $corner static] $static_figures] \
+            [read_figures [file join $output $corner loop] $loop_figures]]
+        foreach figure {out_integ out_sample} {
+            if {abs([dict get $simulated $figure] - 0.9) > 1e-3} {
+                error "$corner: servo left $figure at [dict get $simulated $figure] V"
+            }
+        }
+    } message]} {
+        puts stderr $message
+        set failed 1
+        continue
+    }
+    set io [expr {min([dict get $simulated io_source], [dict get $simulated io_sink])}]
+    set own [size::errors [dict get $simulated gm] $io [dict get $simulated cin] [dict get $simulated cout]]
+    set predicted [size::predict $corner $tail $width own]
+    lappend rows [list $corner \
+        [expr {1e3 * [dict get $predicted gm]}] [expr {1e3 * [dict get $simulated gm]}] \
+        [expr {1e6 * [dict get $predicted io]}] [expr {1e6 * $io}] \
+        [expr {1e6 * [dict get $predicted total]}] [expr {1e6 * [dict get $simulated i_total]}] \
+        [expr {1e15 * [dict get $predicted cin]}] [expr {1e15 * [dict get $simulated cin]}] \
+        [expr {100 * [dict get $predicted eps_g_own]}] [expr {100 * [dict get $own eps_g]}] \
+        [expr {100 * [dict get $predicted eps_o_own]}] [expr {100 * [dict get $own eps_o]}] \
+        [expr {1e3 * [dict get $simulated tail_margin]}] [dict get $simulated pm_i] [dict get $simulated pm_s]]
+}
+if {$failed} {
+    exit 1
+}
+
+set report [open [file join $output figures.txt] w]
+foreach channel [list stdout $report] {
+    puts $channel "$size::candidate, tail $tail x 4/1, input devices $width/$size::pair_length: sizing (pred) against ngspice (sim)"
+    puts $channel [format "%-12s %8s %8s %7s %7s %7s %7s %6s %6s %9s %9s %9s %9s %6s %6s %6s" corner \
+        gm_pred gm_sim io_pred io_sim i_pred i_sim cin_p cin_s eps_g_p eps_g_s eps_o_p eps_o_s tail_m pm_i pm_s]
+    puts $channel [format "%-12s %8s %8s %7s %7s %7s %7s %6s %6s %9s %9s %9s %9s %6s %6s %6s" "" \
+        mS mS uA uA uA uA fF fF % % % % mV deg deg]
+    foreach row $rows {
+        puts $channel [format "%-12s %8.4f %8.4f %7.1f %7.1f %7.1f %7.1f %6.1f %6.1f %9.4f %9.4f %9.4f %9.4f %6.0f %6.1f %6.1f" {*}$row]
+    }
+}
+close $report

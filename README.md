@@ -38,6 +38,8 @@ The other targets are listed below.
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
 | `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
 | `make gmid-tables` | rewrites the gm/Id tables `model/gmid/*.tbl` from ngspice sweeps at the locked corners, `doc/gmid_tables.md` (outside CI) |
+| `make ota-sizing` | tail and input devices of `fc_sre_cgm` from the gm/Id tables and the settling model, rewrites `doc/ota_sizing.md` (outside CI) |
+| `make ota-sizing-check TAIL=N WIDTH=W` | one size of `fc_sre_cgm` (tail N x 4/1, input devices W/0.25) simulated at the locked corners beside the sizing's prediction (outside CI) |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
 | `make study-ota` | OTA candidates at the locked corners, on the bias stand-in and on `cgm_bias`, `doc/ota_study.md` |
@@ -61,11 +63,11 @@ The repository is laid out as follows.
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
 | `blocks/` | schematics of the blocks (`cgm_bias/cgm_bias.spice`); layouts to follow |
-| `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
+| `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), the OTA sizing (`size.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
 | `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
-| `tools/` | Magic batch wrapper, ring check, model case runner, benchmarks |
+| `tools/` | Magic batch wrapper, ring check, model case runner, sizing check, benchmarks |
 | `tests/` | test runner, cases, fault patches |
 | `doc/` | design review table and reports |
 
