@@ -8,7 +8,8 @@ MAGIC_BATCH := tools/magic-batch
 LIBRARY     := $(wildcard lib/*.tcl)
 
 SAMPLES     := mirror_n14 mirror_n12 mirror_p11 pair_p44 pair_p212 pair_p22 pair_n24 caps_14 caps_142 tgate_small tgate_large \
-               ring_p_small ring_p_large ring_n_small ring_n_large
+               ring_p_small ring_p_large ring_n_small ring_n_large \
+               res_xhigh_1 res_xhigh_4 res_high_2 res_high_3
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 

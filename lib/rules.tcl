@@ -52,6 +52,9 @@ namespace eval wigsettle {
         m3.via3         0.06
         m4.space        0.3
         capm.m3.space   1.34
+        res.head        2.16
+        res.space       0.21
+        res.diff        0.48
     }
     # rule names of the kit's deck for each value, in the same order
     variable rule_names
@@ -100,6 +103,9 @@ namespace eval wigsettle {
         m3.via3         via3.4
         m4.space        met4.2
         capm.m3.space   capm.11
+        res.head        licon.1c + li.5
+        res.space       poly.2
+        res.diff        poly.9
     }
 
     proc rule {name} {

@@ -10,7 +10,15 @@ namespace eval wigsettle {
         sky130_fd_pr__nfet_01v8    {kind n diff ndiff gate nfet contact ndc wmin 0.42 lmin 0.15}
         sky130_fd_pr__pfet_01v8    {kind p diff pdiff gate pfet contact pdc wmin 0.42 lmin 0.15}
         sky130_fd_pr__cap_mim_m3_1 {kind c wmin 2.0 lmin 2.0}
+        sky130_fd_pr__res_high_po  {kind r body xhrpoly wmin 0.35 lmin 0.50 lextra 0.16
+                                    widths {0.35 0.69 1.41 2.85 5.73}}
+        sky130_fd_pr__res_xhigh_po {kind r body uhrpoly wmin 0.35 lmin 0.50 lextra 0.16
+                                    widths {0.35 0.69 1.41 2.85 5.73}}
     }
+    # Poly resistors: l is the length that Magic extracts, which is the drawn
+    # body plus lextra. Magic's sky130A.tech extracts only the listed widths
+    # (as fixed-width subcircuits such as sky130_fd_pr__res_xhigh_po_1p41) and
+    # its lmin is that of the kit's own resistor cells.
 }
 
 source [file join $wigsettle::here rules.tcl]
@@ -22,7 +30,8 @@ source [file join $wigsettle::here rules.tcl]
 # Each spec entry is {name check default}; a default of - makes it required.
 # Checks: length (um, positive, on grid), ring (a length no narrower than a
 # guard ring), count (integer >= 1), counts (list of counts), dummies
-# (integer >= 0), rect, device (MOS), kind, tie, net, nets, flag.
+# (integer >= 0), rect, device (MOS), resistor (kit name less its
+# sky130_fd_pr__ prefix), kind, tie, net, nets, flag.
 proc wigsettle::parameters {generator spec arguments} {
     if {[llength $arguments] % 2} {
         error "wigsettle $generator: parameters must be name value pairs"
@@ -100,6 +109,18 @@ proc wigsettle::check_value {generator name check value} {
             }]]
             if {$value ni $mos} {
                 error "$where is not a known device ([join $mos {, }])"
+            }
+            return $value
+        }
+        resistor {
+            set kinds {}
+            dict for {type fields} $devices {
+                if {[dict get $fields kind] eq "r"} {
+                    lappend kinds [string map {sky130_fd_pr__ {}} $type]
+                }
+            }
+            if {$value ni $kinds} {
+                error "$where is not a known resistor ([join $kinds {, }])"
             }
             return $value
         }
@@ -299,5 +320,6 @@ source [file join $wigsettle::here mirror.tcl]
 source [file join $wigsettle::here diffpair.tcl]
 source [file join $wigsettle::here caparray.tcl]
 source [file join $wigsettle::here tgate.tcl]
+source [file join $wigsettle::here polyres.tcl]
 
 package provide wigsettle 0.1

@@ -62,6 +62,18 @@ namespace eval samples {
             ringed kind n width 0.6 net vdd
                    type sky130_fd_pr__pfet_01v8 w 5.0 l 0.5 units 2
         }
+        res_xhigh_1 {
+            polyres kind res_xhigh_po w 1.41 l 10 segments 1
+        }
+        res_xhigh_4 {
+            polyres kind res_xhigh_po w 0.69 l 8 segments 4
+        }
+        res_high_2 {
+            polyres kind res_high_po w 0.69 l 4 segments 2
+        }
+        res_high_3 {
+            polyres kind res_high_po w 2.85 l 6 segments 3 dummies 2 ring 0.5
+        }
     }
 }
 

@@ -1,0 +1,14 @@
+* res_xhigh_4 schematic
+* ------------------------------------------------------------------------------
+* res_xhigh_4.spice : sample cell schematic, drawn apart from the layout
+* ------------------------------------------------------------------------------
+* Four res_xhigh_po segments of W = 0.69 um, L = 8 um in series, a dummy at each end
+
+.subckt res_xhigh_4 a b vss
+XR1 a n1 vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR2 n1 n2 vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR3 n2 n3 vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+XR4 n3 b vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+XD1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+XD2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=8
+.ends
