@@ -21,11 +21,13 @@ proc failures_of {lines cell} {
 # Drawn cases
 # ==============================================================================
 
-set passing {p_ring n_ring both_kinds gap_at_limit contact_one_cut contact_split two_n_rings li_joined}
+set passing {p_ring n_ring both_kinds gap_at_limit contact_one_cut contact_split two_n_rings li_joined
+             res_ring}
 set failing {side_gap metal_gap missing_side wrong_kind no_ring corner_touch two_devices no_well
              tap_cut metal_cut no_contacts no_tap_contacts no_vias bare_side gap_past_limit
              contact_small bare_top narrow_bare li_split island inner_ring_island}
-lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing no_device] code output
+set resistor_failing {res_no_ring res_ring_cut}
+lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing {*}$resistor_failing no_device] code output
 harness::test "ring cases drawn" {
     expr {$code == 0}
 }
@@ -45,6 +47,28 @@ foreach name $failing {
         set named [lsearch -all -regexp $found {device=[np]fet\d+ box=\(-?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+\) um: }]
         expr {$code != 0 && [llength $found] > 0 && [llength $named] == [llength $found]}
     }
+}
+
+foreach name $resistor_failing {
+    harness::test "ring check fails $name naming cell, resistor and box" {
+        lassign [check_rings [file join $folder $name.mag]] code lines
+        set found [failures_of $lines $name]
+        set named [lsearch -all -regexp $found {device=res_x?high_po\d+ box=\(-?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+\) um: not enclosed by a closed p\+ tap ring}]
+        expr {$code != 0 && [llength $found] > 0 && [llength $named] == [llength $found]}
+    }
+}
+
+# The two segments and two dummies of the cut ring are each named.
+harness::test "ring check names every resistor inside a cut ring" {
+    lassign [check_rings [file join $folder res_ring_cut.mag]] code lines
+    expr {[llength [failures_of $lines res_ring_cut]] == 4
+          && [llength [lsearch -all -glob $lines "*device=res_high_po4 *"]] == 1}
+}
+
+harness::test "ring check box of a resistor is its drawn body" {
+    lassign [check_rings [file join $folder res_no_ring.mag]] code lines
+    expr {[llength [lsearch -all -glob [failures_of $lines res_no_ring] \
+        "*device=res_xhigh_po1 box=(0.000 0.000 1.410 9.840) um: *"]] == 1}
 }
 
 harness::test "ring check names only the unringed one of two devices" {

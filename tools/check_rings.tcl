@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# check_rings.tcl : every MOS device inside a strapped tap ring
+# check_rings.tcl : every device inside a strapped tap ring
 # ------------------------------------------------------------------------------
 # Devices come from the flattened layout, never from the generators' records,
 # so a ring that was never drawn is seen as missing.
@@ -26,6 +26,15 @@ namespace eval rings {
         ppu           {p    ppu}
         mvpmos        {p    mvpfet}
         mvpmosesd     {p    mvpfetesd}
+    }
+
+    # Poly resistor bodies, which the kit places on the substrate, need a p+
+    # ring like an nfet. A body drawn over an n-well is held to the same ring,
+    # so such a resistor fails until the check learns the n+ guard.
+    # body type       kind  report name
+    variable resistors {
+        ppolyres      {n    res_high_po}
+        xpolyres      {n    res_xhigh_po}
     }
 
     # ring kind    tap types
@@ -134,6 +143,7 @@ proc rings::plane_types {plane required} {
 
 proc rings::setup {} {
     variable gates
+    variable resistors
     variable taps
     variable tap_contacts
     variable via
@@ -141,7 +151,7 @@ proc rings::setup {} {
     variable li
     variable unit_um
 
-    foreach type [concat [dict keys $gates] {*}[dict values $taps] {*}[dict values $tap_contacts] $via nwell] {
+    foreach type [concat [dict keys $gates] [dict keys $resistors] {*}[dict values $taps] {*}[dict values $tap_contacts] $via nwell] {
         if {[magic::tech layers $type] eq ""} {
             error "check-rings: type $type is unknown to technology [magic::tech name]"
         }
@@ -354,16 +364,19 @@ proc rings::joined {rects} {
     return $group
 }
 
-# Each edge-connected group of gate rects of one type is one device. Devices
-# are numbered per report name, left to right and then bottom to top.
+# Each edge-connected group of gate or resistor body rects of one type is one
+# device. Devices are numbered per report name, left to right and then bottom
+# to top.
 proc rings::devices {paint} {
     variable gates
+    variable resistors
+    set types [dict merge $gates $resistors]
     set found {}
     dict for {type rects} $paint {
-        if {![dict exists $gates $type]} {
+        if {![dict exists $types $type]} {
             continue
         }
-        lassign [dict get $gates $type] kind name
+        lassign [dict get $types $type] kind name
 
         set group [joined $rects]
         foreach root [lsort -unique -integer $group] {
@@ -865,7 +878,7 @@ proc rings::check_cell {path scratch index} {
             puts "PASS cell=$cell devices=0 rings=none (passive)"
             return
         }
-        error "cell $cell has no MOS device"
+        error "cell $cell has no MOS device or poly resistor"
     }
     incr devices [llength $found]
 
@@ -1010,7 +1023,7 @@ proc rings::check_cell {path scratch index} {
 # Main
 # ==============================================================================
 
-# A cell named by -passive may hold no MOS device at all (a capacitor array);
+# A cell named by -passive may hold no device at all (a capacitor array);
 # any device it does hold is checked like any other.
 proc rings::main {arguments} {
     variable cells
