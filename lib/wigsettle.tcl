@@ -10,15 +10,16 @@ namespace eval wigsettle {
         sky130_fd_pr__nfet_01v8    {kind n diff ndiff gate nfet contact ndc wmin 0.42 lmin 0.15}
         sky130_fd_pr__pfet_01v8    {kind p diff pdiff gate pfet contact pdc wmin 0.42 lmin 0.15}
         sky130_fd_pr__cap_mim_m3_1 {kind c wmin 2.0 lmin 2.0}
-        sky130_fd_pr__res_high_po  {kind r body xhrpoly wmin 0.35 lmin 0.50 lextra 0.16
+        sky130_fd_pr__res_high_po  {kind r body xhrpoly wmin 0.35 lmin 0.51 lextra 0.16
                                     widths {0.35 0.69 1.41 2.85 5.73}}
-        sky130_fd_pr__res_xhigh_po {kind r body uhrpoly wmin 0.35 lmin 0.50 lextra 0.16
+        sky130_fd_pr__res_xhigh_po {kind r body uhrpoly wmin 0.35 lmin 0.51 lextra 0.16
                                     widths {0.35 0.69 1.41 2.85 5.73}}
     }
     # Poly resistors: l is the length that Magic extracts, which is the drawn
-    # body plus lextra. Magic's sky130A.tech extracts only the listed widths
-    # (as fixed-width subcircuits such as sky130_fd_pr__res_xhigh_po_1p41) and
-    # its lmin is that of the kit's own resistor cells.
+    # body plus lextra. The body must meet the 0.35 um of P+ poly.1a along
+    # its length too, so lmin is 0.01 um above the kit's own 0.50. Magic's
+    # sky130A.tech extracts only the listed widths, as fixed-width subcircuits
+    # such as sky130_fd_pr__res_xhigh_po_1p41.
 }
 
 source [file join $wigsettle::here rules.tcl]

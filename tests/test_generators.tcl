@@ -154,6 +154,54 @@ harness::expect_stops $lines {
 }
 
 # ==============================================================================
+# Poly resistor
+# ==============================================================================
+
+set result [harness::magic [file join $harness::root tests cases generators bad_polyres.tcl]]
+set resistor_lines [harness::case_lines [lindex $result 1]]
+harness::test "polyres bad input script ran" {
+    expr {[lindex $result 0] == 0 && [dict size $resistor_lines] == 16}
+}
+foreach name {polyres_good polyres_least_w polyres_least_l polyres_no_dummies} {
+    harness::test "polyres good call draws ($name)" {
+        lassign [dict get $resistor_lines $name] code empty message
+        expr {$code == 0 && $empty == 0}
+    }
+}
+
+harness::expect_stops $resistor_lines {
+    polyres_edge_w         "*polyres: parameter w = '0.345' is below 0.35 um"
+    polyres_edge_l         "*polyres: parameter l = '0.505' is below 0.51 um"
+    polyres_between_w      "*polyres: parameter w = '1.000' is not a width that the kit extracts for res_xhigh_po (0.35, 0.69, 1.41, 2.85, 5.73 um)"
+    polyres_nokit_kind     "*polyres: parameter kind = 'nokit' is not a known resistor (res_high_po, res_xhigh_po)"
+    polyres_mos_kind       "*polyres: parameter kind = 'nfet_01v8' is not a known resistor*"
+    polyres_zero_segments  "*polyres: parameter segments = '0' must be at least 1"
+    polyres_garbled_l      "*polyres: parameter l = '1O' is not a number"
+    polyres_garbled_count  "*polyres: parameter segments = '2.5' is not an integer"
+    polyres_offgrid_l      "*polyres: parameter l = '10.002' is off the 0.005 um grid"
+    polyres_missing_kind   "*polyres: parameter kind is missing"
+    polyres_same_nets      "*polyres: parameters b and bulk both name net vss"
+    polyres_narrow_ring    "*polyres: parameter ring = '0.285' must be at least 0.290 um"
+}
+
+harness::test "polyres returns both ends and the ring on their nets" {
+    lassign [dict get $resistor_lines polyres_good] code empty result
+    expr {[dict get $result terminals a net] eq "a" && [dict get $result terminals b net] eq "b"
+          && [dict get $result terminals ring net] eq "vss"}
+}
+
+# Two segments end at the bottom heads of both, so a and b sit level.
+harness::test "polyres with an even segment count ends both terminals at the bottom" {
+    lassign [dict get $resistor_lines polyres_good] code empty result
+    expr {[lindex [dict get $result terminals a box] 1] == [lindex [dict get $result terminals b box] 1]}
+}
+
+harness::test "polyres draws the body shorter than l by the extracted extra" {
+    lassign [dict get $resistor_lines polyres_good] code empty result
+    expr {[dict get $result body] == 9.84}
+}
+
+# ==============================================================================
 # Body nets and row heights
 # ==============================================================================
 
