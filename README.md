@@ -1,6 +1,6 @@
 # wigsettle-cells
 
-wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, and extracted. Six of the fifteen sample cells are also simulated on their extracted netlists at the locked corners, by the benches of `signoff/primitives.toml`: `mirror_n14`, `pair_p44`, `caps_14`, `caps_142`, `tgate_small` and `tgate_large`. The other samples are drawn, checked and extracted only.
+wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, a p+ poly resistor of segments in series, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, and extracted. Ten of the nineteen sample cells are also simulated on their extracted netlists at the locked corners, by the benches of `signoff/primitives.toml`: `mirror_n14`, `pair_p44`, `caps_14`, `caps_142`, `tgate_small`, `tgate_large` and the four `polyres` samples. The other samples are drawn, checked and extracted only.
 
 ## 1 Tools
 
@@ -32,7 +32,7 @@ The other targets are listed below.
 |---|---|
 | `make test` | unit tests, the settling model against ngspice, and the ring check tests, ending with `N passed, N failed` |
 | `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
-| `make check-rings` | ring continuity of every sample layout |
+| `make check-rings` | ring continuity around every MOS device and poly resistor of every sample layout |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
@@ -63,7 +63,7 @@ The repository is laid out as follows.
 | `blocks/` | schematics of the blocks (`cgm_bias/cgm_bias.spice`); layouts to follow |
 | `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`), the model's ideal integrator (`model/`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`, `res.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
 | `tools/` | Magic batch wrapper, ring check, model case runner, benchmarks |
 | `tests/` | test runner, cases, fault patches |
@@ -71,7 +71,7 @@ The repository is laid out as follows.
 
 ## 4 Generators
 
-Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. Sizes are checked against the least width and length of each device in the device table of `lib/wigsettle.tcl`, rings against the least ring width of 0.29 um, and the nets of a call must differ. Every guard ring is drawn by `wigsettle::guard`, 0.34 um clear of what it encloses. The generators and their sample cells are listed below.
+Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. Sizes are checked against the least width and length of each device in the device table of `lib/wigsettle.tcl`, and a poly resistor's width against the widths listed there, rings against the least ring width of 0.29 um, and the nets of a call must differ. Every guard ring is drawn by `wigsettle::guard`, 0.34 um clear of what it encloses (0.50 um from a poly resistor). The generators and their sample cells are listed below.
 
 | generator | layout | sample cells |
 |---|---|---|
@@ -79,6 +79,7 @@ Every generator checks all of its parameters before it draws, and stops with an 
 | `diffpair` | rows of two-finger units, ABBA over BAAB, a dummy row above and below and a dummy finger at each row end, tail bus, guard ring with the well tied to the tail or to a supply, tap strips between the rows where the pair is wider than the side rings reach (LU.2, LU.3) | `pair_p44`, `pair_p212`, `pair_p22`, `pair_n24` |
 | `caparray` | common-centroid grid of `cap_mim_m3_1` units with a dummy ring, bottom plates on metal3, top plates on metal4, equal stubs per unit, shield lines between the leads of different capacitors | `caps_14`, `caps_142` |
 | `tgate` | nfet and pfet rows in their own rings with shared metal2 tracks, each ending in a dummy of half the switch on the `b` side, drain and source shorted, gate on the opposite clock | `tgate_small`, `tgate_large` |
+| `polyres` | `res_xhigh_po` or `res_high_po` segments of one of the five widths that Magic extracts, joined in series by metal1, dummies at each end on the bulk net, p+ guard ring on the bulk net (`doc/res_bench.md`) | `res_xhigh_1`, `res_xhigh_4`, `res_high_2`, `res_high_3` |
 | `ring` | closed p+ tap ring in the substrate or n+ tap ring in an n-well, local interconnect and metal1 over its whole length | `ring_p_small`, `ring_p_large`, `ring_n_small`, `ring_n_large` |
 
 The call below draws the pair sample of the size the OTA is expected to use, 16 fingers a side of 2.5/0.5 um in four rows, with its well tied to the tail.
