@@ -47,7 +47,7 @@ The deck `benches/res.sp` holds one extracted instance of each sample. The `a` e
 | `r_high_2_kohm`  | `res_high_2`  | kOhm |
 | `r_high_3_kohm`  | `res_high_3`  | kOhm |
 
-No row of the specification judges these figures, and they are printed only. The cells are extracted with parasitics `c`, so the metal between the segments adds no resistance to the netlist.
+Each figure has a stretch row of its own in `signoff/primitives.toml` (`res_xhigh_1`, `res_xhigh_4`, `res_high_2`, `res_high_3`) with no bound, so `signoff run` runs the deck, prints the figures and records them at every corner, and they gate nothing. The cells are extracted with parasitics `c`, so the metal between the segments adds no resistance to the netlist.
 
 ## 3 Results
 
@@ -124,4 +124,4 @@ At the high parameters the `res_xhigh_1` value spans 20.10 kOhm at -40 C to 13.0
 
 ## 6 Run time
 
-One corner of the deck is a single operating point of four extracted cells. `signoff sim signoff/primitives.toml res` ran the four corners in 4.9 s of wall time on the shared machine.
+One corner of the deck is a single operating point of four extracted cells. The `tt` deck that `signoff run` wrote took 0.22 s to 0.24 s in three runs of `ngspice -b`, and `signoff sim signoff/primitives.toml res` ran the four corners in 4.9 s of wall time, most of it the tool's own start and netlist handling.
