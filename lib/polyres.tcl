@@ -62,7 +62,7 @@ proc wigsettle::polyres {args} {
         }
     }
 
-    # series joins, top after even segments and bottom after odd ones
+    # series joins, alternately at the top and the bottom, the first at the top
     for {set unit $first} {$unit < $last} {incr unit} {
         set end [expr {($unit - $first) % 2 ? "bottom" : "top"}]
         lassign [dict get $heads $unit $end] x1 y1

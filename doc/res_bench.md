@@ -124,4 +124,4 @@ At the high parameters the `res_xhigh_1` value spans 20.10 kOhm at -40 C to 13.0
 
 ## 6 Run time
 
-One corner of the deck is a single operating point of four extracted cells. The `tt` deck that `signoff run` wrote took 0.22 s to 0.24 s in three runs of `ngspice -b`, and `signoff sim signoff/primitives.toml res` ran the four corners in 4.9 s of wall time, most of it the tool's own start and netlist handling.
+One corner of the deck is a single operating point of four extracted cells. The `tt` deck that `signoff run` wrote took 0.22 s to 0.24 s in three runs of `ngspice -b`, and `signoff sim signoff/primitives.toml res` ran the four corners in 4.9 s of wall time.
