@@ -25,6 +25,10 @@ Magic's `sky130A.tech` extracts a segment as the fixed-width subcircuit of its w
 
 The generator refuses any other width. The deck would extract one as the generic device with its own w, but its DRC section notes that these resistors need discrete widths, and the kit's own resistor cells use only these five. `l` must leave a body of at least 0.35 um (P+ poly.1a), which makes the least `l` 0.51 um. The `signoff` LVS compares such a device with a schematic line of either form, `sky130_fd_pr__res_xhigh_po_1p41 l=10` or `sky130_fd_pr__res_xhigh_po w=1.41 l=10`, and reports a difference in size, as a schematic with l=9 against the drawn 10 showed.
 
+Note that this LVS merges segments in series into one resistor of their summed length, and drops dummies whose three terminals are on one net. A schematic of two 16 um segments matched the four 8 um segments of `res_xhigh_4`, and so did one with a dummy left out. The segment and dummy count of each sample is therefore held by `make test`, which compares the resistor bodies that `check_rings.tcl` finds in each sample layout with the call in `samples/samples.tcl`.
+
+Calls at the limits of the table (w 0.35 um with l 0.51 um, w 5.73 um with l 0.51 um and 3 um, and w 0.35 um with l 20 um and no dummies, on both kinds) passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository.
+
 The four samples of `signoff/primitives.toml` are listed below. Their ports are `a`, `b` and `vss`, in that order.
 
 | sample        | call                                                                 | size (LEF), um  |
