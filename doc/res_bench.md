@@ -27,7 +27,14 @@ The generator refuses any other width. The deck would extract one as the generic
 
 Note that this LVS merges segments in series into one resistor of their summed length, and drops dummies whose three terminals are on one net. A schematic of two 16 um segments matched the four 8 um segments of `res_xhigh_4`, and so did one with a dummy left out. The segment and dummy count of each sample is therefore held by `make test`, which compares the resistor bodies that `check_rings.tcl` finds in each sample layout with the call in `samples/samples.tcl`.
 
-Calls at the limits of the table (w 0.35 um with l 0.51 um, w 5.73 um with l 0.51 um and 3 um, and w 0.35 um with l 20 um and no dummies, on both kinds) passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository.
+Four calls at the limits of the table passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository. They are listed below.
+
+| kind           | w, um | l, um | segments | dummies |
+|----------------|-------|-------|----------|---------|
+| `res_xhigh_po` | 0.35  | 0.51  | 3        | 1       |
+| `res_high_po`  | 5.73  | 0.51  | 2        | 1       |
+| `res_high_po`  | 0.35  | 20    | 1        | 0       |
+| `res_xhigh_po` | 5.73  | 3     | 2        | 2       |
 
 The four samples of `signoff/primitives.toml` are listed below. Their ports are `a`, `b` and `vss`, in that order.
 
