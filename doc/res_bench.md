@@ -25,17 +25,6 @@ Magic's `sky130A.tech` extracts a segment as the fixed-width subcircuit of its w
 
 The generator refuses any other width. The deck would extract one as the generic device with its own w, but its DRC section notes that these resistors need discrete widths, and the kit's own resistor cells use only these five. `l` must leave a body of at least 0.35 um (P+ poly.1a), which makes the least `l` 0.51 um. The `signoff` LVS compares such a device with a schematic line of either form, `sky130_fd_pr__res_xhigh_po_1p41 l=10` or `sky130_fd_pr__res_xhigh_po w=1.41 l=10`, and reports a difference in size, as a schematic with l=9 against the drawn 10 showed.
 
-Note that this LVS merges segments in series into one resistor of their summed length, and drops dummies whose three terminals are on one net. A schematic of two 16 um segments matched the four 8 um segments of `res_xhigh_4`, and so did one with a dummy left out. The segment and dummy count of each sample is therefore held by `make test`, which compares the resistor bodies that `check_rings.tcl` finds in each sample layout with the call in `samples/samples.tcl`.
-
-Four calls at the limits of the table passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository. They are listed below.
-
-| kind           | w, um | l, um | segments | dummies |
-|----------------|-------|-------|----------|---------|
-| `res_xhigh_po` | 0.35  | 0.51  | 3        | 1       |
-| `res_high_po`  | 5.73  | 0.51  | 2        | 1       |
-| `res_high_po`  | 0.35  | 20    | 1        | 0       |
-| `res_xhigh_po` | 5.73  | 3     | 2        | 2       |
-
 The four samples of `signoff/primitives.toml` are listed below. Their ports are `a`, `b` and `vss`, in that order.
 
 | sample        | call                                                                 | size (LEF), um  |
@@ -46,6 +35,17 @@ The four samples of `signoff/primitives.toml` are listed below. Their ports are 
 | `res_high_3`  | `polyres kind res_high_po w 2.85 l 6 segments 3 dummies 2 ring 0.5`  | 24.95 x 12.16   |
 
 `res_xhigh_1` is the resistor of the constant-gm bias cell. All four pass DRC (Magic full rules and the kit's KLayout deck), LVS with device sizes, PEX and LEF in `signoff run signoff/primitives.toml`, and `make check-rings`.
+
+Note that the `signoff` LVS merges segments in series into one resistor of their summed length, and drops dummies whose three terminals are on one net. A schematic of two 16 um segments matched the four 8 um segments of `res_xhigh_4`, and so did one with a dummy left out. The segment and dummy count of each sample is therefore held by `make test`, which compares the resistor bodies that `check_rings.tcl` finds in each sample layout with the call in `samples/samples.tcl`.
+
+Four calls at the limits of the table passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository. They are listed below.
+
+| kind           | w, um | l, um | segments | dummies |
+|----------------|-------|-------|----------|---------|
+| `res_xhigh_po` | 0.35  | 0.51  | 3        | 1       |
+| `res_high_po`  | 5.73  | 0.51  | 2        | 1       |
+| `res_high_po`  | 0.35  | 20    | 1        | 0       |
+| `res_xhigh_po` | 5.73  | 3     | 2        | 2       |
 
 ## 2 Method
 
