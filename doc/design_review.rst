@@ -466,8 +466,10 @@ the run that covers each.
        -40 C. It flattered gm by 22 %, and a layout of unit fingers would
        not reproduce it.
      - wrong result
-     - Mirror outputs repeat the diode device. Ratio-critical devices are
-       sized in whole units of one finger.
+     - Mirror outputs repeat the diode device. The same held for the tail
+       against the bias cell's 4/1 reference (a single 36/1 mirrored 7.38
+       times, nine 4/1 units 8.86 times) and for the boosters, so tails and
+       boosters repeat their reference device too.
      - ``make study-ota``, candidate netlists.
    * - O4
      - The candidate's input pair adds 0.06 to 0.12 pF to the summing node,
@@ -483,14 +485,16 @@ the run that covers each.
        (fc_recycling_cgm sampling copy at ff_hot_high, fc_sre_cgm at
        ss_cold_low). The first gave plausible but wrong loop figures.
      - wrong result
-     - The servos start at vicm with a ``.nodeset``, and the runner fails a
-       run whose loop outputs are more than 1 mV from 0.9 V. The loop copies
+     - The servos move their input by at most 0.2 V, a ``.nodeset`` starts
+       every loop node at its target (the servo nodes alone failed twice
+       more), and the runner fails a run whose loop outputs are more than
+       1 mV from 0.9 V. The loop copies
        have their own deck, because their servos also slowed the DC sweeps
        of the static run, one of them more than 20 times.
      - ``make study-ota`` (check in tools/study_ota.tcl).
    * - O6
-     - The halved input pair moves eps_g at ss_cold_low from -0.042 % to
-       -0.055 % (tables) or -0.051 % (simulated), inside the 0.25 % limit,
+     - The halved input pair moves eps_g at ss_cold_low from -0.030 % to
+       -0.040 % (tables) or -0.038 % (simulated), inside the 0.25 % limit,
        so the fault will not be caught by the eps_g row (R4).
      - uncaught fault
      - None in the design, because the OTA is not sized to catch the fault.

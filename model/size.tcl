@@ -29,7 +29,7 @@ namespace eval size {
     # fc_sre_cgm: tail of n reference devices, four input devices, 1:3 recycling
     variable recycling   3
     variable pair_length 0.25
-    variable drawn       {tail 9 width 40}
+    variable drawn       {tail 8 width 40}
 
     # integrator loads of the OTA study
     variable integrator {
@@ -44,22 +44,22 @@ namespace eval size {
     variable tails         {4 5 6 7 8 9 10 11 12 13 14}
     variable widths        {10 15 20 25 30 35 40 45 50 55 60 65 70 75 80}
 
-    # fc_sre_cgm as drawn (tail 36/1, input devices 40/0.25) in make study-ota
-    # on libs.tech/ngspice: build/study/ota/fc_sre_cgm/CORNER/static/run.out,
-    # and eps_g of build/study/ota/figures.txt
+    # fc_sre_cgm as drawn (tail 8 x 4/1, input devices 40/0.25) in make
+    # study-ota on libs.tech/ngspice: build/study/ota/fc_sre_cgm/CORNER/static/
+    # run.out, and eps_g of build/study/ota/figures.txt
     variable study {
-        tt           {total 152.440e-6  ota 115.797e-6  gm 0.880603e-3  io_source 321.957e-6  io_sink 308.165e-6
-                      id_in1  18.9738e-6  gm_in1 0.285636e-3  cin 60.5407e-15  cout 23.1301e-15
-                      eps_g -0.0002e-2  eps_g_own -0.0006e-2}
-        ss_cold_low  {total  74.3275e-6 ota  55.0186e-6 gm 0.525729e-3  io_source 172.440e-6  io_sink 182.502e-6
-                      id_in1   9.58963e-6 gm_in1 0.175713e-3  cin 64.5467e-15  cout 25.4458e-15
-                      eps_g -0.0423e-2  eps_g_own -0.0701e-2}
-        ff_hot_high  {total 342.257e-6  ota 265.845e-6  gm 1.45380e-3   io_source 480.007e-6  io_sink 449.444e-6
-                      id_in1  40.3938e-6  gm_in1 0.460583e-3  cin 58.5918e-15  cout 22.2686e-15
+        tt           {total 156.512e-6  ota 119.869e-6  gm 0.908792e-3  io_source 306.193e-6  io_sink 283.583e-6
+                      id_in1  19.6621e-6  gm_in1 0.295339e-3  cin 60.7237e-15  cout 23.1317e-15
+                      eps_g -0.0002e-2  eps_g_own -0.0004e-2}
+        ss_cold_low  {total  78.1213e-6 ota  58.8123e-6 gm 0.560131e-3  io_source 159.001e-6  io_sink 155.217e-6
+                      id_in1  10.2582e-6  gm_in1 0.187458e-3  cin 64.9868e-15  cout 25.2930e-15
+                      eps_g -0.0300e-2  eps_g_own -0.0502e-2}
+        ff_hot_high  {total 346.374e-6  ota 269.962e-6  gm 1.47225e-3   io_source 476.136e-6  io_sink 441.301e-6
+                      id_in1  41.0694e-6  gm_in1 0.467436e-3  cin 58.6762e-15  cout 22.3764e-15
                       eps_g  0.0000e-2  eps_g_own  0.0000e-2}
-        ff_hot_low   {total 183.510e-6  ota 140.243e-6  gm 0.810704e-3  io_source 263.532e-6  io_sink 254.627e-6
-                      id_in1  22.4022e-6  gm_in1 0.266572e-3  cin 55.0305e-15  cout 24.0619e-15
-                      eps_g -0.0007e-2  eps_g_own -0.0014e-2}
+        ff_hot_low   {total 189.488e-6  ota 146.221e-6  gm 0.841316e-3  io_source 263.674e-6  io_sink 252.010e-6
+                      id_in1  23.4196e-6  gm_in1 0.277946e-3  cin 55.2471e-15  cout 24.1936e-15
+                      eps_g -0.0005e-2  eps_g_own -0.0010e-2}
     }
 
     # cgm_bias branch and supply current in make study-bias, libs.tech/ngspice,

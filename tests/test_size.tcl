@@ -96,30 +96,30 @@ harness::test_error "worst of a garbled error fails" "*error at ss_cold_low is n
 # Choice near the target
 # ==============================================================================
 
-# With a tail of 9, input devices of 80 um miss 0.09 % at ss_cold_low by
-# about 0.003 % and 70 um meet it by about 0.005 %.
-set past [size::choose 9 80]
-set inside [size::choose 9 70]
+# With a tail of 8, input devices of 110 um miss 0.09 % at ss_cold_low by
+# about 0.002 % and 105 um meet it by about 0.002 %.
+set past [size::choose 8 110]
+set inside [size::choose 8 105]
 
 harness::test "a size just past the target is not chosen and is given as the best" {
     set worst [expr {abs([dict get $past best worst_own value])}]
-    expr {![dict get $past met] && [dict get $past best width] == 80
+    expr {![dict get $past met] && [dict get $past best width] == 110
           && $worst > 0.09e-2 && $worst < 0.095e-2}
 }
 harness::test "a size just inside the target is chosen" {
     set worst [expr {abs([dict get $inside chosen worst_own value])}]
-    expr {[dict get $inside met] && [dict get $inside chosen width] == 70
-          && $worst <= 0.09e-2 && $worst > 0.08e-2}
+    expr {[dict get $inside met] && [dict get $inside chosen width] == 105
+          && $worst <= 0.09e-2 && $worst > 0.085e-2}
 }
 harness::test "the worst error of the size just past is eps_g at ss_cold_low" {
     expr {[dict get $past best worst_own corner] eq "ss_cold_low"
           && [dict get $past best worst_own error] eq "eps_g"}
 }
 harness::test "the least current that meets the target is chosen, in either tail order" {
-    set rising [size::choose {8 9 10} 35]
-    set falling [size::choose {10 9 8} 35]
-    expr {[dict get $rising met] && [dict get $rising chosen tail] == 9
-          && [dict get $falling chosen tail] == 9}
+    set rising [size::choose {7 8 9} 35]
+    set falling [size::choose {9 8 7} 35]
+    expr {[dict get $rising met] && [dict get $rising chosen tail] == 8
+          && [dict get $falling chosen tail] == 8}
 }
 harness::test "a size over the current budget is never chosen" {
     set result [size::choose 11 40]

@@ -37,8 +37,7 @@ set loop_figures   {out_integ out_sample ugf_i pm_i ugf_s pm_s}
 # Cell copy
 # ==============================================================================
 
-# The tail stays one device of 4 x TAIL um, as the study drew it, because
-# the calibrations were read from that device.
+# The tail is TAIL repeats of the 4/1 unit, as the study draws it.
 proc resize {source target tail width} {
     set lines {}
     set inputs 0
@@ -47,14 +46,18 @@ proc resize {source target tail width} {
         if {[regexp {^Xin} $line]} {
             regsub {\sw=\S+} $line " w=$width" line
             incr inputs
-        } elseif {[regexp {^Xtail\s} $line]} {
-            regsub {\sw=\S+} $line " w=[expr {4 * $tail}]" line
-            incr tails
+        } elseif {[regexp {^Xtail\S*(\s.*)$} $line -> rest]} {
+            if {[incr tails] == 1} {
+                for {set unit 1} {$unit <= $tail} {incr unit} {
+                    lappend lines [format "%-7s%s" [expr {$unit == 1 ? "Xtail" : [format "Xtail%02d" $unit]}] $rest]
+                }
+            }
+            continue
         }
         lappend lines $line
     }
-    if {$inputs != 4 || $tails != 1} {
-        error "$source: $inputs input devices and $tails tails, expected 4 and 1"
+    if {$inputs != 4 || $tails < 1} {
+        error "$source: $inputs input devices and $tails tail devices, expected 4 and at least 1"
     }
     study::write_text $target "* Written by tools/check_sizing.tcl: $source, tail $tail x 4/1 and input devices $width um wide\n[join $lines \n]"
 }

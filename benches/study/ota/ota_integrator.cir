@@ -88,7 +88,9 @@ Bva    va     0 V = v(a) - v(vicm)
 Bstart dstart 0 V = v(o) - vo0
 Berr   err    0 V = v(o) - (vo0 - c1 * (v2 - v1) / co)
 
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear
+* abstol of 1e-15 ended a few points with a time step too small in the
+* first femtoseconds; 10 fA is still far below every current read here.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 method=gear
 
 * ==============================================================================
 * Run

@@ -28,16 +28,19 @@ Vcml   cml   0    {vicm}
 Ginteg srvi  0    outi hold 1u
 Csrvi  srvi  0    1
 Rsrvi  srvi  0    1e12
-Einteg ini   cml  srvi 0    1
+Binteg ini   0    V = v(cml) + max(-0.2, min(0.2, v(srvi)))
 Gsamp  srvs  0    outs hold 1u
 Csrvs  srvs  0    1
 Rsrvs  srvs  0    1e12
-Esamp  ins   cml  srvs 0    1
+Bsamp  ins   0    V = v(cml) + max(-0.2, min(0.2, v(srvs)))
 Vhold  hold  0    {vhold}
 
-* Without a start the operating point can settle with a servo driving its
-* positive input to kilovolts, because the servo loop has a gain of 1e6 at DC.
+* The servo loop has a gain of 1e6 at DC, and an unbounded servo let the
+* operating point settle with a positive input at kilovolts. The servo moves
+* its input by at most 0.2 V, and the solution starts with every loop node at
+* its target.
 .nodeset v(ini)=0.3 v(ins)=0.3 v(srvi)=0 v(srvs)=0
+.nodeset v(outi)=0.9 v(outs)=0.9 v(fbi)=0.3 v(fbs)=0.3 v(nni)=0.3 v(nns)=0.3
 
 * ==============================================================================
 * Loads

@@ -12,7 +12,7 @@ The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130
 
 | device | function | `fc_plain` | `fc_plain_cgm` | `fc_recycling` | `fc_recycling_cgm` | `fc_sre_cgm` |
 |---|---|---|---|---|---|---|
-| `Xtail*` | tail source, gate `vbp` | 150/0.5 | 14 x 4/1 | 80/0.5 | 40/1 | 36/1 |
+| `Xtail*` | tail source, gate `vbp` | 150/0.5 | 14 x 4/1 | 80/0.5 | 9 x 4/1 | 8 x 4/1 |
 | `Xin1`, `Xin2` | input pair, to the folding nodes | 160/0.25 | 80/0.25 | 80/0.25 | 40/0.25 | 40/0.25 |
 | `Xin1x`, `Xin2x` | input pair, to the recycling mirrors | | | 80/0.25 | 40/0.25 | 40/0.25 |
 | `Xsink1*`, `Xsink2*` | folding sinks, gate `vbn` | 60/0.5 | 10 x 2/1 | | | |
@@ -22,13 +22,13 @@ The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130
 | `Xcp1`, `Xcp2` | pfet cascodes, gate `vcp` | 100/0.5 | 48/0.5 | 48/0.5 | 48/0.5 | 48/0.5 |
 | `Xtop1`, `Xtop2` | pfet output mirror | 100/0.5 | 48/0.5 | 96/1 | 24/0.5 | 24/0.5 |
 | `Xsrc1`, `Xsrc2` | clamp diodes on the folding nodes | | | | | 1/0.5 |
-| `Xsre1` | sink booster, gate `fold1`, drain `out` | | | | | 6/0.5 |
-| `Xsre2` | source booster, gate `fold2`, drain `boost` | | | | | 4/0.5 |
+| `Xsre1*` | sink booster, gate `fold1`, drain `out` | | | | | 6 x 1/0.5 |
+| `Xsre2*` | source booster, gate `fold2`, drain `boost` | | | | | 4 x 1/0.5 |
 | `Xsrd` | diode on `boost` | | | | | 8/0.5 |
-| `Xsrp` | source booster, gate `boost`, drain `out` | | | | | 16/0.5 |
+| `Xsrp*` | source booster, gate `boost`, drain `out` | | | | | 2 x 8/0.5 |
 | `Xsrb` | bleed on `boost`, gate `vss` | | | | | 0.42/2 |
 
-In the recycling folded cascode each input device is split in halves. One half feeds its own folding node, and the other half feeds a 1:3 nfet mirror whose output sinks at the opposite folding node, so the small-signal currents of both halves reach the output. The recycling mirror outputs of the `cgm_bias` candidates repeat the diode device. A single output device of three times the width falls in another model bin of the kit's ss file and mirrors 3.54 times (8/0.5 against 24/0.5) or 3.94 times (4/0.5 against 12/0.5) at -40 C, which a layout of unit fingers would not reproduce. An earlier state of this study used the 8/24 pair, and in scratch runs with a 34/1 tail it gave 22 % more gm at `ss_cold_low` than three repeats (0.608 mS against 0.498 mS).
+In the recycling folded cascode each input device is split in halves. One half feeds its own folding node, and the other half feeds a 1:3 nfet mirror whose output sinks at the opposite folding node, so the small-signal currents of both halves reach the output. The recycling mirror outputs of the `cgm_bias` candidates repeat the diode device. A single output device of three times the width falls in another model bin of the kit's ss file and mirrors 3.54 times (8/0.5 against 24/0.5) or 3.94 times (4/0.5 against 12/0.5) at -40 C, which a layout of unit fingers would not reproduce. An earlier state of this study used the 8/24 pair, and in scratch runs with a 34/1 tail it gave 22 % more gm at `ss_cold_low` than three repeats (0.608 mS against 0.498 mS). The same holds for the tail against the cell's 4/1 reference: a single 36/1 pfet mirrors 7.38 times at ss, -40 C, and nine 4/1 repeats 8.86 times (scratch operating point, 0.9 V on the outputs). The tails and the boosters are therefore repeats of their reference device too, as a layout of unit fingers will draw them.
 
 In `fc_sre_cgm` a folding node stays at its rest level (0.20 V to 0.39 V) while the recycling sink at that node carries more than its input half. For a large input the input half overtakes the sink and the node rises. The clamp diode then takes the excess current and the booster copies it to the output: `Xsre1` sinks from `out` directly, and `Xsre2` pulls from the diode `Xsrd`, whose mirror `Xsrp` sources into `out`. The bleed `Xsrb` returns `boost` to `vdda` after a step, because the diode's own weak-inversion current left 39 nA in the source boost 90 ns after a step without it. Without the clamp the folding node runs up to the tail during slewing and must be discharged afterwards, which is the slow recovery of `fc_recycling_cgm` in Section 6.
 
@@ -51,7 +51,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 
 ### 2.2 Constant-gm cell
 
-`fc_plain_cgm`, `fc_recycling_cgm` and `fc_sre_cgm` are biased by `blocks/cgm_bias/cgm_bias.spice` (`vbp_tail`, `vbn_fold`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vbn`, `vcn` and `vcp`). The tails are multiples of the cell's 4/1 reference device, 14 times for `fc_plain_cgm`, ten times for `fc_recycling_cgm` and nine times for `fc_sre_cgm`, and the sinks of `fc_plain_cgm` are ten times its 2/1 nfet reference. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so `tools/study_runs.tcl` includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), more than the stand-in's 2.91, because its reference device is not in weak inversion (`doc/bias_study.md`).
+`fc_plain_cgm`, `fc_recycling_cgm` and `fc_sre_cgm` are biased by `blocks/cgm_bias/cgm_bias.spice` (`vbp_tail`, `vbn_fold`, `vbn_casc` and `vbp_casc` to the OTA's `vbp`, `vbn`, `vcn` and `vcp`). The tails are repeats of the cell's 4/1 reference device, 14 for `fc_plain_cgm`, nine for `fc_recycling_cgm` and eight for `fc_sre_cgm`, and the sinks of `fc_plain_cgm` are ten times its 2/1 nfet reference. These runs load the kit's `libs.tech/ngspice` library so that the resistor follows temperature. Its named sections pair resistor corners with tt transistors only, so `tools/study_runs.tcl` includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice` for each corner. The cell's own current spreads by 3.96 between `ss_cold_low` and `ff_hot_high` (19.3 uA to 76.4 uA, Section 4), more than the stand-in's 2.91, because its reference device is not in weak inversion (`doc/bias_study.md`).
 
 ### 2.3 Combined library
 
@@ -75,7 +75,7 @@ The spread of `iref` between `ss_cold_low` and `ff_hot_high` is 2.91. The stand-
 | Cin, Cout | imaginary part of the current into `inn` (output held) and into `out` (inputs held) at 10 MHz |
 | unity-gain frequency, phase margin | AC analysis from 1 kHz to 10 GHz of the loop gain -v(fb)/v(inn) of each loop copy |
 
-The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high` and the first `fc_sre_cgm` at `ss_cold_low`). The earlier loop figures of `fc_plain` at `ff_hot_low`, which did not follow its other corners, came right with the same change, but their operating point was not inspected. The deck now starts the servos at `vicm` with a `.nodeset`, and the runner fails a run whose loop outputs are more than 1 mV from 0.9 V. With the servo level moved to 0.85 V in a scratch copy of the loop deck, `tools/study_ota.tcl` exited with status 1, naming every run, and `make study-ota` failed. Switch resistance is not included.
+The integration-phase copy has C1 + Cp = 0.7 pF from the summing node to ground, Co = 2 pF from the output to the summing node and Cl = 0.2 pF at the output. The sampling-phase copy has Cp = 0.2 pF, Co and Cl + Cn = 1.2 pF. The loop is broken by an AC source in series with the inverting input. A servo of 1 uS into 1 F on the positive input holds each output at 0.9 V at DC and is out of the loop above a few hertz. Its loop gain of 1e6 at DC let the operating point settle with the positive input at kilovolts in some runs (the sampling copy of an earlier `fc_recycling_cgm` at `ff_hot_high` and the first `fc_sre_cgm` at `ss_cold_low`). The earlier loop figures of `fc_plain` at `ff_hot_low`, which did not follow its other corners, came right with the same change, but their operating point was not inspected. The deck now lets each servo move its input by at most 0.2 V and starts the solution with a `.nodeset` at the target of every loop node (servo inputs at `vicm`, outputs at 0.9 V). With the servo inputs alone set, the combined-library run of the final `fc_sre_cgm` settled with both outputs near 0 V at `ss_cold_low`, and with the bounded servo but no output `.nodeset`, at 0.735 V and 0.623 V at `ff_hot_low`. The runner fails a run whose loop outputs are more than 1 mV from 0.9 V. With the servo level moved to 0.85 V in a scratch copy of the loop deck, `tools/study_ota.tcl` exited with status 1, naming every run, and `make study-ota` failed. Switch resistance is not included.
 
 A run fails the target when ngspice returns an error status, prints an error, does not reach the end of its figures, or leaves a figure missing or not a finite number. This was checked by setting an unreachable level on the `vicm_top` measure, which made `tools/study_ota.tcl` exit with status 1.
 
@@ -128,21 +128,21 @@ The recycling folded cascode on `cgm_bias` gives the figures below.
 
 | corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 165.8 | 129.1 | 0.972 | 159.8 | 164.9 | -0.0002 | -0.0002 | -0.0004 | 391 | 72.5 |
-| `ss_cold_low` | 80.1 | 60.8 | 0.575 | 85.2 | 89.4 | -0.0762 | -0.0760 | -0.1114 | 142 | 74.4 |
-| `ff_hot_high` | 375.7 | 299.3 | 1.618 | 319.4 | 326.0 | 0.0000 | 0.0000 | 0.0000 | 617 | 67.1 |
-| `ff_hot_low` | 200.7 | 157.4 | 0.903 | 165.1 | 172.8 | -0.0004 | -0.0004 | -0.0008 | 393 | 67.9 |
+| `tt` | 172.1 | 135.5 | 1.015 | 163.7 | 169.4 | -0.0001 | -0.0001 | -0.0002 | 367 | 72.4 |
+| `ss_cold_low` | 85.2 | 65.9 | 0.621 | 89.7 | 95.1 | -0.0421 | -0.0420 | -0.0644 | 121 | 74.3 |
+| `ff_hot_high` | 384.3 | 307.9 | 1.657 | 322.9 | 329.9 | 0.0000 | 0.0000 | 0.0000 | 587 | 67.0 |
+| `ff_hot_low` | 209.5 | 166.3 | 0.949 | 168.6 | 177.0 | -0.0002 | -0.0002 | -0.0005 | 363 | 67.6 |
 
 The slew-boosted recycling folded cascode on `cgm_bias` gives the figures below.
 
 | corner | total (uA) | OTA (uA) | gm (mS) | Io source (uA) | Io sink (uA) | eps_g (%) | eps_o (%) | eps_g, own C (%) | tail margin (mV) | DC gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `tt` | 152.4 | 115.8 | 0.881 | 322.0 | 308.2 | -0.0002 | -0.0002 | -0.0006 | 397 | 73.0 |
-| `ss_cold_low` | 74.3 | 55.0 | 0.526 | 172.4 | 182.5 | -0.0423 | -0.0419 | -0.0701 | 147 | 75.1 |
-| `ff_hot_high` | 342.3 | 265.8 | 1.454 | 480.0 | 449.4 | 0.0000 | 0.0000 | 0.0000 | 624 | 67.0 |
-| `ff_hot_low` | 183.5 | 140.2 | 0.811 | 263.5 | 254.6 | -0.0007 | -0.0007 | -0.0014 | 400 | 68.0 |
+| `tt` | 156.5 | 119.9 | 0.909 | 306.2 | 283.6 | -0.0002 | -0.0002 | -0.0004 | 374 | 72.9 |
+| `ss_cold_low` | 78.1 | 58.8 | 0.560 | 159.0 | 155.2 | -0.0300 | -0.0298 | -0.0502 | 127 | 75.0 |
+| `ff_hot_high` | 346.4 | 270.0 | 1.472 | 476.1 | 441.3 | 0.0000 | 0.0000 | 0.0000 | 595 | 66.9 |
+| `ff_hot_low` | 189.5 | 146.2 | 0.841 | 263.7 | 252.0 | -0.0005 | -0.0005 | -0.0010 | 372 | 67.8 |
 
-With the stand-in, the recycling folded cascode reaches the plain candidate's gm at `ss_cold_low` with 35 % of its OTA current. The plain candidate misses the 400 uA row by 196 uA and the 65.7 dB of finite gain at every corner. On `cgm_bias` it already draws 443.4 uA at `ff_hot_high` with an output current of only 41.7 uA at `ss_cold_low`, where its eps_g is -1.83 %, because its Io is bounded by the folding sink current and the cell's current spreads by 3.96. On `cgm_bias`, the boost gives `fc_sre_cgm` twice the static output current of `fc_recycling_cgm`, which lets its tail shrink from 40/1 to 36/1 and its current at `ff_hot_high` fall by 33.4 uA, for a lower error at `ss_cold_low`.
+With the stand-in, the recycling folded cascode reaches the plain candidate's gm at `ss_cold_low` with 35 % of its OTA current. The plain candidate misses the 400 uA row by 196 uA and the 65.7 dB of finite gain at every corner. On `cgm_bias` it already draws 443.4 uA at `ff_hot_high` with an output current of only 41.7 uA at `ss_cold_low`, where its eps_g is -1.83 %, because its Io is bounded by the folding sink current and the cell's current spreads by 3.96. On `cgm_bias`, the boost gives `fc_sre_cgm` 1.7 times the static output current of `fc_recycling_cgm`, which lets its tail shrink from nine 4/1 units to eight and its current at `ff_hot_high` fall by 37.9 uA, for a lower error at `ss_cold_low`.
 
 ### 4.1 Loop gain and candidate capacitance
 
@@ -162,20 +162,20 @@ The unity-gain frequency and phase margin of each phase, and the candidate's own
 | `fc_plain_cgm` | `ss_cold_low` | 79.4 | 71.6 | 53.2 | 79.2 | 66.7 | 21.8 |
 | `fc_plain_cgm` | `ff_hot_high` | 190.3 | 68.3 | 128.5 | 76.8 | 59.9 | 19.0 |
 | `fc_plain_cgm` | `ff_hot_low` | 114.8 | 71.1 | 76.8 | 78.7 | 56.8 | 20.7 |
-| `fc_recycling_cgm` | `tt` | 142.0 | 59.2 | 96.1 | 70.5 | 60.7 | 15.9 |
-| `fc_recycling_cgm` | `ss_cold_low` | 84.3 | 60.2 | 57.0 | 71.4 | 64.8 | 17.6 |
-| `fc_recycling_cgm` | `ff_hot_high` | 233.8 | 58.0 | 159.2 | 69.3 | 58.3 | 15.4 |
-| `fc_recycling_cgm` | `ff_hot_low` | 133.4 | 62.5 | 89.8 | 72.6 | 55.0 | 17.1 |
-| `fc_sre_cgm` | `tt` | 131.4 | 63.2 | 88.0 | 73.5 | 60.5 | 23.1 |
-| `fc_sre_cgm` | `ss_cold_low` | 78.6 | 64.3 | 52.6 | 74.5 | 64.5 | 25.4 |
-| `fc_sre_cgm` | `ff_hot_high` | 214.6 | 61.4 | 144.6 | 72.1 | 58.6 | 22.3 |
-| `fc_sre_cgm` | `ff_hot_low` | 121.9 | 66.2 | 81.3 | 75.4 | 55.0 | 24.1 |
+| `fc_recycling_cgm` | `tt` | 148.0 | 58.9 | 100.3 | 70.3 | 60.9 | 16.0 |
+| `fc_recycling_cgm` | `ss_cold_low` | 90.7 | 59.7 | 61.4 | 71.0 | 65.3 | 17.6 |
+| `fc_recycling_cgm` | `ff_hot_high` | 239.1 | 57.8 | 162.9 | 69.2 | 58.4 | 15.5 |
+| `fc_recycling_cgm` | `ff_hot_low` | 139.9 | 62.1 | 94.3 | 72.3 | 55.3 | 17.1 |
+| `fc_sre_cgm` | `tt` | 135.4 | 62.9 | 90.8 | 73.3 | 60.7 | 23.1 |
+| `fc_sre_cgm` | `ss_cold_low` | 83.6 | 63.9 | 56.0 | 74.2 | 65.0 | 25.3 |
+| `fc_sre_cgm` | `ff_hot_high` | 217.1 | 61.3 | 146.4 | 72.0 | 58.7 | 22.4 |
+| `fc_sre_cgm` | `ff_hot_low` | 126.3 | 65.9 | 84.3 | 75.2 | 55.2 | 24.2 |
 
 `fc_recycling` keeps the 1 um output and recycling mirrors of the first version of this study, whose gate poles leave only 31 to 34 degrees in the integration phase. `fc_recycling_cgm` had the same mirrors at first, and its transient at `ss_cold_low` rang at about 50 MHz, with the summing node still 35 mV and 57 mV from zero at the window ends and a fitted eps_g of +13.6 %. Shortening the mirror gates to 0.5 um gave 58 to 66 degrees at every corner for both `cgm_bias` candidates. The wide-swing output still needs the wide 24/0.5 output mirror, because at 1.62 V the two pfets above the output have 0.37 V between them at 1.25 V.
 
 The input pair of 80/0.25 um a side of the first version added about 0.12 pF to the summing node, which took eps_g at `ss_cold_low` to -0.093 % with its own capacitance. The pair runs in weak inversion, so the halved copy of that version lost only 0.7 % of gm at `ss_cold_low` (0.604 mS against 0.608 mS) while Cin halved, and both `cgm_bias` candidates now use 40/0.25.
 
-For `fc_sre_cgm` at `tt` the hand value gm Co/(Co + C1 + Cp) / (2 pi (Cl + Co (C1 + Cp)/(Co + C1 + Cp))) with gm = 0.881 mS is 144 MHz in the integration phase and 92 MHz in the sampling phase. The measured 131.4 MHz and 88.0 MHz lie lower, because Cin and Cout add to the load.
+For `fc_sre_cgm` at `tt` the hand value gm Co/(Co + C1 + Cp) / (2 pi (Cl + Co (C1 + Cp)/(Co + C1 + Cp))) with gm = 0.909 mS is 149 MHz in the integration phase and 95 MHz in the sampling phase. The measured 135.4 MHz and 90.8 MHz lie lower, because Cin and Cout add to the load.
 
 ### 4.2 Both libraries
 
@@ -183,12 +183,12 @@ The chosen candidate on the combined library, which `signoff` loads, is listed b
 
 | corner | total, combined (uA) | total, libs.tech (uA) | gm, combined (mS) | gm, libs.tech (mS) | eps_g, combined (%) | eps_g, libs.tech (%) | PM integration, combined (deg) |
 |---|---|---|---|---|---|---|---|
-| `tt` | 153.3 | 152.4 | 0.881 | 0.881 | -0.0002 | -0.0002 | 63.0 |
-| `ss_cold_low` | 80.6 | 74.3 | 0.588 | 0.526 | -0.0180 | -0.0423 | 63.0 |
-| `ff_hot_high` | 294.5 | 342.3 | 1.283 | 1.454 | 0.0000 | 0.0000 | 61.6 |
-| `ff_hot_low` | 158.2 | 183.5 | 0.728 | 0.811 | -0.0023 | -0.0007 | 65.6 |
+| `tt` | 157.2 | 156.5 | 0.907 | 0.909 | -0.0002 | -0.0002 | 62.7 |
+| `ss_cold_low` | 86.2 | 78.1 | 0.640 | 0.560 | -0.0099 | -0.0300 | 62.3 |
+| `ff_hot_high` | 295.1 | 346.4 | 1.285 | 1.472 | 0.0000 | 0.0000 | 61.6 |
+| `ff_hot_low` | 161.7 | 189.5 | 0.746 | 0.841 | -0.0019 | -0.0005 | 65.4 |
 
-On the combined library the bias resistor keeps its 27 C value, so the cell gives 11 % more current at `ss_cold_low` and 14 % less at `ff_hot_high`. A `signoff` run therefore sees the chosen candidate with 47.8 uA less current at `ff_hot_high` and less than half the settling error at `ss_cold_low` than the temperature-following resistor gives. The study sizes with the `libs.tech/ngspice` figures.
+On the combined library the bias resistor keeps its 27 C value, so the cell gives 11 % more current at `ss_cold_low` and 14 % less at `ff_hot_high`. A `signoff` run therefore sees the chosen candidate with 51.3 uA less current at `ff_hot_high` and a third of the settling error at `ss_cold_low` that the temperature-following resistor gives. The study sizes with the `libs.tech/ngspice` figures.
 
 ## 5 Slew boost
 
@@ -257,12 +257,12 @@ The halved-pair fault must push eps_g past its 0.25 % limit. The prediction from
 
 | corner | gm/Id of `Xin1` (1/V) | gm/Id, table (1/V) | gm/Id, table at twice the density (1/V) | gm predicted (mS) | gm simulated (mS) | eps_g predicted (%) | eps_g simulated (%) | eps_g, full pair (%) |
 |---|---|---|---|---|---|---|---|---|
-| `tt` | 15.05 | 15.53 | 14.48 | 0.821 | 0.837 | -0.0005 | -0.0004 | -0.0002 |
-| `ss_cold_low` | 18.32 | 20.04 | 19.28 | 0.506 | 0.511 | -0.0550 | -0.0513 | -0.0423 |
-| `ff_hot_high` | 11.40 | 11.74 | 10.41 | 1.289 | 1.330 | 0.0000 | 0.0000 | 0.0000 |
-| `ff_hot_low` | 11.90 | 12.51 | 11.58 | 0.750 | 0.775 | -0.0016 | -0.0011 | -0.0007 |
+| `tt` | 15.02 | 15.49 | 14.41 | 0.845 | 0.862 | -0.0004 | -0.0003 | -0.0002 |
+| `ss_cold_low` | 18.27 | 20.00 | 19.16 | 0.537 | 0.542 | -0.0404 | -0.0377 | -0.0300 |
+| `ff_hot_high` | 11.38 | 11.72 | 10.37 | 1.303 | 1.345 | 0.0000 | 0.0000 | 0.0000 |
+| `ff_hot_low` | 11.87 | 12.46 | 11.50 | 0.776 | 0.802 | -0.0011 | -0.0008 | -0.0005 |
 
-At `ss_cold_low` the pair is in weak inversion, so halving it lowers gm by 3.8 % (predicted) or 2.9 % (simulated), and eps_g moves from -0.042 % to -0.055 % (predicted) or -0.051 % (simulated). The fault is therefore not caught by the eps_g row, whose limit is 0.25 %. The OTA is not sized to make it catch. The table is 9 % above the operating point in gm/Id at `ss_cold_low`, because its 5 um finger falls in another model bin than the 40 um device and sits at a Vds of 0.9 V. Only the ratio of two table points enters the prediction. The halved copy also has half of Cin (33.8 fF against 64.5 fF at `ss_cold_low`), so its eps_g with its own capacitance (-0.0704 %) is the same as the full pair's (-0.0701 %).
+At `ss_cold_low` the pair is in weak inversion, so halving it lowers gm by 4.1 % (predicted) or 3.2 % (simulated), and eps_g moves from -0.030 % to -0.040 % (predicted) or -0.038 % (simulated). The fault is therefore not caught by the eps_g row, whose limit is 0.25 %. The OTA is not sized to make it catch. The table is 9.5 % above the operating point in gm/Id at `ss_cold_low`, because its 5 um finger falls in another model bin than the 40 um device and sits at a Vds of 0.9 V. Only the ratio of two table points enters the prediction. The halved copy also has half of Cin (34.1 fF against 65.0 fF at `ss_cold_low`), so its eps_g with its own capacitance (-0.0519 %) is close to the full pair's (-0.0502 %).
 
 ## 8 Hand checks
 
@@ -272,10 +272,10 @@ The gm of one input device was read from its operating point (`make study-ota`, 
 |---|---|---|---|---|
 | `fc_plain`, `tt` | 67.0 | 15.2 | 1.016 | 0.961 |
 | `fc_plain`, `ss_cold_low` | 37.8 | 19.3 | 0.728 | 0.689 |
-| `fc_recycling_cgm`, `tt` | 20.8 | 15.0 | 1.246 | 0.972 |
-| `fc_recycling_cgm`, `ss_cold_low` | 10.5 | 18.3 | 0.768 | 0.575 |
-| `fc_sre_cgm`, `tt` | 19.0 | 15.1 | 1.143 | 0.881 |
-| `fc_sre_cgm`, `ss_cold_low` | 9.6 | 18.3 | 0.703 | 0.526 |
+| `fc_recycling_cgm`, `tt` | 21.9 | 14.9 | 1.304 | 1.015 |
+| `fc_recycling_cgm`, `ss_cold_low` | 11.4 | 18.2 | 0.830 | 0.621 |
+| `fc_sre_cgm`, `tt` | 19.7 | 15.0 | 1.181 | 0.909 |
+| `fc_sre_cgm`, `ss_cold_low` | 10.3 | 18.3 | 0.750 | 0.560 |
 
 The plain candidate lies 5 % below its hand value. The recycling candidates lie 22 % to 25 % below. A scratch operating point of the first `fc_sre_cgm` split the cause: `Xin1x` carries 21 % (`tt`) to 24 % (`ss_cold_low`) less current than `Xin1`, because its drain sits at the mirror diode, and the mirror's current ratio is 2.70 to 2.85 rather than 3. With both taken in, gm of `Xin1` plus the measured ratio times gm of `Xin1x` came within 6 % (`ss_cold_low`) and 8 % (`tt`) of the measured gm.
 
@@ -285,21 +285,21 @@ The input common mode is 0.3 V. The sweep of `vicm` gives the level at which the
 
 | corner | `fc_plain` (V) | `fc_recycling` (V) | `fc_recycling_cgm` (V) | `fc_sre_cgm` (V) |
 |---|---|---|---|---|
-| `tt` | 0.768 | 0.804 | 0.652 | 0.658 |
-| `ss_cold_low` | 0.473 | 0.500 | 0.395 | 0.400 |
-| `ff_hot_high` | 1.089 | 1.137 | 0.889 | 0.897 |
-| `ff_hot_low` | 0.766 | 0.811 | 0.658 | 0.665 |
+| `tt` | 0.768 | 0.804 | 0.628 | 0.635 |
+| `ss_cold_low` | 0.473 | 0.500 | 0.374 | 0.380 |
+| `ff_hot_high` | 1.089 | 1.137 | 0.858 | 0.867 |
+| `ff_hot_low` | 0.766 | 0.811 | 0.627 | 0.636 |
 
-A `vicm` of 0.3 V leaves 100 mV of common-mode range above it for `fc_sre_cgm` at `ss_cold_low`, and the tail keeps 147 mV of margin there. The output range was judged by the gain with the output held at the ends of the range. The figures at 1.62 V are those below (`make study-ota`).
+A `vicm` of 0.3 V leaves 80 mV of common-mode range above it for `fc_sre_cgm` at `ss_cold_low`, and the tail keeps 127 mV of margin there. The output range was judged by the gain with the output held at the ends of the range. The figures at 1.62 V are those below (`make study-ota`).
 
 | candidate | corner | folding node (V) | gain at 0.55 V (dB) | gain at 0.9 V (dB) | gain at 1.25 V (dB) |
 |---|---|---|---|---|---|
 | `fc_plain` | `ss_cold_low` | 0.175 | 58.7 | 61.9 | 51.1 |
 | `fc_plain` | `ff_hot_low` | 0.367 | 41.4 | 53.9 | 35.6 |
-| `fc_recycling_cgm` | `ss_cold_low` | 0.199 | 71.8 | 74.4 | 72.7 |
-| `fc_recycling_cgm` | `ff_hot_low` | 0.269 | 61.4 | 67.9 | 45.2 |
-| `fc_sre_cgm` | `ss_cold_low` | 0.203 | 72.5 | 75.1 | 73.2 |
-| `fc_sre_cgm` | `ff_hot_low` | 0.278 | 61.6 | 68.0 | 45.4 |
+| `fc_recycling_cgm` | `ss_cold_low` | 0.196 | 71.6 | 74.3 | 72.6 |
+| `fc_recycling_cgm` | `ff_hot_low` | 0.266 | 61.2 | 67.6 | 45.2 |
+| `fc_sre_cgm` | `ss_cold_low` | 0.200 | 72.4 | 75.0 | 73.1 |
+| `fc_sre_cgm` | `ff_hot_low` | 0.275 | 61.3 | 67.8 | 45.4 |
 
 `fc_sre_cgm` keeps at least 45.4 dB over 0.55 V to 1.25 V at 1.62 V. The high end at `ff_hot_low` is set by the output mirror and pfet cascode, which share 0.37 V at 1.25 V. The 24/0.5 output mirror of the phase-margin repair has a larger saturation voltage than the first 96/1, which gave 51.0 dB there. Raising `vbp_casc` in a scratch run of `cgm_bias` (its 1/1 diode at 3/1) lifted that gain to 52.7 dB but cut the source current at `ss_cold_low` from 90 uA to 74 uA on an earlier `fc_recycling_cgm`, so the cell was left as it is. At 1.98 V the low end falls to 48.5 dB at `ff_hot_high`, with the folding node at 0.39 V.
 
@@ -313,7 +313,7 @@ An earlier quick run outside the project reported, for a recycling folded cascod
 | recycling, gm at `ss_cold_low` | 0.694 mS (`fc_recycling`, stand-in) | not reproduced, 22 % lower at the same current |
 | recycling, Io at `ss_cold_low` | 103.5 uA sourcing, 106.0 uA sinking (stand-in) | 12 % to 15 % lower |
 | plain, over 400 uA at the same gm | 596.2 uA at 0.689 mS (stand-in) | reproduced in kind; the sizes differ, so 719 uA was not checked |
-| output boost, 462 uA | 342.3 uA for `fc_sre_cgm`, a recycling core with a boost | not comparable, the earlier circuit is not known |
+| output boost, 462 uA | 346.4 uA for `fc_sre_cgm`, a recycling core with a boost | not comparable, the earlier circuit is not known |
 
 The earlier run's sizes other than the pair and the mirror ratio are not known. Its gm is close to the hand value with the drawn ratio of 3 (0.876 mS), so the lower current of `Xin1x` and mirror ratio of Section 8 are the likely cause of the difference.
 
