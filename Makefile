@@ -105,8 +105,8 @@ ota-sizing:
 # One size of fc_sre_cgm in the decks of make study-ota at the locked corners,
 # beside the sizing's prediction. The report takes the figures of a run from
 # size::checks in model/size.tcl, not from build/.
-TAIL  ?= 9
-WIDTH ?= 35
+TAIL  ?= 8
+WIDTH ?= 30
 
 ota-sizing-check:
 	@rm -rf $(BUILD)/sizing/check_$(TAIL)_$(WIDTH)

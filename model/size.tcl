@@ -76,17 +76,17 @@ namespace eval size {
     # smaller Io and the total (uA), Cin (fF), eps_g and eps_o with own C (%),
     # tail margin (mV) and phase margin in integration (deg)
     variable checks {
-        {9 35} {
-            tt           {0.8752 309.0 152.7 53.5 -0.0006 -0.0006 388 63.4}
-            ss_cold_low  {0.5242 172.5  74.4 57.0 -0.0684 -0.0673 140 64.5}
-            ff_hot_high  {1.4355 452.6 342.8 51.7 -0.0000 -0.0000 613 61.9}
-            ff_hot_low   {0.8062 257.2 183.8 48.6 -0.0014 -0.0014 389 66.5}
-        }
         {8 30} {
-            tt           {0.7835 281.9 140.6 45.8 -0.0018 -0.0018 386 64.5}
-            ss_cold_low  {0.4687 157.9  68.6 48.9 -0.1374 -0.1341 138 65.5}
-            ff_hot_high  {1.2891 423.0 315.4 44.2 -0.0000 -0.0000 610 63.2}
-            ff_hot_low   {0.7251 241.0 169.3 41.6 -0.0039 -0.0039 386 67.4}
+            tt           {0.8943 285.2 157.1 46.4 -0.0004 -0.0004 356 63.6}
+            ss_cold_low  {0.5550 155.3  78.4 49.7 -0.0487 -0.0481 112 64.4}
+            ff_hot_high  {1.4283 448.1 347.5 44.8 -0.0000 -0.0000 571 62.3}
+            ff_hot_low   {0.8291 257.4 190.1 42.3 -0.0010 -0.0010 349 66.5}
+        }
+        {7 30} {
+            tt           {0.7962 255.0 142.4 45.9 -0.0016 -0.0016 364 64.4}
+            ss_cold_low  {0.4908 136.6  71.1 49.1 -0.1170 -0.1148 119 65.2}
+            ff_hot_high  {1.2882 410.6 315.3 44.2 -0.0000 -0.0000 583 63.2}
+            ff_hot_low   {0.7418 235.5 172.6 41.7 -0.0032 -0.0032 360 67.2}
         }
     }
 
@@ -487,11 +487,11 @@ proc size::report {command} {
     lappend text ""
     set summary "The sizing sets the tail of `$candidate` to a number of repeats of the 4/1 pfet reference device of `cgm_bias` and the four input devices (`Xin1`, `Xin1x`, `Xin2`, `Xin2x`) to one width at l = $pair_length um. Every other device stays as drawn in `blocks/fc_ota/candidates/$candidate.spice`. "
     if {$met} {
-        append summary "The least current that meets the settling target of [format %.2f [expr {100 * $target}]] % at the worst corner is given by a tail of [expr {4 * $tail}]/1 ($tail x 4/1) and input devices of $width/$pair_length. "
+        append summary "The least current that meets the settling target of [format %.2f [expr {100 * $target}]] % at the worst corner is given by a tail of $tail x 4/1 and input devices of $width/$pair_length. "
     } else {
         append summary "No size of the grid meets the settling target of [format %.2f [expr {100 * $target}]] % at the worst corner. The best within the current budget is a tail of $tail x 4/1 with input devices of $width/$pair_length. "
     }
-    append summary "With the OTA's own input and output capacitance, its worst predicted error is [percent [dict get $worst value]] % ([dict get $worst error] at `$worst_corner`), and [percent [dict get $plain value]] % without them. It draws [micro [dict get $point current]] uA with its bias at `$budget_corner` against [micro $budget 0] uA. The study drew a tail of [expr {4 * $drawn_tail}]/1 ($drawn_tail x 4/1) and input devices of $drawn_width/$pair_length."
+    append summary "With the OTA's own input and output capacitance, its worst predicted error is [percent [dict get $worst value]] % ([dict get $worst error] at `$worst_corner`), and [percent [dict get $plain value]] % without them. It draws [micro [dict get $point current]] uA with its bias at `$budget_corner` against [micro $budget 0] uA. The study drew a tail of $drawn_tail x 4/1 and input devices of $drawn_width/$pair_length."
     lappend text $summary
     lappend text ""
 
@@ -501,7 +501,7 @@ proc size::report {command} {
     lappend text "The free sizes are listed below (W/L in um)."
     lappend text ""
     lappend text [table_head {device function "drawn in the study" chosen}]
-    lappend text [table_row [list `Xtail` "tail source, gate `vbp`" "[expr {4 * $drawn_tail}]/1 ($drawn_tail x 4/1)" "[expr {4 * $tail}]/1 ($tail x 4/1)"]]
+    lappend text [table_row [list `Xtail` "tail source, gate `vbp`" "$drawn_tail x 4/1" "$tail x 4/1"]]
     lappend text [table_row [list "`Xin1`, `Xin1x`, `Xin2`, `Xin2x`" "input devices" "$drawn_width/$pair_length" "$width/$pair_length"]]
     lappend text ""
 
@@ -611,7 +611,7 @@ proc size::report {command} {
         lassign [worst $simulated_errors] where value
         set verdict [expr {abs($value) <= $target ? "meets" : "misses"}]
         set role [expr {[list $check_tail $check_width] eq [list $tail $width] ? "the chosen size" : "a size that the sizing did not choose"}]
-        lappend text "The size of $check_tail x 4/1 with input devices of $check_width/$pair_length, $role, was run with `make ota-sizing-check TAIL=$check_tail WIDTH=$check_width` (`tools/check_sizing.tcl`, the decks of `make study-ota` with the tail drawn as one [expr {4 * $check_tail}]/1 device). The simulated gm, Io, Cin and Cout were put into `settle::errors` with the loads of Section 3.3. Its worst simulated error is [percent $value] % ([lindex $where 1] at `[lindex $where 0]`), which $verdict the target. The figures are listed below beside the prediction."
+        lappend text "The size of $check_tail x 4/1 with input devices of $check_width/$pair_length, $role, was run with `make ota-sizing-check TAIL=$check_tail WIDTH=$check_width` (`tools/check_sizing.tcl`, the decks of `make study-ota` with the tail drawn as $check_tail repeats of 4/1). The simulated gm, Io, Cin and Cout were put into `settle::errors` with the loads of Section 3.3. Its worst simulated error is [percent $value] % ([lindex $where 1] at `[lindex $where 0]`), which $verdict the target. The figures are listed below beside the prediction."
         lappend text ""
         lappend text [table_head {corner "gm (mS)" "gm, sim (mS)" "Io (uA)" "Io, sim (uA)" "total (uA)" "total, sim (uA)" "Cin (fF)" "Cin, sim (fF)" "eps_g, own C (%)" "eps_g, own C, sim (%)" "eps_o, own C, sim (%)" "tail margin, sim (mV)" "PM integration, sim (deg)"}]
         foreach corner $corners {
@@ -672,7 +672,6 @@ proc size::report {command} {
     lappend text [table_head {item state}]
     lappend text [table_row [list "phase margin, DC gain, tail margin and output range" "not modelled, so a size must be simulated before it is drawn (Section 5 for the sizes run)"]]
     lappend text [table_row [list "calibration away from the drawn size" "the factors are held constant over n and W and were checked by simulation at the sizes of Section 5 only"]]
-    lappend text [table_row [list "tail of repeated 4/1 devices" "the calibrations and checks used one device of 4n/1, which may mirror differently from n repeats"]]
     lappend text [table_row [list "reference current" "table solution above the simulated current at every corner (Section 3.1)"]]
     lappend text [table_row [list "Io at the fast corners" "the model scales Io with the tail, while the study found the boost smaller there (Section 4)"]]
     lappend text ""

@@ -50,23 +50,23 @@ harness::test "a larger resistor gives a smaller reference current" {
 # Prediction at the drawn size
 # ==============================================================================
 
-# gm 0.881 mS at tt and 342.3 uA at ff_hot_high in make study-ota. Neither
+# gm 0.909 mS at tt and 346.4 uA at ff_hot_high in make study-ota. Neither
 # gm at tt nor the bias part of the total is a calibration.
 harness::test "predicted gm at tt is within 20 % of the study" {
-    set gm [dict get [size::predict tt 9 40 {}] gm]
-    expr {abs($gm / 0.881e-3 - 1) < 0.2}
+    set gm [dict get [size::predict tt 8 40 {}] gm]
+    expr {abs($gm / 0.909e-3 - 1) < 0.2}
 }
 harness::test "predicted total at ff_hot_high is within 10 % of the study" {
-    set total [dict get [size::predict ff_hot_high 9 40 {}] total]
-    expr {abs($total / 342.3e-6 - 1) < 0.1}
+    set total [dict get [size::predict ff_hot_high 8 40 {}] total]
+    expr {abs($total / 346.4e-6 - 1) < 0.1}
 }
 harness::test "at its calibration corner the drawn size gives the study's eps_g" {
-    set figures [size::predict ss_cold_low 9 40 plain]
-    expr {abs([dict get $figures eps_g_plain] - (-0.0423e-2)) < 0.001e-2}
+    set figures [size::predict ss_cold_low 8 40 plain]
+    expr {abs([dict get $figures eps_g_plain] - (-0.0300e-2)) < 0.001e-2}
 }
 harness::test "twice the tail doubles Io and the OTA current" {
-    set one [size::predict tt 9 40 {}]
-    set two [size::predict tt 18 40 {}]
+    set one [size::predict tt 8 40 {}]
+    set two [size::predict tt 16 40 {}]
     expr {abs([dict get $two io] / [dict get $one io] - 2) < 1e-9
           && abs([dict get $two ota] / [dict get $one ota] - 2) < 1e-9}
 }
@@ -132,8 +132,8 @@ harness::test "a size over the current budget is never chosen" {
 # ==============================================================================
 
 harness::test "the halved pair has less gm and a larger eps_g at ss_cold_low" {
-    set full [size::predict ss_cold_low 9 40 plain]
-    set half [size::halved ss_cold_low 9 40]
+    set full [size::predict ss_cold_low 8 40 plain]
+    set half [size::halved ss_cold_low 8 40]
     set ratio [expr {[dict get $half gm_id_half] / [dict get $half gm_id]}]
     expr {abs([dict get $half gm] / [dict get $full gm] - $ratio) < 1e-12 && $ratio < 1
           && abs([dict get $half eps_g_plain]) > abs([dict get $full eps_g_plain])}
