@@ -4,7 +4,7 @@
 
 # OTA candidate study
 
-The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.042 % at `ss_cold_low` (-0.070 % with its own input capacitance) against the 0.09 % target, and it draws 342.3 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.015 % and eps_o = +0.006 %, and at the fast corners its finite gain takes eps_g to -0.098 % at most, within the 0.16 % that settling and finite gain share. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
+The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.030 % at `ss_cold_low` (-0.050 % with its own input capacitance) against the 0.09 % target, and it draws 346.4 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.028 % and eps_o = -0.006 %, and at the fast corners its finite gain takes eps_g to -0.099 % at most, within the 0.16 % that settling and finite gain share. Every current ratio of the chosen candidate is drawn as repeats of its reference device, as its layout will be. The sizing code (`doc/ota_sizing.md`) chooses the same tail of eight 4/1 units with input devices of 30/0.25. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
 
 ## 1 Candidates
 
@@ -221,35 +221,35 @@ The fitted errors at `ss_cold_low` are listed below (`make study-ota-tran` for e
 
 | candidate | fit | eps_g (%) | eps_o (%) | eps_off (mV) | rms residual (uV) | largest residual (uV) |
 |---|---|---|---|---|---|---|
-| `fc_sre_cgm` | model | -0.0423 | -0.0419 | 0.377 | 188.5 | 215.5 |
-| `fc_sre_cgm` | ngspice, B-source | -0.0424 | -0.0419 | 0.377 | 188.8 | 215.8 |
-| `fc_sre_cgm` | model plus finite gain | -0.0660 | -0.0463 | | | |
-| `fc_sre_cgm` | ngspice, candidate | -0.0145 | +0.0056 | 0.084 | 120.4 | 214.1 |
+| `fc_sre_cgm` | model | -0.0300 | -0.0298 | 0.268 | 122.1 | 150.1 |
+| `fc_sre_cgm` | ngspice, B-source | -0.0300 | -0.0298 | 0.268 | 122.3 | 150.4 |
+| `fc_sre_cgm` | model plus finite gain | -0.0540 | -0.0342 | | | |
+| `fc_sre_cgm` | ngspice, candidate | -0.0279 | -0.0064 | 0.204 | 107.8 | 207.3 |
 | `fc_recycling_cgm` | model | -0.0762 | -0.0760 | 0.684 | 203.5 | 365.7 |
 | `fc_recycling_cgm` | ngspice, B-source | -0.0763 | -0.0761 | 0.685 | 203.8 | 366.1 |
 | `fc_recycling_cgm` | ngspice, candidate | +0.795 | +0.855 | -8.03 | 3964 | 16070 |
 
-The B-source fits agree with the model within 0.2 %, so the testbench, the hold and the fit reproduce the model. `fc_sre_cgm` settles better than the model predicts, with a residual below the model's own, and its summing node is at most 0.46 mV (integration) and 0.19 mV (sampling) from zero at the window ends. `fc_recycling_cgm` does not settle, with up to 4.5 mV and 17.1 mV there. The table below gives, at grid point 33 (the point of largest model error with charge in both phases, vin = 0.9 V, vref = 0.4 V, vnext = 0.4 V, previous output 1.075 V), the load from the size of each jump and the largest current into it from the fastest return of the summing node.
+The B-source fits agree with the model within 0.2 %, so the testbench, the hold and the fit reproduce the model. `fc_sre_cgm` settles better than the model predicts, with a residual below the model's own, and its summing node is at most 0.16 mV (integration) and 0.31 mV (sampling) from zero at the window ends. `fc_recycling_cgm` does not settle, with up to 4.5 mV and 17.1 mV there. The table below gives, at grid point 33 (the point of largest model error with charge in both phases, vin = 0.9 V, vref = 0.4 V, vnext = 0.4 V, previous output 1.075 V), the load from the size of each jump and the largest current into it from the fastest return of the summing node.
 
 | candidate | static Io (uA) | Ceq integration (pF) | current, integration, B-source (uA) | current, integration, candidate (uA) | Ceq sampling (pF) | current, sampling, B-source (uA) | current, sampling, candidate (uA) |
 |---|---|---|---|---|---|---|---|
-| `fc_sre_cgm` | 172.4 | 1.061 | 148.9 | 128.5 | 1.646 | 172.8 | 160.3 |
+| `fc_sre_cgm` | 155.2 | 1.061 | 156.1 | 117.2 | 1.646 | 155.5 | 149.9 |
 | `fc_recycling_cgm` | 85.2 | 1.057 | 85.5 | 56.8 | 1.641 | 85.3 | 82.0 |
 
-`fc_recycling_cgm` reaches only 66 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. The integration jump of `fc_sre_cgm` at this point stays below its Io/gm, so its B-source figure there is gm times the jump, not a slew limit. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 53.6 mV in integration and 25.6 mV in sampling and is 0.03 mV and 0.16 mV from zero at the window ends.
+`fc_recycling_cgm` reaches only 66 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. `fc_sre_cgm` reaches 75 % and 96 % of its static output current. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 46.0 mV in integration and 19.9 mV in sampling and is 0.03 mV and 0.12 mV from zero at the window ends.
 
 The chosen candidate was also run at the other corners. The fits are listed below (`make study-ota-tran OTA_CORNER=...`, `fc_sre_cgm`). Each candidate fit holds settling and finite gain together, so it is set beside the model with the finite-gain terms added. The B-source fits agree with the model at every corner.
 
 | corner | eps_g, model (%) | eps_g, model plus finite gain (%) | eps_g, transient (%) | eps_o, model plus finite gain (%) | eps_o, transient (%) | rms residual, transient (uV) |
 |---|---|---|---|---|---|---|
-| `tt` | -0.0002 | -0.0303 | -0.0330 | -0.0058 | -0.0047 | 6.7 |
-| `ss_cold_low` | -0.0423 | -0.0660 | -0.0145 | -0.0463 | +0.0056 | 120.4 |
-| `ff_hot_high` | 0.0000 | -0.0603 | -0.0822 | -0.0112 | -0.0056 | 61.9 |
-| `ff_hot_low` | -0.0007 | -0.0547 | -0.0977 | -0.0107 | +0.0031 | 119.3 |
+| `tt` | -0.0002 | -0.0307 | -0.0335 | -0.0058 | -0.0048 | 6.6 |
+| `ss_cold_low` | -0.0300 | -0.0540 | -0.0279 | -0.0342 | -0.0064 | 107.8 |
+| `ff_hot_high` | 0.0000 | -0.0609 | -0.0829 | -0.0113 | -0.0057 | 62.3 |
+| `ff_hot_low` | -0.0005 | -0.0557 | -0.0989 | -0.0107 | +0.0027 | 118.3 |
 
-At the fast corners the settling error of the model is nil, and the transient's eps_g is set by the gain. It exceeds the finite-gain estimate at 0.9 V by 0.022 % (`ff_hot_high`) and 0.043 % (`ff_hot_low`), because the gain falls toward the ends of the output range (Section 9). At `ff_hot_low` the summing node still drifts by 0.17 mV in the last 10 ns of the integration window at point 33, toward its static level of about 0.44 mV. Against the sum of the settling and finite-gain shares (0.09 % + 0.07 %) the largest transient fit leaves 0.062 %.
+At the fast corners the settling error of the model is nil, and the transient's eps_g is set by the gain. It exceeds the finite-gain estimate at 0.9 V by 0.022 % (`ff_hot_high`) and 0.043 % (`ff_hot_low`), because the gain falls toward the ends of the output range (Section 9). At `ff_hot_low` the summing node still drifts by 0.16 mV in the last 10 ns of the integration window at point 33, toward its static level of about 0.44 mV. Against the sum of the settling and finite-gain shares (0.09 % + 0.07 %) the largest transient fit leaves 0.061 %.
 
-The decay of the B-source at point 33 was compared with Ceq/gm by hand. With Ceq,i = Cp + C1 + Cl (1 + (Cp + C1)/Co) = 0.97 pF, Ceq,s = Cp + (Cl + Cn)(1 + Cp/Co) = 1.52 pF and gm = 0.5257 mS, the hand values are 1.845 ns and 2.891 ns, and the simulated decay gives 1.846 ns and 2.892 ns. A factor of 2 in gm or in any capacitor of the testbench would show here.
+The decay of the B-source at point 33 was compared with Ceq/gm by hand. With Ceq,i = Cp + C1 + Cl (1 + (Cp + C1)/Co) = 0.97 pF, Ceq,s = Cp + (Cl + Cn)(1 + Cp/Co) = 1.52 pF and gm = 0.5601 mS, the hand values are 1.732 ns and 2.714 ns, and the simulated decay gives the same to the printed digits. A factor of 2 in gm or in any capacitor of the testbench would show here.
 
 ## 7 Halved input pair
 
@@ -323,17 +323,17 @@ The earlier run's sizes other than the pair and the mirror ratio are not known. 
 
 | item | corner | value | limit | margin |
 |---|---|---|---|---|
-| eps_g, model | `ss_cold_low` | -0.0423 % | 0.09 % | 0.048 % |
-| eps_g, model with own Cin and Cout | `ss_cold_low` | -0.0701 % | 0.09 % | 0.020 % |
-| eps_g, transient fit | `ss_cold_low` | -0.0145 % | 0.09 % | 0.076 % |
-| eps_g, transient fit, settling and finite gain | `ff_hot_low` | -0.0977 % | 0.16 % (0.09 % + 0.07 %) | 0.062 % |
-| eps_o, transient fit | `ss_cold_low`, `ff_hot_high` | +0.0056 %, -0.0056 % | 0.09 % | 0.084 % |
-| total current, bias included | `ff_hot_high` | 342.3 uA | 400 uA | 57.7 uA |
-| DC gain at 0.9 V | `ff_hot_high` | 67.0 dB | 65.7 dB budget, 70 dB stretch row | 1.3 dB; stretch row missed by 3.0 dB |
-| phase margin, integration phase | `ff_hot_high` | 61.4 degrees | 60 degrees, study aim | 1.4 degrees |
-| tail margin at `vicm` = 0.3 V | `ss_cold_low` | 147 mV | 50 mV | 97 mV |
+| eps_g, model | `ss_cold_low` | -0.0300 % | 0.09 % | 0.060 % |
+| eps_g, model with own Cin and Cout | `ss_cold_low` | -0.0502 % | 0.09 % | 0.040 % |
+| eps_g, transient fit | `ss_cold_low` | -0.0279 % | 0.09 % | 0.062 % |
+| eps_g, transient fit, settling and finite gain | `ff_hot_low` | -0.0989 % | 0.16 % (0.09 % + 0.07 %) | 0.061 % |
+| eps_o, transient fit | `ss_cold_low` | -0.0064 % | 0.09 % | 0.084 % |
+| total current, bias included | `ff_hot_high` | 346.4 uA | 400 uA | 53.6 uA |
+| DC gain at 0.9 V | `ff_hot_high` | 66.9 dB | 65.7 dB budget, 70 dB stretch row | 1.2 dB; stretch row missed by 3.1 dB |
+| phase margin, integration phase | `ff_hot_high` | 61.3 degrees | 60 degrees, study aim | 1.3 degrees |
+| tail margin at `vicm` = 0.3 V | `ss_cold_low` | 127 mV | 50 mV | 77 mV |
 
-The settling target and the 400 uA row are met at every locked corner by the model. The `dc_gain` stretch row of 70 dB is missed at both fast corners (67.0 dB and 68.0 dB), and the gain at the ends of the output range is the weakest figure (Section 9). The halved-pair fault is not caught (Section 7).
+The settling target and the 400 uA row are met at every locked corner by the model. The `dc_gain` stretch row of 70 dB is missed at both fast corners (66.9 dB and 67.8 dB), and the gain at the ends of the output range is the weakest figure (Section 9). The halved-pair fault is not caught (Section 7).
 
 ## 12 Not run
 
