@@ -192,7 +192,7 @@ On the combined library the bias resistor keeps its 27 C value, so the cell give
 
 ## 5 Slew boost
 
-The boost currents at rest are the only quiescent cost of the boost. They were read from a scratch operating point with the deck of `make study-ota` on the first version of `fc_sre_cgm` (input pair 80/0.25, the boost devices as now) and are listed below.
+The boost currents at rest are the only quiescent cost of the boost. They were read from a scratch operating point with the deck of `make study-ota` on the first version of `fc_sre_cgm` (input pair 80/0.25, tail 36/1, each booster one device of the total width of its repeats now) and are listed below.
 
 | corner | `Xsre1` (uA) | `Xsre2`, `Xsrb` (uA) | `Xsrc1` + `Xsrc2` (uA) | share of the OTA current |
 |---|---|---|---|---|
@@ -345,5 +345,5 @@ The items below were not run or not covered by this study.
 | start-up of `cgm_bias` with the OTA attached | run by `make study-bias` on `libs.tech/ngspice` (`doc/bias_study.md`, Section 5.1); the runs of this study take DC solutions only |
 | switch resistance in the loop-gain and transient runs | not included |
 | several cycles in a row in the transient | not run; each fit takes one cycle from a settled start |
-| boost currents at rest of the final `fc_sre_cgm` (input pair 40/0.25) | read on the first version with an 80/0.25 pair only |
+| boost currents at rest of the final `fc_sre_cgm` | read on the first version (80/0.25 pair, single-device tail and boosters) only |
 | offset, noise, mismatch, layout | not run |
