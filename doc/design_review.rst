@@ -452,12 +452,13 @@ the run that covers each.
    * - O2
      - The static output current, with the output held at 0.9 V, counts on
        the idle folding node rising to the tail. In the transient the
-       recycling candidate delivered 66 % of it and did not settle (fitted
-       eps_g +0.80 % against -0.076 % by the model).
+       recycling candidate delivered 67 % of it and did not settle (fitted
+       eps_o -0.126 % against -0.042 % by the model, with 20 times the
+       model's residual).
      - blocks eps_g
      - The chosen candidate clamps each folding node with a small diode and
        copies the clamp current to the output (``fc_sre_cgm``). It fits
-       eps_g = -0.015 % in the same transient.
+       eps_g = -0.028 % and eps_o = -0.006 % in the same transient.
      - ``make study-ota-tran`` at ss_cold_low, both candidates.
    * - O3
      - A recycling mirror output drawn as one device three times the

@@ -225,18 +225,18 @@ The fitted errors at `ss_cold_low` are listed below (`make study-ota-tran` for e
 | `fc_sre_cgm` | ngspice, B-source | -0.0300 | -0.0298 | 0.268 | 122.3 | 150.4 |
 | `fc_sre_cgm` | model plus finite gain | -0.0540 | -0.0342 | | | |
 | `fc_sre_cgm` | ngspice, candidate | -0.0279 | -0.0064 | 0.204 | 107.8 | 207.3 |
-| `fc_recycling_cgm` | model | -0.0762 | -0.0760 | 0.684 | 203.5 | 365.7 |
-| `fc_recycling_cgm` | ngspice, B-source | -0.0763 | -0.0761 | 0.685 | 203.8 | 366.1 |
-| `fc_recycling_cgm` | ngspice, candidate | +0.795 | +0.855 | -8.03 | 3964 | 16070 |
+| `fc_recycling_cgm` | model | -0.0421 | -0.0420 | 0.378 | 110.8 | 203.0 |
+| `fc_recycling_cgm` | ngspice, B-source | -0.0421 | -0.0421 | 0.379 | 111.0 | 203.3 |
+| `fc_recycling_cgm` | ngspice, candidate | -0.0869 | -0.1261 | 1.923 | 2296 | 8292 |
 
-The B-source fits agree with the model within 0.2 %, so the testbench, the hold and the fit reproduce the model. `fc_sre_cgm` settles better than the model predicts, with a residual below the model's own, and its summing node is at most 0.16 mV (integration) and 0.31 mV (sampling) from zero at the window ends. `fc_recycling_cgm` does not settle, with up to 4.5 mV and 17.1 mV there. The table below gives, at grid point 33 (the point of largest model error with charge in both phases, vin = 0.9 V, vref = 0.4 V, vnext = 0.4 V, previous output 1.075 V), the load from the size of each jump and the largest current into it from the fastest return of the summing node.
+The B-source fits agree with the model within 0.2 %, so the testbench, the hold and the fit reproduce the model. `fc_sre_cgm` settles better than the model predicts, with a residual below the model's own, and its summing node is at most 0.16 mV (integration) and 0.31 mV (sampling) from zero at the window ends. `fc_recycling_cgm` does not settle, with up to 2.0 mV and 6.2 mV there, and its fit misses the target in eps_o with a residual 20 times the model's. The table below gives, at grid point 33 (the point of largest model error with charge in both phases, vin = 0.9 V, vref = 0.4 V, vnext = 0.4 V, previous output 1.075 V), the load from the size of each jump and the largest current into it from the fastest return of the summing node.
 
 | candidate | static Io (uA) | Ceq integration (pF) | current, integration, B-source (uA) | current, integration, candidate (uA) | Ceq sampling (pF) | current, sampling, B-source (uA) | current, sampling, candidate (uA) |
 |---|---|---|---|---|---|---|---|
 | `fc_sre_cgm` | 155.2 | 1.061 | 156.1 | 117.2 | 1.646 | 155.5 | 149.9 |
-| `fc_recycling_cgm` | 85.2 | 1.057 | 85.5 | 56.8 | 1.641 | 85.3 | 82.0 |
+| `fc_recycling_cgm` | 89.7 | 1.057 | 90.0 | 60.2 | 1.640 | 89.8 | 86.4 |
 
-`fc_recycling_cgm` reaches only 66 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. `fc_sre_cgm` reaches 75 % and 96 % of its static output current. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 46.0 mV in integration and 19.9 mV in sampling and is 0.03 mV and 0.12 mV from zero at the window ends.
+`fc_recycling_cgm` reaches only 67 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. `fc_sre_cgm` reaches 75 % and 96 % of its static output current. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 46.0 mV in integration and 19.9 mV in sampling and is 0.03 mV and 0.12 mV from zero at the window ends.
 
 The chosen candidate was also run at the other corners. The fits are listed below (`make study-ota-tran OTA_CORNER=...`, `fc_sre_cgm`). Each candidate fit holds settling and finite gain together, so it is set beside the model with the finite-gain terms added. The B-source fits agree with the model at every corner.
 
