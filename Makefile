@@ -10,7 +10,8 @@ LIBRARY     := $(wildcard lib/*.tcl)
 SAMPLES     := mirror_n14 mirror_n12 mirror_p11 pair_p44 pair_p212 pair_p22 pair_n24 caps_14 caps_142 tgate_small tgate_large \
                ring_p_small ring_p_large ring_n_small ring_n_large \
                res_xhigh_1 res_xhigh_4 res_high_2 res_high_3
-LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag)
+BLOCKS      := cgm_bias
+LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag) $(BLOCKS:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
@@ -29,6 +30,13 @@ $(BUILD)/mag/%.mag: samples/build.tcl samples/samples.tcl $(LIBRARY) $(MAGIC_BAT
 	@mkdir -p $(BUILD)/log
 	@echo "draw $*"
 	@$(MAGIC_BATCH) samples/build.tcl $* $(BUILD) > $(BUILD)/log/$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+
+# Blocks are drawn by their own script, which places and wires the parts.
+$(BLOCKS:%=$(BUILD)/mag/%.mag): $(BUILD)/mag/%.mag: blocks/%/layout.tcl $(LIBRARY) $(MAGIC_BATCH)
+	@mkdir -p $(BUILD)/log
+	@echo "draw $*"
+	@$(MAGIC_BATCH) blocks/$*/layout.tcl $(BUILD) > $(BUILD)/log/$*.log 2>&1 \
 	    || { tail -20 $(BUILD)/log/$*.log; exit 1; }
 
 # ==============================================================================
