@@ -114,6 +114,12 @@ set folder [file normalize $folder]
 file delete -force $folder
 file mkdir $folder
 set bench [file join $root benches bias.sp]
+# The schematic has XP1 and XS3 by name, so the study reads them directly in
+# place of the bench's one-finger replicas.
+set schematic_reference [list \
+    "@m.xref.msky130_fd_pr__pfet_01v8"   "@m.xdut.xp1.msky130_fd_pr__pfet_01v8" \
+    "@m.xstart.msky130_fd_pr__nfet_01v8" "@m.xdut.xs3.msky130_fd_pr__nfet_01v8" \
+    ".param ref_fingers=4"               ".param ref_fingers=1"]
 set cell [file join $root blocks cgm_bias cgm_bias.spice]
 
 set runs {}
@@ -121,7 +127,8 @@ foreach library $libraries {
     foreach {name process vdd temp res cap} $points {
         foreach ramp $ramps {
             set run [file join $folder ${library}_${name}_$ramp]
-            set replacements [list ".param vdd=1.8" ".param vdd=$vdd" ".param ramp=100n" ".param ramp=$ramp"]
+            set replacements [list ".param vdd=1.8" ".param vdd=$vdd" ".param ramp=100n" ".param ramp=$ramp" \
+                {*}$schematic_reference]
             if {$library eq "loaded"} {
                 lappend replacements "Xdut vdda vss vbp_tail vbn_fold vbn_casc vbp_casc cgm_bias" $load_lines
             }
@@ -143,7 +150,7 @@ study::write_text $dead $text
 set controls {}
 foreach ramp $ramps {
     set run [file join $folder no_start_tt_$ramp]
-    set text [body $bench [list ".param ramp=100n" ".param ramp=$ramp"]]
+    set text [body $bench [list ".param ramp=100n" ".param ramp=$ramp" {*}$schematic_reference]]
     prepare $run "cgm_bias without start-up, combined tt, $ramp ramp" \
         "[header combined tt 27 nom nom]\n.include $dead" $text
     lappend controls $run

@@ -120,6 +120,7 @@ foreach {name call} $cgm_bias::parts {
     set dy [wigsettle::snap [expr {$floor - $y1}]]
     cgm_bias::move [wigsettle::grown [dict get $part bbox] 1.0] $dx $dy
     dict set placed $name [cgm_bias::moved $part $dx $dy]
+    puts "cgm_bias: part $name ring [format %.3f [expr {$x2 - $x1}]] x [format %.3f [expr {$y2 - $y1}]] um"
     set floor [expr {$floor + ($y2 - $y1) + $cgm_bias::gap}]
 }
 

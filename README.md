@@ -32,7 +32,7 @@ The other targets are listed below.
 |---|---|
 | `make test` | unit tests, the settling model against ngspice, and the ring check tests, ending with `N passed, N failed` |
 | `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
-| `make check-rings` | ring continuity around every MOS device and poly resistor of every sample layout |
+| `make check-rings` | ring continuity around every MOS device and poly resistor of every sample and block layout |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |
@@ -46,7 +46,7 @@ The other targets are listed below.
 | `make study-ota-tran` | one candidate in the integrator's transient at `ss_cold_low`, fitted against the settling model, after `make study-ota`, `doc/ota_study.md` |
 | `make study-bias` | `cgm_bias` start-up on both ramps at the locked corners and crossings, on both kit libraries and with the chosen OTA attached, `doc/bias_study.md` |
 
-`signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so its rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
+`signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so their rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It also lists the drawn bias cell `cgm_bias` with its `bias` bench (`doc/cgm_bias_layout.md`). It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 
 A generator is called from Magic after `package require wigsettle`, with `lib/` on `auto_path`. The call below draws the 1:4 mirror sample.
 
@@ -62,10 +62,10 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | `lib/` | generators and the rules table (`rules.tcl`) |
-| `blocks/` | schematics of the blocks (`cgm_bias/cgm_bias.spice`); layouts to follow |
+| `blocks/` | schematics of the blocks and the layout scripts of those drawn (`cgm_bias/cgm_bias.spice`, `cgm_bias/layout.tcl`) |
 | `model/` | settling model (`settle.tcl`), its case runner (`cases.tcl`), the OTA sizing (`size.tcl`), and the gm/Id tables (`gmid/`) with their generator and lookup (`gmid.tcl`), plain Tcl |
 | `samples/` | sample cells of the generators and their schematics |
-| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`, `res.sp`), the model's ideal integrator (`model/`) and studies |
+| `benches/` | ngspice decks (`mirror.sp`, `pair.sp`, `caps.sp`, `caps_mismatch.sp`, `tgate.sp`, `res.sp`, `bias.sp`), the model's ideal integrator (`model/`) and studies |
 | `signoff/` | `signoff` configurations, locked limits and the pending list |
 | `tools/` | Magic batch wrapper, ring check, model case runner, sizing check, benchmarks |
 | `tests/` | test runner, cases, fault patches |
