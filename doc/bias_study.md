@@ -4,7 +4,7 @@
 
 # Constant-gm bias cell (`cgm_bias`)
 
-`cgm_bias` is the bias cell of the folded-cascode OTA. It is a beta multiplier with a pair of `pfet_01v8` devices of ratio K = 4, a `res_xhigh_po` resistor in the source of the wide side, and an `nfet_01v8` mirror. Two low-voltage branches derive the cascode gate voltages from the loop. A start-up branch pulls the pfet gate line low while the loop carries no current and is turned off by the loop once it runs. The schematic is `blocks/cgm_bias/cgm_bias.spice`, and the start-up testbench is `benches/bias.sp`. No layout is drawn yet.
+`cgm_bias` is the bias cell of the folded-cascode OTA. It is a beta multiplier with a pair of `pfet_01v8` devices of ratio K = 4, a `res_xhigh_po` resistor in the source of the wide side, and an `nfet_01v8` mirror. Two low-voltage branches derive the cascode gate voltages from the loop. A start-up branch pulls the pfet gate line low while the loop carries no current and is turned off by the loop once it runs. The schematic is `blocks/cgm_bias/cgm_bias.spice`, and the start-up testbench is `benches/bias.sp`. The layout and the testbench figures of the extracted cell are given in `doc/cgm_bias_layout.md`.
 
 At tt every branch carries 9.14 uA and the reference device has gm = 68.7 uS, close to 1/R of the 14.8 kOhm resistor. The reference pfet runs at gm/Id = 7.5 1/V, so an OTA input device with the same length and N times its width, fed N times its current, has a gm near N/R. The cell draws 36.9 uA at tt and at most 76.4 uA at any point of this study, against the 400 uA budget of OTA and bias together.
 
@@ -73,7 +73,7 @@ Every point is a transient from a supply ramp with no `.nodeset` and no `.ic`. T
 | ngspice | version 45, `.spiceinit` with `ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1` |
 | runs | one folder each under `build/study/bias`, at most three at a time |
 
-`make study-bias` (`tools/study_bias.tcl`) writes each run deck from the testbench and a model header, runs it, and fails on an ngspice error, a failed or missing measure, a run that did not start or settle, a start-up device left on, a control run that starts, or a hand check off by more than a factor of 1.5. It prints `build/study/bias/summary.txt`.
+`make study-bias` (`tools/study_bias.tcl`) writes each run deck from the testbench and a model header, reads `XP1` and `XS3` by name in place of the testbench's replicas, runs it, and fails on an ngspice error, a failed or missing measure, a run that did not start or settle, a start-up device left on, a control run that starts, or a hand check off by more than a factor of 1.5. It prints `build/study/bias/summary.txt`.
 
 Neither library has a named section that pairs an ss or ff transistor corner with a resistor corner. For the combined library, the header therefore lists the includes of a process section with the parameter files of the resistor and capacitor corner, as `signoff sim signoff/primitives.toml mirror --corner ss_cold_low` writes them into its run deck (`continuous/parameters_fet_PROCESS.spice`, `parameters_res_RES.spice`, `parameters_cap_CAP.spice`, the model files, `corners/PROCESS.spice` and `rescap/res_RES__cap_CAP.spice`). In the combined library the resistor corner moves the `res_xhigh_po` sheet resistance by 300 Ohm/sq from 2000 Ohm/sq. For `libs.tech/ngspice`, the header includes `corners/PROCESS.spice`, `r+c/res_RES__cap_CAP.spice` with its `__lin` file and `corners/PROCESS/specialized_cells.spice`, with `mc_mm_switch=0` and `mc_pr_switch=0`. Its resistor corner sets `sky130_fd_pr__res_xhigh_po__var_mult` to 0.15 or -0.15. The named sections `ll`, `hh`, `hl` and `lh` of that library pair the resistor corners with tt transistors only. At tt, a single run of `benches/bias.sp` with `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` in place of the header gave the same branch current (9.075 uA) as the study's own header.
 
@@ -201,8 +201,6 @@ The strong-inversion form applies, because gm/Id of 7.5 1/V corresponds to an ov
 
 The following was not done:
 
-- layout, extraction and a run on the extracted netlist, because the cell is not drawn yet
-- a `signoff` configuration for the cell or its testbench
 - mismatch, noise, supply rejection and loop stability (ac) of the loop
 - the supply current at which `XS3` turns off, and ramps outside 100 ns to 100 us
 - the saturation margin of `XN4` at the cold 1.62 V points
