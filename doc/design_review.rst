@@ -511,6 +511,18 @@ the run that covers each.
        libs.tech check of the bias current belong to the bias cell's
        sign-off.
      - ``make study-ota``, rows ``fc_sre_cgm`` and ``fc_sre_cgm_combined``.
+   * - O8
+     - The drawn ``cgm_bias`` builds its 4/1 pfets from 1/1 fingers and its
+       2/1 nfets from 0.5/1 fingers, while the schematic and the OTA study
+       use single 4/1 and 2/1 devices. At tt ``vbp_tail`` of the extracted
+       cell is 49 mV higher, where a single 4/1 pfet carries 6.10 uA
+       against 9.42 uA in XP1.
+     - wrong result once the OTA is drawn
+     - Not mended yet. The OTA's tail and folding sources must be drawn in
+       the bias cell's fingers (1/1 pfet, 0.5/1 nfet), and the schematics
+       should follow the drawn fingers. Listed in the reason of
+       ``build:cell:fc_ota``.
+     - ``bias`` bench of ``signoff/integrator.toml`` (doc/cgm_bias_layout.md).
 
 7 Left open
 ===========

@@ -157,15 +157,15 @@ The same points were run on `libs.tech/ngspice` with the chosen OTA on the bias 
 
 | point | I (uA) | supply, cell and OTA (uA) |
 |---|---|---|
-| `tt` | 9.074 | 152.44 |
-| `ss_cold_low` | 4.756 | 74.32 |
-| `ff_hot_high` | 19.159 | 342.21 |
-| `ff_hot_low` | 10.844 | 183.50 |
-| `ss_cold_res_low` | 7.414 | 120.24 |
-| `sf_cold` | 5.756 | 91.41 |
-| `fs_cold` | 5.328 | 75.80 |
+| `tt` | 9.074 | 156.51 |
+| `ss_cold_low` | 4.756 | 78.12 |
+| `ff_hot_high` | 19.159 | 346.33 |
+| `ff_hot_low` | 10.844 | 189.48 |
+| `ss_cold_res_low` | 7.414 | 122.12 |
+| `sf_cold` | 5.756 | 92.68 |
+| `fs_cold` | 5.328 | 85.70 |
 
-The supply currents at the locked corners agree within 0.1 uA with the totals of `make study-ota`, which takes the cell's operating point without a ramp. The crossings stay below the 342.2 uA of `ff_hot_high`.
+The supply currents at the locked corners agree within 0.1 uA with the totals of `make study-ota`, which takes the cell's operating point without a ramp. The crossings stay below the 346.3 uA of `ff_hot_high`.
 
 ## 6 Spread
 
