@@ -14,7 +14,7 @@ BLOCKS      := cgm_bias
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag) $(BLOCKS:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
-.PHONY: all layouts test test-model check-rings signoff check bench-generators bench-model \
+.PHONY: all layouts test test-model check-rings check-bias-temperature signoff check bench-generators bench-model \
         model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
         study-ota-tran ota-sizing ota-sizing-check clean
 
@@ -50,6 +50,14 @@ test: layouts
 test-model:
 	@rm -rf $(BUILD)/model/cases
 	tclsh tools/model_cases.tcl $(BUILD)/model/cases
+
+# Extracted cgm_bias on the libs.tech/ngspice library, whose res_xhigh_po
+# follows temperature, against the sizing's bias current and gm. Run by
+# tests/test_bias_temperature.tcl in make test.
+check-bias-temperature: layouts
+	@mkdir -p $(BUILD)/check
+	signoff extract signoff/integrator.toml cgm_bias
+	tclsh tools/check_bias_temperature.tcl $(BUILD)/extracted/cgm_bias.spice $(BUILD)/check/bias_temperature
 
 check-rings: layouts
 	$(MAGIC_BATCH) tools/check_rings.tcl $(PASSIVE:%=-passive %) $(LAYOUTS)

@@ -523,6 +523,16 @@ the run that covers each.
        should follow the drawn fingers. Listed in the reason of
        ``build:cell:fc_ota``.
      - ``bias`` bench of ``signoff/integrator.toml`` (doc/cgm_bias_layout.md).
+   * - O9
+     - In the kit's libs.tech/ngspice library the fixed-width
+       ``res_xhigh_po_1p41`` that Magic extracts keeps the typical sheet
+       resistance at every resistor corner (16344 Ohm against 18907 Ohm for
+       1.41/10 um at ss, -40 C, res_high), so a libs.tech run of an
+       extracted cell misses the resistor corner.
+     - wrong result
+     - The temperature check writes every fixed-width res_xhigh_po of the
+       extracted netlist as the generic device with its width.
+     - ``make check-bias-temperature`` and tests/test_bias_temperature.tcl.
 
 7 Left open
 ===========

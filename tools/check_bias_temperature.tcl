@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------------------
+# check_bias_temperature.tcl : extracted cgm_bias against the sizing, libs.tech
+# ------------------------------------------------------------------------------
+# Usage: tclsh tools/check_bias_temperature.tcl EXTRACTED_NETLIST RUN_FOLDER
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools study_runs.tcl]
+source [file join $root model size.tcl]
+
+namespace eval biastemp {
+    variable root $::root
+    variable bench [file join $root benches bias.sp]
+
+    # The sizing's table solution lies 8 % to 16 % above the simulated
+    # schematic (doc/ota_sizing.md, Section 3.1), so the band is 20 %.
+    variable tolerance 0.20
+
+    # name, fet section, vdd, temperature, resistor and capacitor files of
+    # libs.tech/ngspice/r+c
+    variable corners {
+        ss_cold_low  ss  1.62  -40  res_high__cap_high
+        ff_hot_high  ff  1.98  125  res_low__cap_low
+        ff_hot_low   ff  1.62  125  res_high__cap_high
+    }
+    variable figures {i_branch_ua gm_ref_us}
+}
+
+# Extracted netlist with every fixed-width res_xhigh_po written as the
+# generic device. In libs.tech/ngspice the fixed-width subcircuits keep the
+# typical sheet resistance at every resistor corner (16344 Ohm against 18907
+# Ohm for 1.41/10 um at ss, -40 C, res_high), while the generic device
+# follows both corner and temperature.
+proc biastemp::mapped {netlist} {
+    if {![file readable $netlist]} {
+        error "check-bias-temperature: no extracted netlist $netlist"
+    }
+    set text [study::read_text $netlist]
+    set count [regsub -all {sky130_fd_pr__res_xhigh_po_(\d)p(\d+)(\s)} $text {sky130_fd_pr__res_xhigh_po w=\1.\2\3} text]
+    if {!$count} {
+        error "check-bias-temperature: $netlist holds no res_xhigh_po"
+    }
+    return $text
+}
+
+# Deck of the bias bench on the mapped netlist with the libs.tech/ngspice
+# files of one corner
+proc biastemp::deck {netlist process vdd temp rescap} {
+    variable bench
+    variable root
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    if {![file readable $netlist]} {
+        error "check-bias-temperature: no netlist $netlist"
+    }
+    set lines [split [study::read_text $bench] \n]
+    set body [join [lrange $lines 1 end] \n]
+    if {![regsub -line {^\.param vdd=\S+$} $body ".param vdd=$vdd" body]} {
+        error "check-bias-temperature: $bench sets no vdd"
+    }
+    set header [study::spicelib_header $pdk $process $temp $rescap]
+    return "cgm_bias extracted, libs.tech/ngspice $process $temp C\n[join $header \n]\n.include [file normalize $netlist]\n$body"
+}
+
+# Figures "name = value" of one run; every one must be there and finite.
+proc biastemp::read {folder} {
+    variable figures
+    foreach file {status run.out} {
+        if {![file exists [file join $folder $file]]} {
+            error "check-bias-temperature: [file tail $folder]: no $file"
+        }
+    }
+    set status [string trim [study::read_text [file join $folder status]]]
+    set text [study::read_text [file join $folder run.out]]
+    if {$status ne "0"} {
+        error "check-bias-temperature: [file tail $folder]: ngspice exit status $status"
+    }
+    if {[regexp -nocase -line {^.*(error|failed).*$} $text line]} {
+        error "check-bias-temperature: [file tail $folder]: [string trim $line]"
+    }
+    set values [dict create]
+    foreach name $figures {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
+            error "check-bias-temperature: [file tail $folder]: no figure $name"
+        }
+        size::number "[file tail $folder] $name" $value
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Relative deviation of a measured figure from the sizing's, and whether it
+# lies within the band.
+proc biastemp::judge {name measured expected {band ""}} {
+    variable tolerance
+    if {$band eq ""} {
+        set band $tolerance
+    }
+    size::number $name $measured
+    size::positive "$name expected" $expected
+    set deviation [expr {$measured / $expected - 1.0}]
+    return [list $deviation [expr {abs($deviation) <= $band}]]
+}
+
+# Runs the three corners; returns the report lines, or fails.
+proc biastemp::run {netlist folder} {
+    variable corners
+    variable tolerance
+    set runs {}
+    foreach {corner process vdd temp rescap} $corners {
+        set run [file join $folder $corner]
+        study::folder $run
+        study::write_text [file join $run cgm_bias.spice] [mapped $netlist]
+        study::write_text [file join $run run.sp] \
+            [deck [file join $run cgm_bias.spice] $process $vdd $temp $rescap]
+        lappend runs $run
+    }
+    study::run_all $runs run.sp 3
+
+    set lines [list [format "%-12s %10s %10s %8s %10s %10s %8s" corner I_uA I_size dev gm_uS gm_size dev]]
+    set failures {}
+    foreach {corner process vdd temp rescap} $corners {
+        set values [read [file join $folder $corner]]
+        set reference [size::reference $corner]
+        set current [expr {1e6 * [dict get $reference current]}]
+        set gm [expr {$current * [dict get $reference gm_id]}]
+        lassign [judge "$corner i_branch_ua" [dict get $values i_branch_ua] $current] current_dev current_ok
+        lassign [judge "$corner gm_ref_us" [dict get $values gm_ref_us] $gm] gm_dev gm_ok
+        lappend lines [format "%-12s %10.3f %10.3f %+7.1f%% %10.2f %10.2f %+7.1f%%" $corner \
+            [dict get $values i_branch_ua] $current [expr {100 * $current_dev}] \
+            [dict get $values gm_ref_us] $gm [expr {100 * $gm_dev}]]
+        if {!$current_ok} {
+            lappend failures "$corner: branch current off the sizing by [format %+.1f [expr {100 * $current_dev}]] %"
+        }
+        if {!$gm_ok} {
+            lappend failures "$corner: gm of XP1 off the sizing by [format %+.1f [expr {100 * $gm_dev}]] %"
+        }
+    }
+    if {[llength $failures]} {
+        error "check-bias-temperature: [join $failures {; }] (band [expr {100 * $tolerance}] %)\n[join $lines \n]"
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh tools/check_bias_temperature.tcl EXTRACTED_NETLIST RUN_FOLDER"
+        exit 2
+    }
+    lassign $argv netlist folder
+    if {[catch {biastemp::run $netlist [file normalize $folder]} result]} {
+        puts stderr $result
+        exit 1
+    }
+    puts [join $result \n]
+    puts "check-bias-temperature: pass, band [expr {100 * $biastemp::tolerance}] % of the sizing's table solution"
+}

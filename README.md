@@ -33,6 +33,7 @@ The other targets are listed below.
 | `make test` | unit tests, the settling model against ngspice, and the ring check tests, ending with `N passed, N failed` |
 | `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
 | `make check-rings` | ring continuity around every MOS device and poly resistor of every sample and block layout |
+| `make check-bias-temperature` | extracted `cgm_bias` on the kit's `libs.tech/ngspice` library, whose resistor follows temperature, held within 20 % of the sizing's bias current and gm at `ss_cold_low` and both fast corners (run by `make test`, `doc/cgm_bias_layout.md`) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |

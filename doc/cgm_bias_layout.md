@@ -100,11 +100,24 @@ At `tt` the remaining figures compare as listed below.
 
 The branch current is 1.3 % to 4.1 % above the schematic's, and gm stays within 1.2 %. The gate voltages move more, because the drawn fingers are narrower than the schematic's single devices. A 1/1 pfet finger carries more current per width than one 4/1 finger at the same gate voltage, so `vbp_tail` rises by 49 mV at `tt`. At that `vbp_tail`, a single 4/1 pfet carries 6.10 uA where the four 1/1 fingers of `XP1` carry 9.42 uA (tt, extracted netlist, one added 4/1 device on the same gate and source). A device that mirrors `vbp_tail` must therefore be drawn in 1/1 fingers to carry its intended multiple of the branch current, and the devices on `vbn_fold` in 0.5/1 fingers. The OTA study assumed single 4/1 tail units.
 
-## 4 Not done
+## 4 Resistor temperature
+
+`signoff` loads the combined library, whose `res_xhigh_po` keeps its 27 C value in ngspice-45, so the bench of Section 3 sees neither the cold loss of gm nor the hot rise of current. This stays open as row `tool:res_xhigh_temperature` of `signoff/pending`. `make check-bias-temperature` (`tools/check_bias_temperature.tcl`, run by `tests/test_bias_temperature.tcl` in `make test`) stands in. It extracts the cell with `signoff extract`, runs the same bench on the kit's `libs.tech/ngspice` files at `ss_cold_low`, `ff_hot_high` and `ff_hot_low`, and holds the branch current and the gm of `XP1` within 20 % of the reference solution of the sizing (`doc/ota_sizing.md`, Section 3.1), whose table solution lies 8 % to 16 % above the simulated schematic. A missing netlist, a failed run, a missing or garbled figure, or a figure outside the band fails the check.
+
+In `libs.tech/ngspice` the fixed-width subcircuit that Magic extracts (`sky130_fd_pr__res_xhigh_po_1p41`) keeps the typical sheet resistance at every resistor corner. A lone 1.41/10 um resistor at ss, -40 C and the high resistor corner reads 16344 Ohm in that form and 18907 Ohm as the generic `sky130_fd_pr__res_xhigh_po` with w = 1.41 um. The check therefore writes every fixed-width `res_xhigh_po` of the extracted netlist as the generic device with its width. Without that mapping the extracted cell gave 6.04 uA at `ss_cold_low` and 16.69 uA at `ff_hot_high`. The figures of the check are listed below (`make check-bias-temperature`).
+
+| corner | I extracted (uA) | I sizing (uA) | deviation | gm extracted (uS) | gm sizing (uS) | deviation |
+|---|---|---|---|---|---|---|
+| `ss_cold_low` | 4.871 | 5.223 | -6.7 % | 51.78 | 57.92 | -10.6 % |
+| `ff_hot_high` | 20.044 | 21.822 | -8.1 % | 91.32 | 90.79 | +0.6 % |
+| `ff_hot_low` | 11.330 | 12.600 | -10.1 % | 68.41 | 69.54 | -1.6 % |
+
+The extracted current at `ss_cold_low` is 2.4 % above the schematic's 4.756 uA of `make study-bias` on the same library, as on the combined library in Section 3.
+
+## 5 Not done
 
 The following was not done for the drawn cell:
 
-- a run of the extracted cell on the kit's `libs.tech/ngspice` library, which holds the resistor's temperature coefficient (issue item 5)
 - a start-up run from the 100 us ramp and the crossings of `doc/bias_study.md` on the extracted cell
 - resistance extraction (`parasitics = "rc"`), mismatch and supply rejection
 - a placement that interleaves `XP1` with the wide side, which their separate n-wells prevent in one row
