@@ -62,23 +62,6 @@ proc resize {source target tail width} {
     study::write_text $target "* Written by tools/check_sizing.tcl: $source, tail $tail x 4/1 and input devices $width um wide\n[join $lines \n]"
 }
 
-proc read_figures {folder names} {
-    set status [string trim [study::read_text [file join $folder status]]]
-    set text [study::read_text [file join $folder run.out]]
-    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
-        || ![regexp -line {^end of figures$} $text]} {
-        error "$folder: ngspice failed (status $status)"
-    }
-    set values {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
-            error "$folder: figure $name missing"
-        }
-        dict set values $name [size::number "$folder $name" $value]
-    }
-    return $values
-}
-
 # ==============================================================================
 # Runs
 # ==============================================================================
@@ -120,8 +103,8 @@ set rows {}
 foreach {corner process vdd temp rescap} $corners {
     if {[catch {
         set simulated [dict merge \
-            [read_figures [file join $output $corner static] $static_figures] \
-            [read_figures [file join $output $corner loop] $loop_figures]]
+            [study::read_figures [file join $output $corner static] $static_figures] \
+            [study::read_figures [file join $output $corner loop] $loop_figures]]
         foreach figure {out_integ out_sample} {
             if {abs([dict get $simulated $figure] - 0.9) > 1e-3} {
                 error "$corner: servo left $figure at [dict get $simulated $figure] V"

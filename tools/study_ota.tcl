@@ -111,25 +111,6 @@ proc write_halved {source target} {
     study::write_text $target "* Written by tools/study_ota.tcl: $source with the input pair at half width\n[join $lines \n]"
 }
 
-proc read_figures {folder names} {
-    set status [string trim [study::read_text [file join $folder status]]]
-    set text [study::read_text [file join $folder run.out]]
-    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
-        || ![regexp -line {^end of figures$} $text]} {
-        error "$folder: ngspice failed (status $status)"
-    }
-    set values {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value]
-            || ![string is double -strict $value]
-            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-            error "$folder: figure $name missing or not a number"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # ==============================================================================
 # Stand-in bias current
 # ==============================================================================
@@ -145,7 +126,7 @@ run_all $folders
 
 set failed 0
 foreach {corner process vdd temp section rescap res cap} $corners {
-    if {[catch {read_figures [file join $output resistor $corner] r_xhigh} values]} {
+    if {[catch {study::read_figures [file join $output resistor $corner] r_xhigh} values]} {
         puts stderr $values
         set failed 1
         continue
@@ -213,9 +194,9 @@ run_all $folders
 foreach {name cell pins bias gm_ratio} $candidates {
     foreach {corner process vdd temp section rescap res cap} $corners {
         if {[catch {
-            set values [read_figures [file join $output $name $corner static] $static_figures]
+            set values [study::read_figures [file join $output $name $corner static] $static_figures]
             set values [dict merge $values \
-                [read_figures [file join $output $name $corner loop] $loop_figures]]
+                [study::read_figures [file join $output $name $corner loop] $loop_figures]]
             foreach figure {out_integ out_sample} {
                 if {abs([dict get $values $figure] - 0.9) > 1e-3} {
                     error "$name $corner: servo left $figure at [dict get $values $figure] V"

@@ -77,3 +77,24 @@ proc study::run_all {folders deck parallel} {
         after 200
     }
 }
+
+# Figures "name = value" of a run that echoes them and ends with "end of
+# figures"; a failed run or a missing or non-finite figure is an error.
+proc study::read_figures {folder names} {
+    set status [string trim [read_text [file join $folder status]]]
+    set text [read_text [file join $folder run.out]]
+    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
+        || ![regexp -line {^end of figures$} $text]} {
+        error "$folder: ngspice failed (status $status)"
+    }
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]
+            || ![string is double -strict $value]
+            || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "$folder: figure $name missing or not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
