@@ -101,17 +101,9 @@ study::run_all $folders top.sp 3
 set failed 0
 set rows {}
 foreach {corner process vdd temp rescap} $corners {
-    if {[catch {
-        set simulated [dict merge \
-            [study::read_figures [file join $output $corner static] $static_figures] \
-            [study::read_figures [file join $output $corner loop] $loop_figures]]
-        foreach figure {out_integ out_sample} {
-            if {abs([dict get $simulated $figure] - 0.9) > 1e-3} {
-                error "$corner: servo left $figure at [dict get $simulated $figure] V"
-            }
-        }
-    } message]} {
-        puts stderr $message
+    if {[catch {study::ota_figures [file join $output $corner] \
+                    $static_figures $loop_figures} simulated]} {
+        puts stderr $simulated
         set failed 1
         continue
     }

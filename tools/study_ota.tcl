@@ -193,17 +193,9 @@ run_all $folders
 
 foreach {name cell pins bias gm_ratio} $candidates {
     foreach {corner process vdd temp section rescap res cap} $corners {
-        if {[catch {
-            set values [study::read_figures [file join $output $name $corner static] $static_figures]
-            set values [dict merge $values \
-                [study::read_figures [file join $output $name $corner loop] $loop_figures]]
-            foreach figure {out_integ out_sample} {
-                if {abs([dict get $values $figure] - 0.9) > 1e-3} {
-                    error "$name $corner: servo left $figure at [dict get $values $figure] V"
-                }
-            }
-        } message]} {
-            puts stderr $message
+        if {[catch {study::ota_figures [file join $output $name $corner] \
+                        $static_figures $loop_figures} values]} {
+            puts stderr $values
             set failed 1
             continue
         }

@@ -98,3 +98,18 @@ proc study::read_figures {folder names} {
     }
     return $values
 }
+
+# Static and loop-gain figures of one OTA run, merged. The loop copies'
+# outputs must sit within 1 mV of 0.9 V, or their servo found a false
+# operating point.
+proc study::ota_figures {folder static_figures loop_figures} {
+    set values [dict merge \
+        [read_figures [file join $folder static] $static_figures] \
+        [read_figures [file join $folder loop] $loop_figures]]
+    foreach figure {out_integ out_sample} {
+        if {abs([dict get $values $figure] - 0.9) > 1e-3} {
+            error "$folder: servo left $figure at [dict get $values $figure] V"
+        }
+    }
+    return $values
+}
