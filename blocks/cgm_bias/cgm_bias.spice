@@ -15,6 +15,10 @@ XP2c vbn_fold vbp_tail nres nres sky130_fd_pr__pfet_01v8 w=4 l=1
 XP2d vbn_fold vbp_tail nres nres sky130_fd_pr__pfet_01v8 w=4 l=1
 XR1  vdda nres vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
 
+* dummies of XR1
+XD1  vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+XD2  vss vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=10
+
 * nfet mirror
 XN1  vbp_tail vbn_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 XN2  vbn_fold vbn_fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
