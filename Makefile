@@ -14,7 +14,7 @@ BLOCKS      := cgm_bias
 LAYOUTS     := $(SAMPLES:%=$(BUILD)/mag/%.mag) $(BLOCKS:%=$(BUILD)/mag/%.mag)
 PASSIVE     := caps_14 caps_142
 
-.PHONY: all layouts test test-model check-rings check-bias-temperature signoff check bench-generators bench-model \
+.PHONY: all layouts test test-model check-rings check-bias-temperature check-resistors signoff check bench-generators bench-model \
         model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
         study-ota-tran ota-sizing ota-sizing-check clean
 
@@ -58,6 +58,18 @@ check-bias-temperature: layouts
 	@mkdir -p $(BUILD)/check
 	signoff extract signoff/integrator.toml cgm_bias
 	tclsh tools/check_bias_temperature.tcl $(BUILD)/extracted/cgm_bias.spice $(BUILD)/check/bias_temperature
+
+# Resistor bodies (type, w, l) of the extracted polyres samples and cgm_bias
+# against their schematics, dummies included. LVS merges the segments, so
+# only this check sees them. Run by tests/test_resistors.tcl in make test.
+RESISTOR_CELLS := res_xhigh_1 res_xhigh_4 res_high_2 res_high_3
+
+check-resistors: layouts
+	signoff extract signoff/primitives.toml $(RESISTOR_CELLS)
+	signoff extract signoff/integrator.toml cgm_bias
+	tclsh tools/check_resistors.tcl \
+	    $(foreach cell,$(RESISTOR_CELLS),$(cell) $(BUILD)/extracted/$(cell).spice samples/$(cell).spice) \
+	    cgm_bias $(BUILD)/extracted/cgm_bias.spice blocks/cgm_bias/cgm_bias.spice
 
 check-rings: layouts
 	$(MAGIC_BATCH) tools/check_rings.tcl $(PASSIVE:%=-passive %) $(LAYOUTS)

@@ -176,17 +176,17 @@ harness::test "make check-rings passes every sample cell" {
           && [llength [lsearch -all -glob $lines "PASS cell=*"]] == [llength $layouts]}
 }
 
-# The LVS of signoff merges segments in series and drops dummies whose ends
-# are all on one net, so the body count of each polyres sample is held here.
+# The ring check must see every resistor body of a polyres sample's
+# schematic, dummies included. Their sizes are held by tests/test_resistors.tcl.
 source [file join $harness::root samples samples.tcl]
+source [file join $harness::root tools check_resistors.tcl]
 dict for {name call} $samples::cells {
     if {[lindex $call 0] ne "polyres"} {
         continue
     }
-    set arguments [dict merge {segments 1 dummies 1} [lrange $call 1 end]]
-    set bodies [expr {[dict get $arguments segments] + 2 * [dict get $arguments dummies]}]
-    harness::test "ring check finds the $bodies resistor bodies of $name" {
+    harness::test "ring check finds every resistor body of the $name schematic" {
+        set bodies [llength [resistors::bodies [file join $harness::root samples $name.spice] $name]]
         lassign [check_rings [file join $harness::root build mag $name.mag]] code lines
-        expr {$code == 0 && [lsearch -exact $lines "PASS cell=$name devices=$bodies rings=p"] >= 0}
+        expr {$bodies > 0 && $code == 0 && [lsearch -exact $lines "PASS cell=$name devices=$bodies rings=p"] >= 0}
     }
 }

@@ -34,9 +34,20 @@ The four samples of `signoff/primitives.toml` are listed below. Their ports are 
 | `res_high_2`  | `polyres kind res_high_po w 0.69 l 4 segments 2`                     | 5.94 x 9.84     |
 | `res_high_3`  | `polyres kind res_high_po w 2.85 l 6 segments 3 dummies 2 ring 0.5`  | 24.95 x 12.16   |
 
-`res_xhigh_1` is the resistor of the constant-gm bias cell. All four pass DRC (Magic full rules and the kit's KLayout deck), LVS with device sizes, PEX and LEF in `signoff run signoff/primitives.toml`, and `make check-rings`.
+`res_xhigh_1` is the resistor of the constant-gm bias cell. All four pass DRC (Magic full rules and the kit's KLayout deck), LVS with device sizes, PEX and LEF in `signoff run signoff/primitives.toml`, `make check-rings` and `make check-resistors`.
 
-Note that the `signoff` LVS merges segments in series into one resistor of their summed length, and drops dummies whose three terminals are on one net. A schematic of two 16 um segments matched the four 8 um segments of `res_xhigh_4`, and so did one with a dummy left out. The segment and dummy count of each sample is therefore held by `make test`, which compares the resistor bodies that `check_rings.tcl` finds in each sample layout with the call in `samples/samples.tcl`.
+The `signoff` LVS merges segments in series into one resistor of their summed length and drops dummies whose three terminals are on one net, as `signoff help drawn` documents. It therefore judges the merged resistance, which is electrically the same as that of the segments. By the hand calculation of Section 4 at `tt`, four 0.69/8 um segments of `res_xhigh_po` give 100.936 kOhm and two 0.69/16 um segments give 100.941 kOhm, because each segment adds two heads and loses the model's 0.0592 um of length. A schematic of two 16 um segments therefore matches `res_xhigh_4` in LVS, and so does one with a dummy left out.
+
+The segments are judged by `make check-resistors` (`tools/check_resistors.tcl`, run by `make test`). It compares the resistor bodies of the extracted netlist of each sample and of `cgm_bias` (`build/extracted/CELL.spice` from `signoff extract`) with those of its schematic, by device type, w and l, dummies included. Both forms of a schematic line are read. The two lists must hold the same number of bodies, and every extracted body must pair with a schematic body of the same type whose w and l lie within 0.0025 um of its own, which is half the 5 nm grid that the generator snaps to. Any other difference fails the cell, as do a missing or empty netlist, a resistor line that cannot be read, and an extracted netlist without a resistor. The schematics below are cases of `tests/test_resistors.tcl`, and each fails against the extracted `res_xhigh_4`.
+
+| schematic of `res_xhigh_4`          | difference reported                                              |
+|-------------------------------------|------------------------------------------------------------------|
+| two 16 um segments, same total      | 6 bodies against 4, four of l = 8 against two of l = 16          |
+| one dummy left out                  | 6 bodies against 5, one of l = 8 left over                       |
+| `XR3` 1 % longer (l = 8.08)         | one body of l = 8 against one of l = 8.08                        |
+| `XR2` of the next width (1.41 um)   | one body of w = 0.69 against one of w = 1.41                     |
+
+The segment that the check pairs in `res_xhigh_4` is 25.234 kOhm by the hand calculation of Section 4 at `tt` (25049.8 Ohm of body and 184.1 Ohm of heads), and a quarter of the extracted 100.84 kOhm lies 0.095 % below it.
 
 Four calls at the limits of the table passed DRC and LVS in a scratch `signoff` configuration that is not part of the repository. They are listed below.
 
