@@ -51,11 +51,11 @@ The pins are labelled on their trunks in metal1, in the order of the schematic's
 | check | result |
 |---|---|
 | drc | pass, the kit's full rules in Magic and the KLayout deck, antenna rules not run |
-| lvs | pass, device kinds and sizes, 56 extracted devices (dummies included) against the 15 devices of the schematic |
+| lvs | pass, device kinds and sizes, 56 extracted devices (dummies included) against the 17 devices of the schematic (the two dummies of XR1 included) |
 | pex | pass, capacitance only |
 | ring check (`make check-rings`) | pass, 56 devices in p+ and n+ rings |
 
-LVS merges the parallel fingers and drops the shorted dummies, so the schematic keeps its single devices and carries no `m=`.
+LVS merges the parallel fingers and drops the shorted dummies, so the schematic keeps its single transistors and carries no `m=`. It lists the two resistor dummies, because `make check-resistors` compares every resistor body of the extracted cell with the schematic (`doc/res_bench.md`).
 
 ## 3 Bench
 
