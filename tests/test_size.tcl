@@ -121,6 +121,36 @@ harness::test "the least current that meets the target is chosen, in either tail
     expr {[dict get $rising met] && [dict get $rising chosen tail] == 8
           && [dict get $falling chosen tail] == 8}
 }
+
+# Two-point grids. Tails 6 and 7 at 30 um both miss the target (0.31 % and
+# 0.12 %), and 7 draws more, so the smallest error and the least current
+# disagree. Tail 10 at 35 um is over the budget.
+foreach tails {{6 7} {7 6}} {
+    harness::test "with no size meeting the target, the best is the smallest error, tails $tails" {
+        set result [size::choose $tails 30]
+        expr {![dict get $result met] && ![llength [dict get $result chosen]]
+              && [dict get $result best tail] == 7 && [dict get $result best width] == 30}
+    }
+}
+foreach tails {{9 10} {10 9}} {
+    harness::test "with no size meeting a tighter target, the best stays within the budget, tails $tails" {
+        set result [size::choose $tails 35 1e-6]
+        expr {![dict get $result met] && [dict get $result best tail] == 9}
+    }
+}
+foreach tails {{7 8} {8 7}} {
+    harness::test "of two sizes the one that meets the target is chosen, tails $tails" {
+        set result [size::choose $tails 30]
+        expr {[dict get $result met] && [dict get $result chosen tail] == 8
+              && [dict get $result best tail] == 8}
+    }
+}
+foreach widths {{30 110} {110 30}} {
+    harness::test "of two widths at one current the one that meets is chosen, widths $widths" {
+        set result [size::choose 8 $widths]
+        expr {[dict get $result met] && [dict get $result chosen width] == 30}
+    }
+}
 harness::test "a size over the current budget is never chosen" {
     set result [size::choose 11 40]
     expr {![dict get $result met] && ![llength [dict get $result best]]
