@@ -74,6 +74,9 @@ harness::test_error "gm_id just above the table fails" "*gm_id 20.001 is outside
 harness::test_error "a length just below the table fails" "*l 0.499 is outside nfet_01v8 tt*" {
     gmid::lookup nfet_01v8 tt 0.499 vgs 0.5 id_w
 }
+harness::test_error "a length just above the table fails" "*l 1.001 is outside nfet_01v8 tt (0.5 to 1 um)*" {
+    gmid::lookup nfet_01v8 tt 1.001 vgs 0.5 id_w
+}
 harness::test_error "a missing table fails and names the file" "*missing table *pfet_01v8_tt.tbl" {
     gmid::lookup pfet_01v8 tt 0.5 vgs 0.5 id_w
 }
@@ -120,6 +123,20 @@ harness::test_error "lengths on different vgs points fail" "*vgs points of l 1 d
     gmid::lookup nfet_01v8 tt 0.5 vgs 0.4 id_w
 }
 
+# Tables of tests/cases/gmid, each garbled in its vgs or length order
+foreach {name pattern} {
+    vgs_repeated    "*nfet_01v8_tt.tbl: vgs does not rise at 0.50 to 0.50"
+    vgs_falling     "*nfet_01v8_tt.tbl: vgs does not rise at 0.60 to 0.50"
+    length_repeated "*nfet_01v8_tt.tbl: lengths do not rise at 0.5 to 0.50"
+    length_falling  "*nfet_01v8_tt.tbl: lengths do not rise at 1 to 0.5"
+    one_point       "*nfet_01v8_tt.tbl holds fewer than two vgs points"
+} {
+    use_gmid_folder [file join $harness::root tests cases gmid $name]
+    harness::test_error "a table with $name fails" $pattern {
+        gmid::lookup nfet_01v8 tt 0.5 vgs 0.5 id_w
+    }
+}
+
 # ==============================================================================
 # Least over corners
 # ==============================================================================
@@ -143,14 +160,19 @@ foreach {label tt_rows ss_rows expected} [list tt $lower $higher tt ss_cold_low 
 # Sweep output
 # ==============================================================================
 
-# A full sweep file of the generator's shape, with one value replaced.
-proc write_gmid_sweep {file {replace ""}} {
+# A sweep file of the generator's shape, with the value of one column at
+# point 45 replaced. Column 0 is the scale, 1 to 5 are id, gm, gds, cgg and
+# vdsat of the first length.
+proc write_gmid_sweep {file {replace ""} {column 3} {points ""}} {
+    if {$points eq ""} {
+        set points [expr {$gmid::steps + 1}]
+    }
     set columns [expr {1 + 5 * [llength $gmid::lengths]}]
     set lines [list [join [lrepeat $columns name]]]
-    for {set step 0} {$step <= $gmid::steps} {incr step} {
+    for {set step 0} {$step < $points} {incr step} {
         set line [concat [expr {$gmid::vgs_end * $step / double($gmid::steps)}] [lrepeat [expr {$columns - 1}] 1e-6]]
         if {$step == 45 && $replace ne ""} {
-            set line [lreplace $line 3 3 {*}$replace]
+            set line [lreplace $line $column $column {*}$replace]
         }
         lappend lines [join $line]
     }
@@ -173,8 +195,171 @@ harness::test_error "a NaN from ngspice stops the generator" "*l 0.15 vgs 0.90 g
 harness::test_error "a missing value from ngspice stops the generator" "*point 45 has 25 values*" {
     gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps short.txt] {{}}]
 }
+harness::test_error "a sweep with one point more stops the generator" "*has 92 sweep points, expected 91" {
+    gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps long.txt] "" 3 92]
+}
+harness::test_error "a sweep with one point fewer stops the generator" "*has 90 sweep points, expected 91" {
+    gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps fewer.txt] "" 3 90]
+}
+harness::test_error "a zero Id stops the generator" "*l 0.15 vgs 0.90: id 0 or gds 1e-6 is not positive" {
+    gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps zero.txt] 0 1]
+}
+harness::test_error "a zero gds stops the generator" "*l 0.15 vgs 0.90: id 1e-6 or gds 0 is not positive" {
+    gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps zero_gds.txt] 0 3]
+}
+
+# The scale must sit within 1 uV of the grid point.
+harness::test_error "a sweep point 100 uV off the grid stops the generator" "*point 45 is at 0.9001 V, expected 0.90" {
+    gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps off.txt] 0.9001 0]
+}
+harness::test "a sweep point 0.5 uV off the grid is taken" {
+    set rows [gmid::rows nfet_01v8 [write_gmid_sweep [file join $sweeps near.txt] 0.9000005 0]]
+    expr {[lindex $rows 45 1] eq "0.90"}
+}
 harness::test_error "a missing sweep file stops the generator" "*ngspice wrote no *none.txt*" {
     gmid::rows nfet_01v8 [file join $sweeps none.txt]
+}
+
+# ==============================================================================
+# Generation against a stand-in ngspice
+# ==============================================================================
+
+# tests/cases/gmid/ngspice answers the sweep deck from a closed-form device,
+# so the generator runs without the simulator or the kit's models.
+set fake [file join [harness::scratch] gmid_fake]
+file mkdir [file join $fake bin] [file join $fake empty] [file join $fake pdk sky130A libs.tech combined]
+file copy -force [file join $harness::root tests cases gmid ngspice] [file join $fake bin ngspice]
+file attributes [file join $fake bin ngspice] -permissions 0755
+close [open [file join $fake pdk $gmid::library] w]
+
+proc gmid_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Id and gm of the stand-in device at one point, as it computes them
+proc fake_device {threshold width length vgs} {
+    set slope [expr {2 * 1.3 * 0.0259}]
+    set x [expr {($vgs - $threshold) / $slope}]
+    set f [expr {log(1 + exp($x))}]
+    set scale [expr {2e-6 * $width / $length}]
+    return [list [expr {$scale * $f * $f}] [expr {$scale * 2 * $f / (1 + exp(-$x)) / $slope}]]
+}
+
+# Runs gmid::generate into a fresh table folder with the stand-in first on
+# PATH; returns {result tables_folder runs_folder}, or the error.
+set fake_count 0
+proc fake_generate {mode {only ""} {path ""} {pdk ""}} {
+    global fake fake_count env
+    incr fake_count
+    set tables [file join $fake tables$fake_count]
+    set runs [file join $fake runs$fake_count]
+    set saved_path $env(PATH)
+    set saved_pdk [array get env PDK_ROOT]
+    set saved_folder $gmid::folder
+    set env(PATH) [expr {$path eq "" ? "[file join $fake bin]:$env(PATH)" : $path}]
+    set env(PDK_ROOT) [expr {$pdk eq "" ? [file join $fake pdk] : $pdk}]
+    set env(FAKE_NGSPICE) $mode
+    set env(FAKE_NGSPICE_ONLY) $only
+    set gmid::folder $tables
+    try {
+        set result [gmid::generate $runs "tclsh model/gmid.tcl generate RUNS"]
+    } finally {
+        set env(PATH) $saved_path
+        unset env(FAKE_NGSPICE) env(FAKE_NGSPICE_ONLY) env(PDK_ROOT)
+        array set env $saved_pdk
+        set gmid::folder $saved_folder
+        gmid::forget
+    }
+    return [list $result $tables $runs]
+}
+
+set generated {}
+set fake_tables [file join $fake none]
+set fake_runs [file join $fake none]
+harness::test "generate writes one table per device and corner table" {
+    lassign [fake_generate good] generated fake_tables fake_runs
+    set files [lsort [lmap file [glob -nocomplain -directory $fake_tables *.tbl] {file tail $file}]]
+    expr {[llength $generated] == 6 && $files eq [lsort {
+        nfet_01v8_tt.tbl nfet_01v8_ss_cold_low.tbl nfet_01v8_ff_hot.tbl
+        pfet_01v8_tt.tbl pfet_01v8_ss_cold_low.tbl pfet_01v8_ff_hot.tbl}]}
+}
+set gmid::folder $fake_tables
+foreach device [dict keys $gmid::devices] {
+    foreach corner [dict keys $gmid::corners] {
+        harness::test "the generated $device table of $corner loads on the full grid" {
+            lassign [gmid::load $device $corner] lengths grid
+            expr {$lengths eq $gmid::lengths && [llength $grid] == $gmid::steps + 1
+                  && [lindex $grid 0] eq "0.00" && [lindex $grid end] eq "1.80"}
+        }
+    }
+}
+harness::test "the generated header names the command and the corners of the table" {
+    set channel [open [file join $fake_tables pfet_01v8_ff_hot.tbl]]
+    set head [read $channel 800]
+    close $channel
+    expr {[string match "*# generated by model/gmid.tcl: tclsh model/gmid.tcl generate RUNS*" $head]
+          && [string match "*# corners ff_hot_high ff_hot_low*" $head]
+          && [string match "*# library \$PDK_ROOT/$gmid::library ff, 125 C*" $head]
+          && ![string match "*PDK_ROOT=*" $head]}
+}
+
+# Thresholds of the stand-in: 0.45 V at tt, 0.55 V at ss
+foreach {device corner threshold length vgs} {
+    nfet_01v8 tt          0.45 0.5  0.90
+    pfet_01v8 ss_cold_low 0.55 2    1.20
+    nfet_01v8 ss_cold_low 0.55 0.15 0.60
+} {
+    harness::test "the generated $device table of $corner holds the sweep's gm/Id and Id/W at l $length, vgs $vgs" {
+        lassign [fake_device $threshold 5 $length $vgs] id gm
+        set gm_id [gmid::lookup $device $corner $length vgs $vgs gm_id]
+        set id_w [gmid::lookup $device $corner $length vgs $vgs id_w]
+        expr {abs($gm_id / ($gm / $id) - 1) < 1e-4 && abs($id_w / ($id / 5) - 1) < 1e-4}
+    }
+}
+harness::test "each sweep ran in its own folder with the kit's ngspice settings" {
+    set good 1
+    foreach item $generated {
+        set run [file join $fake_runs [join $item _]]
+        if {![file exists [file join $run .spiceinit]] || ![file exists [file join $run sweep.txt]]
+            || ![string match "*end of sweep*" [gmid_text [file join $run run.out]]]} {
+            set good 0
+        }
+    }
+    set good
+}
+
+foreach {mode only pattern} {
+    exit  ""   "*ngspice failed on nfet_01v8 tt, see *run.out"
+    quiet ""   "*ngspice failed on nfet_01v8 tt, see *run.out"
+    short ""   "*sweep.txt has 90 sweep points, expected 91"
+    exit  pfet "*ngspice failed on pfet_01v8 tt, see *run.out"
+} {
+    set label [expr {$only eq "" ? $mode : "$mode on the pfet only"}]
+    harness::test_error "a stand-in ngspice that fails ($label) stops generate and writes no table" $pattern {
+        try {
+            fake_generate $mode $only
+        } finally {
+            if {[llength [glob -nocomplain -directory [file join $fake tables$fake_count] *.tbl]]} {
+                error "tables written"
+            }
+        }
+    }
+}
+harness::test "a failed run of a batch leaves its other runs finished and listed" {
+    catch {fake_generate exit}
+    set outs [lmap table {tt ss_cold_low ff_hot} {
+        file exists [file join $fake runs$fake_count nfet_01v8_$table run.out]
+    }]
+    expr {$outs eq {1 1 1}}
+}
+harness::test_error "generate without ngspice on PATH fails" "*ngspice did not start on nfet_01v8 tt*" {
+    fake_generate good "" [file join $fake empty]
+}
+harness::test_error "generate without the kit's library fails" "*missing library *empty/$gmid::library" {
+    fake_generate good "" "" [file join $fake empty]
 }
 
 # ==============================================================================
@@ -206,6 +391,7 @@ foreach device [dict keys $gmid::devices] {
             close $channel
             lassign [gmid::load $device $corner] lengths grid
             expr {[string match "*generated by model/gmid.tcl: tclsh model/gmid.tcl generate*" $head]
+                  && ![string match "*PDK_ROOT=*" $head]
                   && $lengths eq $gmid::lengths && [llength $grid] == $gmid::steps + 1}
         }
     }
