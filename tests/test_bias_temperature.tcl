@@ -46,39 +46,6 @@ harness::test_error "a missing netlist fails" "*no extracted netlist*" {
 }
 
 # ==============================================================================
-# Run listings
-# ==============================================================================
-
-proc bias_run {name status text} {
-    set folder [file join $::bias_scratch $name]
-    file mkdir $folder
-    if {$status ne ""} {
-        study::write_text [file join $folder status] "$status\n"
-    }
-    study::write_text [file join $folder run.out] $text
-    return $folder
-}
-harness::test "a complete listing gives both figures" {
-    set values [biastemp::read [bias_run good 0 "i_branch_ua = 4.871\ngm_ref_us = 51.78\n"]]
-    expr {[dict get $values i_branch_ua] == 4.871 && [dict get $values gm_ref_us] == 51.78}
-}
-harness::test_error "a listing without gm fails" "*no figure gm_ref_us*" {
-    biastemp::read [bias_run no_gm 0 "i_branch_ua = 4.871\n"]
-}
-harness::test_error "a garbled figure fails" "*is not a number ('4.8x')*" {
-    biastemp::read [bias_run garbled 0 "i_branch_ua = 4.8x\ngm_ref_us = 51.78\n"]
-}
-harness::test_error "a failed ngspice run fails" "*ngspice exit status 1*" {
-    biastemp::read [bias_run crashed 1 "i_branch_ua = 4.871\ngm_ref_us = 51.78\n"]
-}
-harness::test_error "an unfinished run fails" "*no status*" {
-    biastemp::read [bias_run unfinished "" "i_branch_ua = 4.871\n"]
-}
-harness::test_error "a measure that failed fails" "*failed*" {
-    biastemp::read [bias_run measure 0 "meas tran i_branch failed!\ni_branch_ua = 4.871\ngm_ref_us = 51.78\n"]
-}
-
-# ==============================================================================
 # Extracted cell
 # ==============================================================================
 

@@ -43,7 +43,8 @@ proc biastemp::mapped {netlist} {
 }
 
 # Deck of the bias bench on the mapped netlist with the libs.tech/ngspice
-# files of one corner
+# files of one corner. The bench prints no end marker, so the deck adds the
+# one that study::read_figures requires.
 proc biastemp::deck {netlist process vdd temp rescap} {
     variable bench
     variable root
@@ -56,33 +57,18 @@ proc biastemp::deck {netlist process vdd temp rescap} {
     if {![regsub -line {^\.param vdd=\S+$} $body ".param vdd=$vdd" body]} {
         error "check-bias-temperature: $bench sets no vdd"
     }
+    if {[regsub -all -line {^\.endc\s*$} $body "echo \"end of figures\"\n.endc" body] != 1} {
+        error "check-bias-temperature: $bench has no single .endc"
+    }
     set header [study::spicelib_header $pdk $process $temp $rescap]
     return "cgm_bias extracted, libs.tech/ngspice $process $temp C\n[join $header \n]\n.include [file normalize $netlist]\n$body"
 }
 
-# Figures "name = value" of one run; every one must be there and finite.
+# Figures of one run, read as the studies read theirs
 proc biastemp::read {folder} {
     variable figures
-    foreach file {status run.out} {
-        if {![file exists [file join $folder $file]]} {
-            error "check-bias-temperature: [file tail $folder]: no $file"
-        }
-    }
-    set status [string trim [study::read_text [file join $folder status]]]
-    set text [study::read_text [file join $folder run.out]]
-    if {$status ne "0"} {
-        error "check-bias-temperature: [file tail $folder]: ngspice exit status $status"
-    }
-    if {[regexp -nocase -line {^.*(error|failed).*$} $text line]} {
-        error "check-bias-temperature: [file tail $folder]: [string trim $line]"
-    }
-    set values [dict create]
-    foreach name $figures {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
-            error "check-bias-temperature: [file tail $folder]: no figure $name"
-        }
-        size::number "[file tail $folder] $name" $value
-        dict set values $name $value
+    if {[catch {study::read_figures $folder $figures} values]} {
+        error "check-bias-temperature: $values"
     }
     return $values
 }

@@ -78,21 +78,75 @@ proc study::run_all {folders deck parallel} {
     }
 }
 
-# Figures "name = value" of a run that echoes them and ends with "end of
-# figures"; a failed run or a missing or non-finite figure is an error.
+# Lines of a listing that mark a failed run. ngspice 45 exits with status 0
+# after a failed meas or an error in the control section, so the listing is
+# searched as well as the status. Warning and Note lines are passed over,
+# because ngspice recovers from what they report: the static run of
+# fc_sre_cgm on the combined library at ss_cold_low prints "Warning: Dynamic
+# gmin stepping failed" and completes the point by true gmin stepping.
+namespace eval study {
+    variable failure_pattern {\merror\M|\mfailed\M|\mfatal\M|timestep too small|simulation\(s\) aborted}
+}
+
+# First line of a listing that marks a failed run, or ""
+proc study::failure_line {text} {
+    variable failure_pattern
+    foreach line [split $text \n] {
+        # progress lines end in a carriage return and run into the next message
+        regsub {^.*\r} $line {} line
+        regsub {^\s*Reference value\s*:\s*[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?} $line {} line
+        if {[regexp -nocase {^\s*(warning|note):} $line]} {
+            continue
+        }
+        if {[regexp -nocase $failure_pattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Figures "name = value" of a finished run, each printed exactly once, in a
+# listing that reaches "end of figures". Anything else is an error that
+# names the folder.
 proc study::read_figures {folder names} {
+    foreach file {status run.out} {
+        if {![file isfile [file join $folder $file]]} {
+            error "$folder: no $file"
+        }
+    }
     set status [string trim [read_text [file join $folder status]]]
     set text [read_text [file join $folder run.out]]
-    if {$status ne "0" || [regexp -nocase -line {^\s*error} $text]
-        || ![regexp -line {^end of figures$} $text]} {
-        error "$folder: ngspice failed (status $status)"
+    if {![string is integer -strict $status]} {
+        error "$folder: status holds no exit status ('$status')"
     }
-    set values {}
+    if {$status != 0} {
+        error "$folder: ngspice exit status $status"
+    }
+    if {[string trim $text] eq ""} {
+        error "$folder: empty listing"
+    }
+    set line [failure_line $text]
+    if {$line ne ""} {
+        error "$folder: ngspice printed '$line'"
+    }
+    if {![regexp -line {^end of figures$} $text]} {
+        error "$folder: the listing stops before 'end of figures'"
+    }
+
+    set values [dict create]
     foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value]
-            || ![string is double -strict $value]
+        set found [regexp -all -inline -line "^$name = (\\S*)\[ \t\]*\$" $text]
+        set count [expr {[llength $found] / 2}]
+        if {$count == 0} {
+            error "$folder: no figure $name"
+        }
+        if {$count > 1} {
+            error "$folder: figure $name printed $count times"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]
             || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-            error "$folder: figure $name missing or not a number"
+            error "$folder: figure $name is not a number ('$value')"
         }
         dict set values $name $value
     }
