@@ -86,7 +86,49 @@ proc biastemp::judge {name measured expected {band ""}} {
     return [list $deviation [expr {abs($deviation) <= $band}]]
 }
 
-# Runs the three corners; returns the report lines, or fails.
+# Verdict on one row per corner of the check, {corner I_uA I_size_uA gm_uS
+# gm_size_uS}: a dict of pass, the report lines, one per corner, and the
+# misses. A missing, repeated or unknown corner is an error.
+proc biastemp::verdict {rows {band ""}} {
+    variable corners
+    variable tolerance
+    if {$band eq ""} {
+        set band $tolerance
+    }
+    set names [lmap {corner process vdd temp rescap} $corners {set corner}]
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "check-bias-temperature: row '$row' does not hold 5 values"
+        }
+        if {[lindex $row 0] ni $names} {
+            error "check-bias-temperature: [lindex $row 0] is not a corner of the check"
+        }
+    }
+
+    set lines [list [format "%-12s %10s %10s %8s %10s %10s %8s" corner I_uA I_size dev gm_uS gm_size dev]]
+    set misses {}
+    foreach name $names {
+        set found [lsearch -all -inline -exact -index 0 $rows $name]
+        if {[llength $found] != 1} {
+            error "check-bias-temperature: [llength $found] rows for $name"
+        }
+        lassign [lindex $found 0] corner current current_size gm gm_size
+        lassign [judge "$corner i_branch_ua" $current $current_size $band] current_dev current_ok
+        lassign [judge "$corner gm_ref_us" $gm $gm_size $band] gm_dev gm_ok
+        lappend lines [format "%-12s %10.3f %10.3f %+7.1f%% %10.2f %10.2f %+7.1f%%" $corner \
+            $current $current_size [expr {100 * $current_dev}] \
+            $gm $gm_size [expr {100 * $gm_dev}]]
+        if {!$current_ok} {
+            lappend misses "$corner: branch current off the sizing by [format %+.1f [expr {100 * $current_dev}]] %"
+        }
+        if {!$gm_ok} {
+            lappend misses "$corner: gm of XP1 off the sizing by [format %+.1f [expr {100 * $gm_dev}]] %"
+        }
+    }
+    return [dict create pass [expr {[llength $misses] == 0}] lines $lines misses $misses]
+}
+
+# Runs the corners; returns the report lines, or fails.
 proc biastemp::run {netlist folder} {
     variable corners
     variable tolerance
@@ -101,29 +143,19 @@ proc biastemp::run {netlist folder} {
     }
     study::run_all $runs run.sp 3
 
-    set lines [list [format "%-12s %10s %10s %8s %10s %10s %8s" corner I_uA I_size dev gm_uS gm_size dev]]
-    set failures {}
+    set rows {}
     foreach {corner process vdd temp rescap} $corners {
         set values [read [file join $folder $corner]]
         set reference [size::reference $corner]
         set current [expr {1e6 * [dict get $reference current]}]
         set gm [expr {$current * [dict get $reference gm_id]}]
-        lassign [judge "$corner i_branch_ua" [dict get $values i_branch_ua] $current] current_dev current_ok
-        lassign [judge "$corner gm_ref_us" [dict get $values gm_ref_us] $gm] gm_dev gm_ok
-        lappend lines [format "%-12s %10.3f %10.3f %+7.1f%% %10.2f %10.2f %+7.1f%%" $corner \
-            [dict get $values i_branch_ua] $current [expr {100 * $current_dev}] \
-            [dict get $values gm_ref_us] $gm [expr {100 * $gm_dev}]]
-        if {!$current_ok} {
-            lappend failures "$corner: branch current off the sizing by [format %+.1f [expr {100 * $current_dev}]] %"
-        }
-        if {!$gm_ok} {
-            lappend failures "$corner: gm of XP1 off the sizing by [format %+.1f [expr {100 * $gm_dev}]] %"
-        }
+        lappend rows [list $corner [dict get $values i_branch_ua] $current [dict get $values gm_ref_us] $gm]
     }
-    if {[llength $failures]} {
-        error "check-bias-temperature: [join $failures {; }] (band [expr {100 * $tolerance}] %)\n[join $lines \n]"
+    set verdict [verdict $rows]
+    if {![dict get $verdict pass]} {
+        error "check-bias-temperature: [join [dict get $verdict misses] {; }] (band [expr {100 * $tolerance}] %)\n[join [dict get $verdict lines] \n]"
     }
-    return $lines
+    return [dict get $verdict lines]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
