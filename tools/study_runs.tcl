@@ -80,10 +80,12 @@ proc study::run_all {folders deck parallel} {
 
 # Lines of a listing that mark a failed run. ngspice 45 exits with status 0
 # after a failed meas or an error in the control section, so the listing is
-# searched as well as the status. Warning and Note lines are passed over,
-# because ngspice recovers from what they report: the static run of
-# fc_sre_cgm on the combined library at ss_cold_low prints "Warning: Dynamic
-# gmin stepping failed" and completes the point by true gmin stepping.
+# searched as well as the status. Lines that begin with Warning or Note are
+# passed over, because ngspice recovers from what they report: the static
+# run of fc_sre_cgm on the combined library at ss_cold_low prints "Warning:
+# Dynamic gmin stepping failed" and completes the point by true gmin
+# stepping. A warning run onto the end of a progress line (" Reference
+# value : ...") still fails the run.
 namespace eval study {
     variable failure_pattern {\merror\M|\mfailed\M|\mfatal\M|timestep too small|simulation\(s\) aborted}
 }
@@ -92,9 +94,6 @@ namespace eval study {
 proc study::failure_line {text} {
     variable failure_pattern
     foreach line [split $text \n] {
-        # progress lines end in a carriage return and run into the next message
-        regsub {^.*\r} $line {} line
-        regsub {^\s*Reference value\s*:\s*[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?} $line {} line
         if {[regexp -nocase {^\s*(warning|note):} $line]} {
             continue
         }
