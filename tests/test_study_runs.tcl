@@ -103,12 +103,16 @@ foreach {name description pattern} {
 harness::test "a warning that ngspice recovered from is passed over" {
     expr {[study::failure_line "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nend of figures\n"] eq ""}
 }
+harness::test "an error run onto a progress line fails" {
+    expr {[study::failure_line " Reference value :  1.00000e-01Error: no such vector i_suply\n"]
+          eq "Reference value :  1.00000e-01Error: no such vector i_suply"}
+}
 harness::test "a warning run onto a progress line fails" {
     expr {[study::failure_line " Reference value :  1.00000e-01Warning: Dynamic gmin stepping failed\n"]
           eq "Reference value :  1.00000e-01Warning: Dynamic gmin stepping failed"}
 }
-harness::test "a figure named like an error is no failure" {
-    expr {[study::failure_line "error_end = 1.2e-05\nend of figures\n"] eq ""}
+harness::test "figures named like an error are no failure" {
+    expr {[study::failure_line "error_end = 1.2e-05\nv_error = 3e-06\nend of figures\n"] eq ""}
 }
 
 # ==============================================================================

@@ -84,10 +84,10 @@ proc study::run_all {folders deck parallel} {
 # passed over, because ngspice recovers from what they report: the static
 # run of fc_sre_cgm on the combined library at ss_cold_low prints "Warning:
 # Dynamic gmin stepping failed" and completes the point by true gmin
-# stepping. A warning run onto the end of a progress line (" Reference
-# value : ...") still fails the run.
+# stepping. A message run onto the number of a progress line (" Reference
+# value : ...") is still found, and a warning there fails the run.
 namespace eval study {
-    variable failure_pattern {\merror\M|\mfailed\M|\mfatal\M|timestep too small|simulation\(s\) aborted}
+    variable failure_pattern {(^|[^a-z_])(error|failed|fatal)\M|timestep too small|simulation\(s\) aborted}
 }
 
 # First line of a listing that marks a failed run, or ""
