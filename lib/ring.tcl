@@ -55,6 +55,22 @@ proc wigsettle::tap_strip {kind x1 x2 y} {
     paint $contact [expr {$x1 + $ring_corner}] [expr {$y - $half}] [expr {$x2 - $ring_corner}] [expr {$y + $half}]
 }
 
+# The net of a ring is declared by a sticky label on space over its lower
+# left corner. Such a label names no node, so extraction and LVS see only
+# the drawn metal, where a plain label of the net would join a floating ring
+# to the net of the same name in ext2spice and hide the open. The corner is
+# no terminal, because Magic replaces a label of the same text and box.
+proc wigsettle::declare {net rect} {
+    lassign [lmap value $rect {snap $value}] x1 y1 x2 y2
+    magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+    magic::setlabel -default sticky true
+    set code [catch {magic::label $net FreeSans 0.1 0 0 0 c space} message]
+    magic::setlabel -default sticky false
+    if {$code} {
+        error "wigsettle ring: cannot declare net $net: $message"
+    }
+}
+
 proc wigsettle::grown {rect margin} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
@@ -134,5 +150,6 @@ proc wigsettle::ring {args} {
     foreach name {bottom top left right} side $sides {
         dict set terminals $name [terminal $net metal1 [shifted $side]]
     }
+    declare $net [shifted [list $X1 $Y1 $x1 $y1]]
     return [dict create terminals $terminals bbox [shifted [list $X1 $Y1 $X2 $Y2]] kind $kind net $net]
 }

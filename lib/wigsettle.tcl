@@ -302,11 +302,20 @@ proc wigsettle::terminal {net layer rect} {
 }
 
 # Label and port on a terminal; ports are numbered in the order they are made.
+# The port is made from a point box at the centre of the label, because Magic
+# makes no port where a second label lies under the box (a ring's declaration
+# at the corner of a ring side) and raises no Tcl error for it.
 proc wigsettle::pin {name layer rect} {
     lassign [lmap value $rect {snap $value}] x1 y1 x2 y2
     magic::box ${x1}um ${y1}um ${x2}um ${y2}um
     magic::label $name FreeSans 0.1 0 0 0 c $layer
+    set x [snap [expr {($x1 + $x2) / 2.0}]]
+    set y [snap [expr {($y1 + $y2) / 2.0}]]
+    magic::box ${x}um ${y}um ${x}um ${y}um
     magic::port make
+    if {[catch {magic::port name} made] || $made ne $name} {
+        error "wigsettle pin: no port $name made on $layer at ($x1 $y1 $x2 $y2)"
+    }
 }
 
 proc wigsettle::bounds {} {
