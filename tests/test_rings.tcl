@@ -22,12 +22,15 @@ proc failures_of {lines cell} {
 # ==============================================================================
 
 set passing {p_ring n_ring both_kinds gap_at_limit contact_one_cut contact_split two_n_rings li_joined
-             res_ring}
+             res_ring tie_by_metal inner_net}
 set failing {side_gap metal_gap missing_side wrong_kind no_ring corner_touch two_devices no_well
              tap_cut metal_cut no_contacts no_tap_contacts no_vias bare_side gap_past_limit
-             contact_small bare_top narrow_bare li_split island inner_ring_island}
+             contact_small bare_top narrow_bare li_split island inner_ring_island
+             tie_cut inner_net_on_ring inner_net_apart no_declaration two_declarations nfet_on_well}
 set resistor_failing {res_no_ring res_ring_cut}
-lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing {*}$resistor_failing no_device] code output
+set resistor_untied {res_no_port res_other_port}
+lassign [harness::magic [file join $cases draw.tcl] $folder {*}$passing {*}$failing {*}$resistor_failing \
+    {*}$resistor_untied res_on_well no_device] code output
 harness::test "ring cases drawn" {
     expr {$code == 0}
 }
@@ -97,6 +100,12 @@ set reasons {
     li_split           "*: p+ ring around it runs more than 2.000 um without a tap contact joined by li to a via"
     island             "*: n-well under it not tied to the n+ ring around it"
     inner_ring_island  "*: n-well under it not tied to the n+ ring around it"
+    tie_cut            "*: p+ ring (*) um around it is declared on vss but reaches no port of vss"
+    inner_net_on_ring  "*: n+ ring (*) um around it is declared on nw, which is no port, but reaches no label of nw off the ring"
+    inner_net_apart    "*: n+ ring (*) um around it is declared on nw, which is no port, but reaches no label of nw off the ring"
+    no_declaration     "*: p+ ring (*) um around it declares no net"
+    two_declarations   "*: p+ ring (*) um around it declares more than one net (vdd, vss)"
+    nfet_on_well       "*: sits on n-well, which the p+ ring around it does not tie"
 }
 foreach {name pattern} $reasons {
     harness::test "ring check says why $name fails" {
@@ -104,6 +113,62 @@ foreach {name pattern} $reasons {
         set found [failures_of $lines $name]
         expr {[llength $found] > 0 && [llength [lsearch -all -glob $found $pattern]] == [llength $found]}
     }
+}
+
+# ==============================================================================
+# Ring ties and wells
+# ==============================================================================
+
+# All four bodies of each case sit in one ring that reaches no port of vss.
+foreach name $resistor_untied {
+    harness::test "ring check fails $name naming each resistor and its untied ring" {
+        lassign [check_rings [file join $folder $name.mag]] code lines
+        set found [failures_of $lines $name]
+        set named [lsearch -all -glob $found "*device=res_xhigh_po? box=(*) um: p+ ring (-0.840 -3.000 5.100 6.840) um\
+            around it is declared on vss, which is no port, but reaches no label of vss off the ring"]
+        expr {$code != 0 && [llength $found] == 4 && [llength $named] == 4}
+    }
+}
+
+harness::test "ring check fails only the resistor body on n-well, naming the n-well" {
+    lassign [check_rings [file join $folder res_on_well.mag]] code lines
+    set found [failures_of $lines res_on_well]
+    expr {$code != 0 && [llength $found] == 1
+          && [string match "*device=res_xhigh_po2 box=(1.190 0.000 1.880 3.840) um: sits on n-well,*" [lindex $found 0]]}
+}
+
+# The ring of the one device that passes stays declared and tied.
+harness::test "ring check passes the tied ring beside an untied one" {
+    lassign [check_rings [file join $folder tie_by_metal.mag] [file join $folder tie_cut.mag]] code lines
+    expr {$code != 0 && [lsearch -exact $lines "PASS cell=tie_by_metal devices=2 rings=p"] >= 0
+          && [llength [failures_of $lines tie_cut]] == 2}
+}
+
+# A copy of the cgm_bias layout script, drawn with and without the patch that
+# cuts 0.5 um from the metal2 branch tying the resistor's ring to vss.
+set block [file join [harness::scratch] cgm_bias_cut]
+foreach variant {whole cut} {
+    file mkdir [file join $block $variant]
+    set script [file join $block $variant layout.tcl]
+    file copy -force [file join $harness::root blocks cgm_bias layout.tcl] $script
+    if {$variant eq "cut"} {
+        set patched($variant) [lindex [harness::run patch --quiet --batch $script \
+            [file join $harness::root tests faults cut_bias_ring_tie.patch]] 0]
+    } else {
+        set patched($variant) 0
+    }
+    set drawn($variant) [lindex [harness::magic $script [file join $block $variant]] 0]
+}
+harness::test "cgm_bias drawn from an unpatched copy passes the ring check" {
+    lassign [check_rings [file join $block whole mag cgm_bias.mag]] code lines
+    expr {$drawn(whole) == 0 && $code == 0 && [llength [lsearch -all -glob $lines "PASS cell=cgm_bias *"]] == 1}
+}
+harness::test "ring check fails cgm_bias with its resistor ring cut from vss, naming the resistor" {
+    lassign [check_rings [file join $block cut mag cgm_bias.mag]] code lines
+    set found [failures_of $lines cgm_bias]
+    set named [lsearch -all -glob $found "*device=res_xhigh_po? box=(*) um: p+ ring (*) um around it\
+        is declared on vss but reaches no port of vss"]
+    expr {$patched(cut) == 0 && $drawn(cut) == 0 && $code != 0 && [llength $found] == 3 && [llength $named] == 3}
 }
 
 harness::test "ring check fails a cell with no device" {
@@ -158,6 +223,14 @@ harness::test "ring check fails a garbled file" {
 harness::test "ring check fails a file cut short" {
     lassign [check_rings [file join $cases cut_short.mag]] code lines
     expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *cut_short*"]] == 1}
+}
+harness::test "ring check fails a bad label line" {
+    lassign [check_rings [file join $cases bad_label.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *bad_label.mag*bad label line*"]] == 1}
+}
+harness::test "ring check fails a port line with no label before it" {
+    lassign [check_rings [file join $cases port_alone.mag]] code lines
+    expr {$code != 0 && [llength [lsearch -all -glob $lines "FAIL *port_alone.mag*port line not after its label*"]] == 1}
 }
 harness::test "ring check fails with no file given" {
     lassign [check_rings] code lines

@@ -2,7 +2,11 @@
 # check_rings.tcl : every device inside a strapped tap ring
 # ------------------------------------------------------------------------------
 # Devices come from the flattened layout, never from the generators' records,
-# so a ring that was never drawn is seen as missing.
+# so a ring that was never drawn is seen as missing. Magic's extraction joins
+# every p+ tap through the substrate, so neither LVS nor extraction sees a
+# ring tied to nothing. The ring around each device must therefore carry a
+# declaration of its net, and its own li, metal and tap must reach a port of
+# that net.
 
 namespace eval rings {
     # gate type       kind  report name
@@ -29,8 +33,8 @@ namespace eval rings {
     }
 
     # Poly resistor bodies, which the kit places on the substrate, need a p+
-    # ring like an nfet. A body drawn over an n-well is held to the same ring,
-    # so such a resistor fails until the check learns the n+ guard.
+    # ring like an nfet. A body or nfet drawn over n-well fails, because the
+    # p+ ring around it ties the substrate and not the well under it.
     # body type       kind  report name
     variable resistors {
         ppolyres      {n    res_high_po}
@@ -64,6 +68,21 @@ namespace eval rings {
     # run as a margin. Runs are measured along the ring in x plus y, so a
     # corner counts in full.
     variable contact_gap_um 2.0
+
+    # Conductors followed from a ring to a port: the ring's own tap, li and
+    # metal1 to metal5 through their contacts and vias. The substrate and the
+    # n-well are never followed, nor are poly and the wire resistor types,
+    # which extraction makes devices.
+    variable planes {locali metal1 metal2 metal3 metal4 metal5}
+    variable wire_resistors {rlocali rmetal1 rmetal2 rmetal3 rmetal4 rm5}
+    variable carriers {}
+
+    # label lines: layer, sticky flag, rect, justification, the font fields
+    # of an flabel, text
+    variable label_patterns {
+        rlabel {^rlabel\s+(\S+)\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+(\S.*)$}
+        flabel {^flabel\s+(\S+)\s+(?:s\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+\S+(?:\s+-?\d+){4}\s+(\S.*)$}
+    }
 
     # file sections that hold no paint type
     variable sections {labels properties end checkpaint error_p error_s error_ps}
@@ -149,6 +168,9 @@ proc rings::setup {} {
     variable via
     variable metal1
     variable li
+    variable planes
+    variable wire_resistors
+    variable carriers
     variable unit_um
 
     foreach type [concat [dict keys $gates] [dict keys $resistors] {*}[dict values $taps] {*}[dict values $tap_contacts] $via nwell] {
@@ -158,6 +180,29 @@ proc rings::setup {} {
     }
     set metal1 [plane_types metal1 {metal1 viali via1}]
     set li [plane_types locali {locali viali psubdiffcont nsubdiffcont}]
+
+    # layers carried by each conductor type
+    set carriers [dict create]
+    foreach kind {p n} {
+        foreach type [dict get $taps $kind] {
+            dict lappend carriers $type ${kind}tap
+        }
+    }
+    set required {
+        locali {locali viali}
+        metal1 {metal1 viali via1}
+        metal2 {metal2 via1 via2}
+        metal3 {metal3 via2 via3}
+        metal4 {metal4 via3 via4}
+        metal5 {metal5 via4}
+    }
+    foreach plane $planes {
+        foreach type [plane_types $plane [dict get $required $plane]] {
+            if {$type ni $wire_resistors} {
+                dict lappend carriers $type $plane
+            }
+        }
+    }
 
     # internal unit from Magic's output scale, snapped to the picometre
     set unit_um [expr {round([magic::cif scale out] * 1e6) / 1e6}]
@@ -171,9 +216,11 @@ proc rings::setup {} {
 # ==============================================================================
 
 # Parses one .mag file and returns tech, unit (um per file unit), paint
-# (type to list of rects) and uses (cell and path of each subcell).
+# (type to list of rects), uses (cell and path of each subcell) and labels
+# (type, rect, text, and port 1 for a port or 0 for a plain label).
 proc rings::read_mag {path} {
     variable sections
+    variable label_patterns
     variable unit_um
 
     if {[catch {open $path} file]} {
@@ -192,6 +239,8 @@ proc rings::read_mag {path} {
     set section ""
     set paint [dict create]
     set uses {}
+    set labels {}
+    set label_line 0
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -239,8 +288,30 @@ proc rings::read_mag {path} {
                 }
                 lappend uses [list [lindex $line 1] [lindex $line 3]]
             }
-            timestamp - array - transform - box - parameters -
-            flabel - rlabel - label - port - string {}
+            flabel - rlabel {
+                set pattern [dict get $label_patterns $keyword]
+                if {![regexp $pattern $line -> type x1 y1 x2 y2 text] || $x2 < $x1 || $y2 < $y1} {
+                    error "line $number: bad label line '$line'"
+                }
+                if {$type ne "space" && [magic::tech layers $type] eq ""} {
+                    error "line $number: label on unknown layer $type"
+                }
+                lappend labels [dict create type $type rect [list $x1 $y1 $x2 $y2] text $text port 0]
+                set label_line $number
+            }
+            port {
+                if {![regexp {^port\s+\d+(\s|$)} $line]} {
+                    error "line $number: bad port line '$line'"
+                }
+                if {$label_line != $number - 1} {
+                    error "line $number: port line not after its label"
+                }
+                lset labels end [dict replace [lindex $labels end] port 1]
+            }
+            label {
+                error "line $number: label line of an old form, which this check does not read"
+            }
+            timestamp - array - transform - box - parameters - string {}
             default {
                 error "line $number: unknown keyword '$keyword'"
             }
@@ -259,7 +330,7 @@ proc rings::read_mag {path} {
         error "unknown magscale $a $b: not a whole number of internal units"
     }
     set unit [expr {$unit_um * $a * $internals / double($b * $lambdas)}]
-    return [dict create tech $tech unit $unit paint $paint uses $uses]
+    return [dict create tech $tech unit $unit paint $paint uses $uses labels $labels]
 }
 
 # Reads a file and every subcell below it, each once; a subcell is looked for
@@ -845,6 +916,320 @@ proc rings::tied {grid paint cells wallsName outsideName wellsName} {
 }
 
 # ==============================================================================
+# Ring ties
+# ==============================================================================
+
+proc rings::root {parentName node} {
+    upvar 1 $parentName parent
+    while {[set up [lindex $parent $node]] != $node} {
+        set above [lindex $parent $up]
+        lset parent $node $above
+        set node $above
+    }
+    return $node
+}
+
+# Conductor nodes of the cell: every rect of a conductor type gives one entry
+# per layer it carries, and rects of one layer that share an edge are joined.
+# Rects of one plane never overlap in a file Magic wrote, so shared edges are
+# all there is to find. Returns the entries by layer, each {node rect}, and
+# the node of every entry's net.
+proc rings::conductors {paint} {
+    variable carriers
+    set parent {}
+    set entries [dict create]
+    set node 0
+    dict for {type rects} $paint {
+        if {![dict exists $carriers $type]} {
+            continue
+        }
+        foreach rect $rects {
+            set first $node
+            foreach layer [dict get $carriers $type] {
+                lappend parent $first
+                dict lappend entries $layer [list $node $rect]
+                incr node
+            }
+        }
+    }
+
+    dict for {layer list} $entries {
+        set left [dict create]
+        set bottom [dict create]
+        foreach entry $list {
+            lassign [lindex $entry 1] x1 y1
+            dict lappend left $x1 $entry
+            dict lappend bottom $y1 $entry
+        }
+        foreach entry $list {
+            lassign $entry node rect
+            lassign $rect x1 y1 x2 y2
+            set beside {}
+            if {[dict exists $left $x2]} {
+                foreach other [dict get $left $x2] {
+                    lassign [lindex $other 1] - b1 - b2
+                    if {min($y2, $b2) > max($y1, $b1)} {
+                        lappend beside [lindex $other 0]
+                    }
+                }
+            }
+            if {[dict exists $bottom $y2]} {
+                foreach other [dict get $bottom $y2] {
+                    lassign [lindex $other 1] a1 - a2 -
+                    if {min($x2, $a2) > max($x1, $a1)} {
+                        lappend beside [lindex $other 0]
+                    }
+                }
+            }
+            foreach other $beside {
+                set a [root parent $node]
+                set b [root parent $other]
+                if {$a != $b} {
+                    lset parent $a $b
+                }
+            }
+        }
+    }
+
+    set nets [lmap value [lsearch -all $parent *] {root parent $value}]
+    return [dict create entries $entries nets $nets]
+}
+
+# Nets under a label: a label with an area must overlap the conductor, and
+# a label on a line or point must touch it. A label on space or on a type
+# that carries no conductor is on no net.
+proc rings::label_nets {conductors label} {
+    variable carriers
+    set type [dict get $label type]
+    if {![dict exists $carriers $type]} {
+        return {}
+    }
+    lassign [dict get $label rect] x1 y1 x2 y2
+    set flat [expr {$x1 == $x2 || $y1 == $y2}]
+    set nets [dict get $conductors nets]
+    set result {}
+    foreach layer [dict get $carriers $type] {
+        if {![dict exists $conductors entries $layer]} {
+            continue
+        }
+        foreach entry [dict get $conductors entries $layer] {
+            lassign $entry node rect
+            lassign $rect a1 b1 a2 b2
+            set across [expr {min($x2, $a2) - max($x1, $a1)}]
+            set along  [expr {min($y2, $b2) - max($y1, $b1)}]
+            if {$flat ? ($across >= 0 && $along >= 0) : ($across > 0 && $along > 0)} {
+                set net [lindex $nets $node]
+                if {$net ni $result} {
+                    lappend result $net
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# Grid cells under a label. A label on a line or point takes the cells on
+# both sides of it.
+proc rings::label_cells {grid label} {
+    lassign [dict get $label rect] x1 y1 x2 y2
+    set ny [dict get $grid ny]
+    set i1 [dict get $grid xindex $x1]
+    set i2 [dict get $grid xindex $x2]
+    set j1 [dict get $grid yindex $y1]
+    set j2 [dict get $grid yindex $y2]
+    if {$i1 == $i2} {
+        incr i1 -1
+        incr i2
+    }
+    if {$j1 == $j2} {
+        incr j1 -1
+        incr j2
+    }
+    set cells {}
+    for {set i $i1} {$i < $i2} {incr i} {
+        for {set j $j1} {$j < $j2} {incr j} {
+            lappend cells [expr {$i * $ny + $j}]
+        }
+    }
+    return $cells
+}
+
+# First wall cell of the innermost ring around the cells: the cell left of
+# the leftmost cell that an 8-neighbour fill from them reaches off the wall.
+# That cell lies on the loop that bounds the fill. The fill of each region is
+# kept, as every device inside one ring shares it. Returns -1 when the fill
+# reaches the border.
+proc rings::innermost {grid wall cells regionsName} {
+    upvar 1 $regionsName regions
+    set nx [dict get $grid nx]
+    set ny [dict get $grid ny]
+    if {![info exists regions(of)]} {
+        set regions(of) [lrepeat [expr {$nx * $ny}] -1]
+        set regions(count) 0
+    }
+    set start [lindex $cells 0]
+    set known [lindex $regions(of) $start]
+    if {$known >= 0} {
+        return $regions(edge,$known)
+    }
+
+    set id $regions(count)
+    incr regions(count)
+    set queue {}
+    foreach cell $cells {
+        if {[lindex $regions(of) $cell] < 0} {
+            lset regions(of) $cell $id
+            lappend queue $cell
+        }
+    }
+    set leftmost $start
+    set open 0
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            set i [expr {$cell / $ny}]
+            set j [expr {$cell % $ny}]
+            if {$i < $leftmost / $ny} {
+                set leftmost $cell
+            }
+            if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
+                set open 1
+            }
+            foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                    continue
+                }
+                set neighbour [expr {$a * $ny + $b}]
+                if {![lindex $wall $neighbour] && [lindex $regions(of) $neighbour] < 0} {
+                    lset regions(of) $neighbour $id
+                    lappend next $neighbour
+                }
+            }
+        }
+        set queue $next
+    }
+    set regions(edge,$id) [expr {$open ? -1 : $leftmost - $ny}]
+    return $regions(edge,$id)
+}
+
+# Reason the ring through a wall cell does not count, or "" when it does. A
+# ring counts when it declares one net and its conductors reach a port of
+# that net. A net that is no port of the cell (the well of a pfet tied to
+# an inner node) is reached through a plain label of the net off the ring,
+# as a label on the ring itself would name only the ring. A floating n+ ring
+# on an inner net also splits the pfet bodies from their net in LVS, but a
+# p+ ring does not, so both kinds are held to the same rule. Flattening
+# prefixes the labels of a subcell with its instance name and drops their
+# port flags, so a ring drawn in a subcell is held to that subcell's own
+# pins as to an inner net. Results are kept per ring.
+proc rings::tie {grid kind start context tiesName} {
+    upvar 1 $tiesName ties
+    if {[info exists ties(ring,$start)]} {
+        return $ties(reason,$ties(ring,$start))
+    }
+    set ny [dict get $grid ny]
+    set xs [dict get $grid xs]
+    set ys [dict get $grid ys]
+    set unit [dict get $context unit]
+    set conductors [dict get $context conductors]
+    set labels [dict get $context labels]
+
+    # whole ring, kept for every cell of its strapped loop
+    set members [group $grid [dict get $context full] $start]
+    set ring [dict create]
+    foreach cell $members {
+        dict set ring $cell 1
+    }
+    foreach cell [group $grid [dict get $context strapped] $start] {
+        set ties(ring,$cell) $start
+    }
+    set columns [lmap cell $members {expr {$cell / $ny}}]
+    set rows [lmap cell $members {expr {$cell % $ny}}]
+    set box [list [lindex $xs [tcl::mathfunc::min {*}$columns]] [lindex $ys [tcl::mathfunc::min {*}$rows]] \
+                  [lindex $xs [expr {[tcl::mathfunc::max {*}$columns] + 1}]] \
+                  [lindex $ys [expr {[tcl::mathfunc::max {*}$rows] + 1}]]]
+    set name "$kind+ ring ([report_box $box $unit]) um around it"
+
+    # declarations on the ring
+    set declared {}
+    foreach label $labels {
+        if {[dict get $label type] ne "space"} {
+            continue
+        }
+        foreach cell [label_cells $grid $label] {
+            if {[dict exists $ring $cell]} {
+                if {[dict get $label text] ni $declared} {
+                    lappend declared [dict get $label text]
+                }
+                break
+            }
+        }
+    }
+
+    # net of the ring's metal1
+    set i [expr {$start / $ny}]
+    set j [expr {$start % $ny}]
+    set x [lindex $xs $i]
+    set y [lindex $ys $j]
+    set net -1
+    foreach entry [dict get $conductors entries metal1] {
+        lassign [lindex $entry 1] x1 y1 x2 y2
+        if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
+            set net [lindex [dict get $conductors nets] [lindex $entry 0]]
+            break
+        }
+    }
+    if {$net < 0} {
+        error "no metal1 found over the $name"
+    }
+
+    set ports {}
+    foreach label $labels {
+        if {[dict get $label port]} {
+            lappend ports [dict get $label text]
+        }
+    }
+    if {![llength $declared]} {
+        set reason "$name declares no net"
+    } elseif {[llength $declared] > 1} {
+        set reason "$name declares more than one net ([join [lsort $declared] {, }])"
+    } elseif {[lindex $declared 0] in $ports} {
+        set target [lindex $declared 0]
+        set reason "$name is declared on $target but reaches no port of $target"
+        foreach label $labels {
+            if {[dict get $label port] && [dict get $label text] eq $target
+                    && $net in [label_nets $conductors $label]} {
+                set reason ""
+                break
+            }
+        }
+    } else {
+        set target [lindex $declared 0]
+        set reason "$name is declared on $target, which is no port, but reaches no label of $target off the ring"
+        foreach label $labels {
+            if {[dict get $label text] ne $target || $net ni [label_nets $conductors $label]} {
+                continue
+            }
+            set on_ring 0
+            foreach cell [label_cells $grid $label] {
+                if {[dict exists $ring $cell]} {
+                    set on_ring 1
+                    break
+                }
+            }
+            if {!$on_ring} {
+                set reason ""
+                break
+            }
+        }
+    }
+    set ties(reason,$start) $reason
+    return $reason
+}
+
+# ==============================================================================
 # One cell
 # ==============================================================================
 
@@ -869,8 +1254,9 @@ proc rings::check_cell {path scratch index} {
     if {[catch {read_mag $flat} record]} {
         error "flattened cell: $record"
     }
-    set paint [dict get $record paint]
-    set unit  [dict get $record unit]
+    set paint  [dict get $record paint]
+    set unit   [dict get $record unit]
+    set labels [dict get $record labels]
 
     set found [rings::devices $paint]
     if {![llength $found]} {
@@ -916,6 +1302,10 @@ proc rings::check_cell {path scratch index} {
             lappend boxes [list [expr {$x1 - $reach}] [expr {$y1 - $reach}] \
                                 [expr {$x2 + $reach}] [expr {$y2 + $reach}]]
         }
+    }
+
+    foreach label $labels {
+        lappend boxes [dict get $label rect]
     }
 
     set grid [grid $paint $boxes]
@@ -1003,6 +1393,33 @@ proc rings::check_cell {path scratch index} {
                 lappend reasons "not inside n-well"
             } elseif {![llength $reasons] && ![tied $grid $paint $cells walls outside wells]} {
                 lappend reasons "n-well under it not tied to the n+ ring around it"
+            }
+        } else {
+            foreach cell_number $cells {
+                if {[lindex $nwell $cell_number]} {
+                    lappend reasons "sits on n-well, which the p+ ring around it does not tie"
+                    break
+                }
+            }
+        }
+
+        # innermost ring and its tie to a port
+        if {![escapes $grid walls outside $kind,strapped $cells]} {
+            if {![info exists context($kind)]} {
+                if {![info exists conductors]} {
+                    set conductors [rings::conductors $paint]
+                }
+                set strapped($kind) [flags $grid $walls($kind,strapped)]
+                set context($kind) [dict create unit $unit labels $labels conductors $conductors \
+                    full [flags $grid $walls($kind,full)] strapped $strapped($kind)]
+            }
+            set edge [innermost $grid $strapped($kind) $cells regions_$kind]
+            if {$edge < 0} {
+                error "device [dict get $device name] is enclosed, but no ring around it was found"
+            }
+            set reason [tie $grid $kind $edge $context($kind) ties_$kind]
+            if {$reason ne ""} {
+                lappend reasons $reason
             }
         }
 

@@ -9,6 +9,7 @@ source [file join [file dirname [file normalize [info script]]] case.tcl]
 case::start li_split
 set box [case::row $case::nfet]
 set ring [wigsettle::guard p $box 0.6 vss]
+case::tie $ring
 lassign [dict get $ring inner] x1 y1 x2 y2
 lassign [dict get $ring bbox] X1 Y1 X2 Y2
 foreach side [list [list $X1 $Y1 $X2 $y1] [list $X1 $y2 $X2 $Y2] \

@@ -8,6 +8,6 @@ source [file join [file dirname [file normalize [info script]]] case.tcl]
 # ring.
 case::start narrow_bare
 case::transistor nfet ndiff 0 4.0 0.15
-wigsettle::ring kind p box {-0.35 -0.3 0.5 4.3} net vss
+case::tie [wigsettle::ring kind p box {-0.35 -0.3 0.5 4.3} net vss]
 case::uncontact {psc viali} 0.5 -0.3 0.84 4.3
 case::save narrow_bare

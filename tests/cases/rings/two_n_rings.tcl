@@ -8,5 +8,5 @@ source [file join [file dirname [file normalize [info script]]] case.tcl]
 case::start two_n_rings
 case::transistor pfet pdiff 0 1.0 0.5
 wigsettle::ring kind n box {2.0 0.0 2.5 0.5} net vdd
-wigsettle::ring kind n box {-0.8 -0.8 3.8 1.8} net vdd
+case::tie [wigsettle::ring kind n box {-0.8 -0.8 3.8 1.8} net vdd]
 case::save two_n_rings
