@@ -209,12 +209,14 @@ proc trunk_label {net port} {
     lassign [dict get $::trunk_y $net] low high
     set y [expr {($low + $high) / 2.0}]
     set half [expr {$cgm_bias::width / 2.0}]
-    lassign [wigsettle::shifted [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]] x1 y1 x2 y2
+    set rect [wigsettle::shifted [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]]
+    if {$port} {
+        wigsettle::pin $net metal1 $rect
+        return
+    }
+    lassign $rect x1 y1 x2 y2
     magic::box ${x1}um ${y1}um ${x2}um ${y2}um
     label $net FreeSans 0.1 0 0 0 c metal1
-    if {$port} {
-        port make
-    }
 }
 foreach net $cgm_bias::ports {
     trunk_label $net 1

@@ -30,9 +30,10 @@ The other targets are listed below.
 
 | target | action |
 |---|---|
-| `make test` | unit tests, the settling model against ngspice, and the ring check tests, ending with `N passed, N failed` |
+| `make test` | unit tests, the settling model against ngspice, the ring check tests, `make check-resistors` and `make check-bias-temperature`, ending with `N passed, N failed` |
 | `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
 | `make check-rings` | ring continuity around every MOS device and poly resistor of every sample and block layout |
+| `make check-resistors` | resistor bodies (type, w, l) of the extracted `polyres` samples and `cgm_bias` against their schematics, dummies included, within 2.5 nm (run by `make test`). Signoff's LVS merges series segments and drops shorted dummies, so it judges only the merged resistance (`doc/res_bench.md`) |
 | `make check-bias-temperature` | extracted `cgm_bias` on the kit's `libs.tech/ngspice` library, whose resistor follows temperature, held within 20 % of the sizing's bias current and gm at `ss_cold_low` and both fast corners (run by `make test`, `doc/cgm_bias_layout.md`) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
