@@ -407,7 +407,7 @@ is in Section 2, and the lost charge per cycle in case 2 of Section 3.
        start-up. The ratio error moves about 0.86 % per 100 mV of drain
        difference, and the reference is an ideal source.
      - misread figure
-     - Both statements corrected (R9, Section 7). The mirror bench prints
+     - Both statements corrected (R9, Section 8). The mirror bench prints
        the output compliance, the drain range within 1 %.
      - Bench ``mirror`` (doc/mirror_bench.md): 0.703 V to 0.933 V at
        ss_cold_low and 0.628 V to 0.848 V at the ff corners, slope within
@@ -534,7 +534,132 @@ the run that covers each.
        extracted netlist as the generic device with its width.
      - ``make check-bias-temperature`` and tests/test_bias_temperature.tcl.
 
-7 Left open
+7 Check repairs after the mutation probe
+=======================================
+
+The ring check, the study readers, the sizing code and the
+resistor-temperature check were probed with 40 one-line mutations and with
+planted inputs, and 25 mutations survived the tests that covered them. The
+ring check and LVS were also tried with fooled layouts. Each finding is
+listed below with its repair and the test that now covers it. Every mutation
+named in a row was applied again after the repair and made at least one test
+of the covering file fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - K1
+     - Magic's extraction joins every p+ tap through the substrate. A
+       ``polyres`` call with its ring pin left out passed the ring check,
+       and ``cgm_bias`` with 0.5 um of the metal2 branch from the resistor's
+       ring to the ``vss`` trunk erased passed the ring check, DRC and LVS.
+     - uncaught fault
+     - Every guard ring declares its net by a label on ``space`` (a metal
+       label of the same name would make ext2spice join a floating ring to
+       its port). The ring around a device must declare one net, and its own
+       tap, li and metal1 to metal5 must reach a port of that net, or a
+       label of that net off the ring where the net is no port of the cell.
+       ``wigsettle::pin`` stops when Magic makes no port, which it does
+       silently where two labels lie under the box.
+     - Cases ``res_no_port``, ``res_other_port``, ``tie_cut``,
+       ``no_declaration``, ``two_declarations``, ``inner_net_on_ring``,
+       ``inner_net_apart``, ``tie_by_metal`` and ``inner_net`` of
+       tests/test_rings.tcl; patch ``tests/faults/cut_bias_ring_tie.patch``
+       on a copy of blocks/cgm_bias/layout.tcl.
+   * - K2
+     - A ``res_xhigh_po`` body on n-well inside its p+ ring passed, while
+       the check's own comment said it would fail.
+     - uncaught fault
+     - An nfet or poly resistor that needs a p+ ring fails when it sits on
+       n-well. The comment is corrected.
+     - Cases ``res_on_well`` and ``nfet_on_well``.
+   * - K3
+     - ``study::read_figures`` and ``study::ota_figures`` had no test. Exit
+       status 2, an inverted end-marker test, a servo limit of 0.1 V and a
+       dropped finite-number test all survived. A failed ``meas`` with no
+       ``Error`` line passed, a figure printed twice gave its first value,
+       and an empty listing was reported as a failed ngspice.
+     - wrong result
+     - One reader for the studies, the sizing check and the
+       resistor-temperature check. It fails a missing status or listing, a
+       non-zero status, an empty listing, an error or failure line (lines
+       that start with ``Warning`` or ``Note`` excepted, because ngspice
+       recovers from a failed gmin step), a missing end marker, and a
+       figure missing, repeated or not finite.
+     - tests/test_study_runs.tcl: listings printed by ngspice-45 and edited
+       copies, each read through both callers; servo outputs at 0.8991 and
+       0.9009 V pass and at 0.8989 and 0.9011 V fail.
+   * - K4
+     - In the resistor-temperature check a failure count of 0, ``gm_ok``
+       in place of ``current_ok`` and a deleted ``ss_cold_low`` line
+       survived. A stand-in ngspice printing a current 81 % low with gm on
+       the sizing gave "pass" under the second.
+     - uncaught fault
+     - The verdict is ``biastemp::verdict``, which takes the corner rows and
+       names every corner. A missing, repeated, unknown or garbled row
+       fails.
+     - tests/test_bias_temperature.tcl: current-only and gm-only misses at
+       20.1 % both ways, rows just inside, and the whole command against a
+       stand-in ngspice.
+   * - K5
+     - The sizing check had no test, so an input count of ``< 3``, ``max``
+       of Io source and sink, and tail and width swapped in
+       ``size::predict`` survived. The fallback of ``size::choose`` was
+       tested on one-point grids only.
+     - uncaught fault
+     - The check is split into ``sizecheck::resize`` and
+       ``sizecheck::row``, and an input device without a width is refused.
+     - tests/test_check_sizing.tcl (candidate netlist, planted netlists of
+       three and five inputs, Io 150 and 165 uA in both orders);
+       two-point grids in both orders in tests/test_size.tcl.
+   * - K6
+     - Eight of nine mutations of the gm/Id guards survived (vgs and
+       lengths only non-falling, no upper length bound, extra sweep points,
+       zero Id, inverted end of sweep, one-point table, vgs tolerance
+       1e-2). ``gmid::generate`` was never run in a test, and the table
+       headers held the machine's PDK path.
+     - uncaught fault
+     - A garbled table for each guard, and ``gmid::generate`` waits for
+       every run of a batch before it fails. The headers give the library
+       as ``$PDK_ROOT/...``; the data lines are unchanged.
+     - tests/test_gmid.tcl with tests/cases/gmid and its stand-in ngspice.
+   * - K7
+     - The row ``tool:lvs_resistor_series`` blamed signoff for merging
+       series resistors, which its help documents, and the merged value is
+       the same within 5 Ohm in 100.9 kOhm. The body count was held against
+       the generator call, so a schematic of two 16 um segments or one
+       without a dummy passed, and the ``cgm_bias`` schematic lacked the two
+       dummies of XR1.
+     - wrong statement
+     - Row removed. ``make check-resistors`` holds the extracted bodies
+       (type, w, l) of each ``polyres`` sample and of ``cgm_bias`` against
+       the schematic within 2.5 nm, and the ``cgm_bias`` schematic lists
+       its dummies.
+     - tests/test_resistors.tcl, with four planted schematics of
+       ``res_xhigh_4`` and planted netlists (doc/res_bench.md).
+   * - K8
+     - tools/magic-batch ended with ``exec magic``, so its clean-up trap
+       never ran and every call left a folder in the temporary directory
+       (601 after one ``make check``).
+     - leaks files
+     - Magic runs as a child and its exit status is kept.
+     - tests/test_magic_batch.tcl: a passing and a failing script each
+       leave an empty temporary directory.
+
+The ring check still has known gaps, which no layout of the project hits
+today. A plain label of an inner net on a metal stub joined only to the
+ring passes as a tie. Only the innermost ring around a device must be tied.
+Flattening drops the port flags of subcells, so a ring in a subcell is held
+to the subcell's own labels and not to the parent's wiring. Deep n-well is
+not counted as n-well.
+
+8 Left open
 ===========
 
 Start-up of the bias loop at each corner and the first clock cycles after

@@ -75,7 +75,7 @@ The repository is laid out as follows.
 
 ## 4 Generators
 
-Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. Sizes are checked against the least width and length of each device in the device table of `lib/wigsettle.tcl`, and a poly resistor's width against the widths listed there, rings against the least ring width of 0.29 um, and the nets of a call must differ. Every guard ring is drawn by `wigsettle::guard`, 0.34 um clear of what it encloses (0.50 um from a poly resistor). The generators and their sample cells are listed below.
+Every generator checks all of its parameters before it draws, and stops with an error that names the parameter. Sizes are checked against the least width and length of each device in the device table of `lib/wigsettle.tcl`, and a poly resistor's width against the widths listed there, rings against the least ring width of 0.29 um, and the nets of a call must differ. Every guard ring is drawn by `wigsettle::guard`, 0.34 um clear of what it encloses (0.50 um from a poly resistor). Every ring declares its net by a label on `space` at its lower-left corner, which names no node in extraction. `make check-rings` passes a device only when the ring around it declares one net and its own tap, li and metal reach a port of that net (or, for a net that is no port of the cell, a label of that net off the ring), because Magic joins every p+ tap through the substrate and neither LVS nor extraction sees an untied p+ ring. It also refuses an nfet or poly resistor on n-well, which its p+ ring cannot tie. The generators and their sample cells are listed below.
 
 | generator | layout | sample cells |
 |---|---|---|
