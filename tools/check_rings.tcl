@@ -564,6 +564,19 @@ proc rings::flags {grid cells} {
     return $result
 }
 
+# In-grid 8-neighbours of the cell in column i, row j
+proc rings::around {nx ny i j} {
+    set result {}
+    foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+        set a [expr {$i + $di}]
+        set b [expr {$j + $dj}]
+        if {$a >= 0 && $b >= 0 && $a < $nx && $b < $ny} {
+            lappend result [expr {$a * $ny + $b}]
+        }
+    }
+    return $result
+}
+
 # 8-neighbour fill from the outer border through cells off the wall, so a
 # ring closed only by a diagonal corner touch counts as open. Returns a list
 # of 0 or 1 per cell, 1 where the border reaches.
@@ -582,13 +595,7 @@ proc rings::reached {grid wall} {
         foreach cell $queue {
             set i [expr {$cell / $ny}]
             set j [expr {$cell % $ny}]
-            foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
-                    continue
-                }
-                set neighbour [expr {$a * $ny + $b}]
+            foreach neighbour [around $nx $ny $i $j] {
                 if {[lindex $seen $neighbour] == 0} {
                     lset seen $neighbour 1
                     lappend next $neighbour
@@ -1095,13 +1102,7 @@ proc rings::innermost {grid wall cells regionsName} {
             if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
                 set open 1
             }
-            foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
-                    continue
-                }
-                set neighbour [expr {$a * $ny + $b}]
+            foreach neighbour [around $nx $ny $i $j] {
                 if {![lindex $wall $neighbour] && [lindex $regions(of) $neighbour] < 0} {
                     lset regions(of) $neighbour $id
                     lappend next $neighbour
