@@ -586,8 +586,9 @@ of the covering file fail.
        ``Error`` line passed, a figure printed twice gave its first value,
        and an empty listing was reported as a failed ngspice.
      - wrong result
-     - One reader for the studies, the sizing check and the
-       resistor-temperature check. It fails a missing status or listing, a
+     - One reader for the OTA study, its transient, the sizing check and
+       the resistor-temperature check, whose failure lines the bias study
+       shares. It fails a missing status or listing, a
        non-zero status, an empty listing, an error or failure line (lines
        that start with ``Warning`` or ``Note`` excepted, because ngspice
        recovers from a failed gmin step), a missing end marker, and a
@@ -651,6 +652,21 @@ of the covering file fail.
      - Magic runs as a child and its exit status is kept.
      - tests/test_magic_batch.tcl: a passing and a failing script each
        leave an empty temporary directory.
+   * - K9
+     - The transient of ``make study-ota-tran`` took the fastest return of
+       the summing node from ngspice's ``deriv``, whose polynomial fit
+       failed at the clock edges of every run (``ft_polyfit @ N failed``)
+       and left stale coefficients. The transient's own listing reader
+       looked for no "failed" line, so the runs passed. At point 49 of
+       ``ss_cold_low`` the integration slope of ``fc_sre_cgm`` read 6.1 %
+       low.
+     - wrong result
+     - The transient reads its listings through the one reader of K3 (in
+       its meas form), and the testbench resamples the summing node on the
+       0.5 ps print step before ``deriv``. The fits are unchanged.
+     - ``make study-ota-tran`` for both candidates at ``ss_cold_low``
+       (doc/ota_study.md, Section 6); meas-form cases of
+       tests/test_study_runs.tcl.
 
 The ring check still has known gaps, which no layout of the project hits
 today. A plain label of an inner net on a metal stub joined only to the

@@ -115,6 +115,25 @@ harness::test "figures named like an error are no failure" {
     expr {[study::failure_line "error_end = 1.2e-05\nv_error = 3e-06\nend of figures\n"] eq ""}
 }
 
+# Meas form, as the transient of make study-ota-tran reads its figures
+harness::test "the meas form reads the padded meas lines" {
+    set values [study::read_figures [file join $runs_cases listings good] {i_branch gm_ref i_supply} meas]
+    expr {[dict get $values i_branch] == 4.871384e-06 && [dict get $values gm_ref] == 5.177963e-05
+          && [dict get $values i_supply] == -1.979565e-05}
+}
+harness::test_error "the meas form fails a missing figure" "*no figure v_none" {
+    study::read_figures [file join $runs_cases listings good] {i_branch v_none} meas
+}
+harness::test_error "the meas form fails a figure printed twice" "*figure i_branch_ua printed 2 times" {
+    study::read_figures [file join $runs_cases listings printed_twice] {i_branch_ua} meas
+}
+harness::test_error "the meas form fails a failed measure" "*ngspice printed*" {
+    study::read_figures [file join $runs_cases listings failed_measure_only] {i_branch} meas
+}
+harness::test_error "an unknown form fails" "*unknown form 'table'" {
+    study::read_figures [file join $runs_cases listings good] {i_branch} table
+}
+
 # ==============================================================================
 # OTA figures
 # ==============================================================================

@@ -94,8 +94,9 @@ proc collect {run names} {
     if {$status ne "0"} {
         error "ngspice exit status $status"
     }
-    if {[regexp -nocase -line {^.*(error|failed).*$} $output line]} {
-        error [string trim $line]
+    set line [study::failure_line $output]
+    if {$line ne ""} {
+        error $line
     }
     set values [dict create]
     foreach {- name value} [regexp -all -inline -line {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $output] {

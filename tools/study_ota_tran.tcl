@@ -72,52 +72,6 @@ proc fail {message} {
     exit 1
 }
 
-proc finite {value} {
-    return [expr {[string is double -strict $value]
-                  && ![catch {expr {abs($value) < 1e300}} finite] && $finite}]
-}
-
-# Figures of a finished run, every name exactly once. The static deck echoes
-# "name = value" after a meas line that prints the same name padded, so its
-# figures are read in the echo's form only.
-proc read_figures {folder names {form meas}} {
-    foreach file {status run.out} {
-        if {![file readable [file join $folder $file]]} {
-            error "$folder: no $file"
-        }
-    }
-    set status [string trim [study::read_text [file join $folder status]]]
-    set text [study::read_text [file join $folder run.out]]
-    if {$status ne "0"} {
-        error "$folder: ngspice ended with status $status"
-    }
-    foreach pattern {{^\s*error\M} {fatal} {timestep too small} {simulation\(s\) aborted}} {
-        if {[regexp -nocase -line $pattern $text line]} {
-            error "$folder: ngspice printed '[string trim $line]'"
-        }
-    }
-    if {![regexp -line {^end of figures$} $text]} {
-        error "$folder: the listing does not reach the end of its figures"
-    }
-    set values [dict create]
-    foreach name $names {
-        if {$form eq "echo"} {
-            set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-        } else {
-            set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $text]
-        }
-        if {[llength $found] != 2} {
-            error "$folder: figure $name printed [expr {[llength $found] / 2}] times"
-        }
-        set value [lindex $found 1]
-        if {![finite $value]} {
-            error "$folder: figure $name is not a number ('$value')"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
-
 # ==============================================================================
 # Static figures of the candidate
 # ==============================================================================
@@ -128,7 +82,7 @@ set static_run [file join $static_folder $candidate $corner static]
 if {![file isdirectory $static_run]} {
     fail "no static run $static_run; run make study-ota first"
 }
-if {[catch {read_figures $static_run {gm io_source io_sink gain_db i_ota i_bias} echo} static]} {
+if {[catch {study::read_figures $static_run {gm io_source io_sink gain_db i_ota i_bias}} static]} {
     fail $static
 }
 foreach name {gm io_source io_sink} {
@@ -251,7 +205,7 @@ foreach ota $otas {
     set index 0
     foreach point $points {
         set folder [file join $output $ota [format point_%03d $index]]
-        if {[catch {read_figures $folder $figures} values]} {
+        if {[catch {study::read_figures $folder $figures meas} values]} {
             puts stderr $values
             set failed 1
         } else {

@@ -104,10 +104,11 @@ proc study::failure_line {text} {
     return ""
 }
 
-# Figures "name = value" of a finished run, each printed exactly once, in a
-# listing that reaches "end of figures". Anything else is an error that
-# names the folder.
-proc study::read_figures {folder names} {
+# Figures of a finished run, each printed exactly once, in a listing that
+# reaches "end of figures". Form echo reads "name = value" lines alone, form
+# meas the padded lines that ngspice's meas prints. Anything else is an error
+# that names the folder.
+proc study::read_figures {folder names {form echo}} {
     foreach file {status run.out} {
         if {![file isfile [file join $folder $file]]} {
             error "$folder: no $file"
@@ -134,7 +135,13 @@ proc study::read_figures {folder names} {
 
     set values [dict create]
     foreach name $names {
-        set found [regexp -all -inline -line "^$name = (\\S*)\[ \t\]*\$" $text]
+        if {$form eq "echo"} {
+            set found [regexp -all -inline -line "^$name = (\\S*)\[ \t\]*\$" $text]
+        } elseif {$form eq "meas"} {
+            set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $text]
+        } else {
+            error "study::read_figures: unknown form '$form'"
+        }
         set count [expr {[llength $found] / 2}]
         if {$count == 0} {
             error "$folder: no figure $name"

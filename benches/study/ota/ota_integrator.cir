@@ -128,11 +128,18 @@ meas tran va_min_s  min  v(va)     from=$&t_samp_jump to=$&t_end
 meas tran error_end find v(err)    at=$&t_end
 
 * fastest motion of the summing node in each window
+* deriv fits a polynomial through neighbouring time points, and on the
+* closely spaced points at the clock edges the fit fails ("ft_polyfit @ N
+* failed") and the slope keeps stale coefficients. The node is therefore
+* resampled on the 0.5 ps print step first.
+set simulated = $curplot
+linearize v(va)
 let dva = deriv(v(va))
 meas tran rise_i    max  dva       from=$&t_int_jump to=$&t_int_end
 meas tran fall_i    min  dva       from=$&t_int_jump to=$&t_int_end
 meas tran rise_s    max  dva       from=$&t_samp_jump to=$&t_end
 meas tran fall_s    min  dva       from=$&t_samp_jump to=$&t_end
+setplot $simulated
 
 * summing node every 2 ns of each window
 let step = 0

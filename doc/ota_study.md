@@ -236,7 +236,7 @@ The B-source fits agree with the model within 0.2 %, so the testbench, the hold 
 | `fc_sre_cgm` | 155.2 | 1.061 | 156.1 | 117.2 | 1.646 | 155.5 | 149.9 |
 | `fc_recycling_cgm` | 89.7 | 1.057 | 90.0 | 60.2 | 1.640 | 89.8 | 86.4 |
 
-`fc_recycling_cgm` reaches only 67 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. `fc_sre_cgm` reaches 75 % and 96 % of its static output current. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 46.0 mV in integration and 19.9 mV in sampling and is 0.03 mV and 0.12 mV from zero at the window ends.
+`fc_recycling_cgm` reaches only 67 % of its static output current in the integration phase. Its static Io needs the idle folding node to rise to the tail (Section 1), and in a 22 ns window that node is still being charged when slewing ends and must then be discharged. `fc_sre_cgm` reaches 75 % and 96 % of its static output current. The Ceq figures exceed the model's 0.970 pF and 1.520 pF by 0.078 pF (`fc_sre_cgm`) and 0.076 pF (`fc_recycling_cgm`) at the summing node, close to Cin of Section 4.1. At point 33 the summing node of `fc_sre_cgm` passes zero by 46.0 mV in integration and 19.9 mV in sampling and is 0.03 mV and 0.12 mV from zero at the window ends. The fit points are now listed by the settling model in another order, and `make study-ota-tran` at `ss_cold_low` prints this table for `fc_sre_cgm` at point 42 (vin = 0.9 V, vref = 1.4 V, vnext = 1.4 V, previous output 0.725 V), the mirror point of equal model error, which now comes first. There it gives Ceq 1.058 pF and 1.638 pF and 88.7 uA and 118.5 uA from the candidate, so the candidate reaches only 57 % and 76 % of its static output current on that side. The `fc_sre_cgm` row above is from the run before the order changed, and the `fc_recycling_cgm` row is printed unchanged at point 33. The fastest return is taken from the summing node resampled on the 0.5 ps print step, because ngspice's `deriv` on the raw time points failed its polynomial fit at the clock edges of every run. At point 42 the raw and the resampled slopes agree within 0.001 %, and at point 49 the raw integration slope was 6.1 % low (-1.269e8 V/s against -1.351e8 V/s).
 
 The chosen candidate was also run at the other corners. The fits are listed below (`make study-ota-tran OTA_CORNER=...`, `fc_sre_cgm`). Each candidate fit holds settling and finite gain together, so it is set beside the model with the finite-gain terms added. The B-source fits agree with the model at every corner.
 
