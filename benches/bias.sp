@@ -7,7 +7,7 @@ cgm_bias start-up and operating point
 .param ramp=100n
 .param tstop={ramp+20u}
 
-* fingers of 1/1 in the drawn XP1
+* fingers of 10/1 in the drawn XP1
 .param ref_fingers=4
 .csparam ref_fingers={ref_fingers}
 
@@ -30,7 +30,7 @@ Xdut vdda vss vbp_tail vbn_fold vbn_casc vbp_casc cgm_bias
 * same finger in the extracted cell.
 Eref_s   ref_s   0 vdda 0 1
 Eref_d   ref_d   0 vbp_tail 0 1
-Xref     ref_d   ref_d ref_s ref_s sky130_fd_pr__pfet_01v8 w=1 l=1
+Xref     ref_d   ref_d ref_s ref_s sky130_fd_pr__pfet_01v8 w=10 l=1
 Estart_d start_d 0 vbp_tail 0 1
 Estart_g start_g 0 xdut.nstart 0 1
 Xstart   start_d start_g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5

@@ -4,15 +4,59 @@
 
 .subckt fc_sre_cgm inp inn out vdda vss vbp vcn vcp
 
-* tail of 4/1 units, the reference device of cgm_bias, and split input pair
-Xtail   tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail02 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail03 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail04 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail05 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail06 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail07 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
-Xtail08 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=4    l=1
+* tail of 10/1 fingers, the reference finger of cgm_bias, and split input pair
+Xtail   tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail02 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail03 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail04 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail05 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail06 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail07 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail08 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail09 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail10 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail11 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail12 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail13 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail14 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail15 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail16 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail17 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail18 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail19 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail20 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail21 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail22 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail23 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail24 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail25 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail26 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail27 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail28 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail29 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail30 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail31 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail32 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail33 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail34 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail35 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail36 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail37 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail38 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail39 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail40 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail41 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail42 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail43 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail44 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail45 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail46 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail47 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail48 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail49 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail50 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail51 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
+Xtail52 tail   vbp    vdda  vdda sky130_fd_pr__pfet_01v8 w=10   l=1
 Xin1    fold1  inp    tail  tail sky130_fd_pr__pfet_01v8 w=40   l=0.25
 Xin1x   cross1 inp    tail  tail sky130_fd_pr__pfet_01v8 w=40   l=0.25
 Xin2    fold2  inn    tail  tail sky130_fd_pr__pfet_01v8 w=40   l=0.25
