@@ -16,7 +16,7 @@ PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings check-bias-temperature check-resistors signoff check bench-generators bench-model \
         model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
-        study-ota-tran ota-sizing ota-sizing-check clean
+        study-ota-tran study-bias-impedance ota-sizing ota-sizing-check clean
 
 all: layouts
 
@@ -198,6 +198,24 @@ study-ota-tran:
 # cgm_bias start-up at the locked corners and crossings, both kit libraries
 study-bias:
 	tclsh tools/study_bias.tcl $(BUILD)/study/bias
+
+# Impedance of the bias lines at 20 MHz, with and without the MOS decoupling,
+# tt on the kit's libs.tech/ngspice library
+IMPEDANCE := $(BUILD)/study/bias_impedance
+
+study-bias-impedance:
+	@rm -rf $(IMPEDANCE); mkdir -p $(IMPEDANCE)
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(IMPEDANCE)/.spiceinit
+	@cp blocks/cgm_bias/cgm_bias.spice $(IMPEDANCE)/
+	@sed -e '/^XC/d' -e 's/^\.subckt cgm_bias /.subckt cgm_bias_bare /' blocks/cgm_bias/cgm_bias.spice \
+	    > $(IMPEDANCE)/cgm_bias_bare.spice
+	@cd $(IMPEDANCE) && ngspice -b $(CURDIR)/benches/study/bias_impedance.sp > run.out 2>&1 || { tail -20 run.out; exit 1; }
+	@if grep -qi 'error' $(IMPEDANCE)/run.out || ! grep -qx 'end of figures' $(IMPEDANCE)/run.out \
+	    || ! grep -q '^XC' blocks/cgm_bias/cgm_bias.spice \
+	    || grep -qiE '^[a-z0-9_]+ = .*(nan|inf)' $(IMPEDANCE)/run.out \
+	    || ! grep -E '^(z|c)_[a-z0-9_]+ += ' $(IMPEDANCE)/run.out; then \
+	    tail -20 $(IMPEDANCE)/run.out; echo "study-bias-impedance: failed"; exit 1; \
+	fi
 
 clean:
 	rm -rf $(BUILD)
