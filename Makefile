@@ -52,12 +52,13 @@ test-model:
 	tclsh tools/model_cases.tcl $(BUILD)/model/cases
 
 # Extracted cgm_bias on the libs.tech/ngspice library, whose res_xhigh_po
-# follows temperature, against the sizing's bias current and gm. Run by
-# tests/test_bias_temperature.tcl in make test.
+# follows temperature, against the OTA's gm need and the current budget. Run
+# by tests/test_bias_temperature.tcl in make test.
 check-bias-temperature: layouts
 	@mkdir -p $(BUILD)/check
 	signoff extract signoff/integrator.toml cgm_bias
-	tclsh tools/check_bias_temperature.tcl $(BUILD)/extracted/cgm_bias.spice $(BUILD)/check/bias_temperature
+	tclsh tools/check_bias_temperature.tcl $(BUILD)/extracted/cgm_bias.spice $(BUILD)/check/bias_temperature \
+	    blocks/cgm_bias/cgm_bias.spice blocks/fc_ota/candidates/fc_sre_cgm.spice
 
 # Resistor bodies (type, w, l) of the extracted polyres samples and cgm_bias
 # against their schematics, dummies included. LVS merges the segments, so

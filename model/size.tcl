@@ -411,6 +411,83 @@ proc size::choose {{tails ""} {widths ""} {target ""}} {
 }
 
 # ==============================================================================
+# Settling need
+# ==============================================================================
+
+# Figures at a tail current in A, with input devices of width W and the
+# OTA's own capacitance: the model of predict with the tail current free of
+# the reference device count.
+proc size::at_tail {corner tail_current width} {
+    variable recycling
+    variable pair_length
+    corner $corner
+    positive "tail current" $tail_current
+    positive width $width
+    set factors [calibration]
+    set half [expr {$tail_current / 4.0}]
+    set density [expr {$half / $width}]
+    set gm_id [gmid::lookup pfet_01v8 $corner $pair_length id_w $density gm_id]
+    set gm [expr {[dict get $factors gm] * (1 + $recycling) * $gm_id * $half}]
+    set io [expr {[dict get $factors io] * $tail_current}]
+    lassign [capacitance $width] cin cout
+    set errors [errors $gm $io $cin $cout]
+    set eps_g [dict get $errors eps_g]
+    set eps_o [dict get $errors eps_o]
+    return [dict create tail_current $tail_current half $half density $density gm_id $gm_id \
+        gm $gm io $io cin $cin cout $cout eps_g $eps_g eps_o $eps_o \
+        worst [expr {max(abs($eps_g), abs($eps_o))}]]
+}
+
+# Least tail current at a corner for which input devices of width W meet the
+# settling target with their own capacitance, both eps_g and eps_o, and the
+# gm there. Width defaults to the chosen size's, target to size::target.
+# The bisection runs in log current between 1 uA and the current budget and
+# returns the end that meets the target. It takes the worst error to fall
+# as the tail current rises, as it does over the grid.
+proc size::need {{corner ss_cold_low} {width ""} {target ""}} {
+    variable budget
+    variable cache
+    corner $corner
+    if {$width eq ""} {
+        set choice [choose]
+        if {![dict get $choice met]} {
+            error "size: no size of the grid meets the target, so the sizing has no input width"
+        }
+        set width [dict get $choice chosen width]
+    }
+    if {$target eq ""} {
+        set target $size::target
+    }
+    positive width $width
+    positive target $target
+    set key [list need $corner $width $target]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+
+    set low 1e-6
+    set high $budget
+    if {[dict get [at_tail $corner $low $width] worst] <= $target} {
+        error "size: input devices of $width um meet the target of $target at $corner already at a tail of [format %g [expr {1e6 * $low}]] uA"
+    }
+    if {[dict get [at_tail $corner $high $width] worst] > $target} {
+        error "size: input devices of $width um miss the target of $target at $corner up to a tail of [format %g [expr {1e6 * $high}]] uA"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[dict get [at_tail $corner $middle $width] worst] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set result [dict merge [at_tail $corner $high $width] \
+        [dict create corner $corner width $width target $target]]
+    dict set cache $key $result
+    return $result
+}
+
+# ==============================================================================
 # Report
 # ==============================================================================
 

@@ -158,6 +158,101 @@ harness::test "a size over the current budget is never chosen" {
 }
 
 # ==============================================================================
+# Settling need
+# ==============================================================================
+
+set need_reference [dict get [size::reference ss_cold_low] current]
+set need [size::need ss_cold_low 30]
+
+# The two-point grids above have 7 x 4/1 at 30 um missing the target and
+# 8 x 4/1 meeting it, so the least tail current lies between them.
+harness::test "the need at 30 um lies between tails of 7 and 8 reference currents" {
+    set tail [dict get $need tail_current]
+    expr {$tail > 7 * $need_reference && $tail < 8 * $need_reference
+          && $tail > 36e-6 && $tail < 42e-6}
+}
+harness::test "predict at the need as a fractional tail gives its gm and meets the target just" {
+    set figures [size::predict ss_cold_low [expr {[dict get $need tail_current] / $need_reference}] 30 own]
+    set worst [expr {max(abs([dict get $figures eps_g_own]), abs([dict get $figures eps_o_own]))}]
+    expr {abs([dict get $figures gm] / [dict get $need gm] - 1) < 1e-9
+          && $worst <= $size::target && $worst > 0.999 * $size::target}
+}
+harness::test "a tail 0.1 % below the need misses the target and the need meets it" {
+    set below [size::at_tail ss_cold_low [expr {0.999 * [dict get $need tail_current]}] 30]
+    expr {[dict get $below worst] > $size::target && [dict get $need worst] <= $size::target
+          && [dict get $below gm] < [dict get $need gm]}
+}
+harness::test "the tail model gives predict's figures at 8 x 4/1" {
+    set figures [size::predict ss_cold_low 8 30 own]
+    set tail [size::at_tail ss_cold_low [dict get $figures tail_current] 30]
+    set good 1
+    foreach {name other} {gm gm io io eps_g eps_g_own eps_o eps_o_own} {
+        if {abs([dict get $tail $name] / [dict get $figures $other] - 1) > 1e-12} {
+            set good 0
+        }
+    }
+    set good
+}
+# Past about 300 uA the errors reach the floor of the fit, 1e-16.
+harness::test "the worst error at 30 um never rises with the tail current from 1 uA to 400 uA" {
+    set previous Inf
+    set falling 1
+    for {set step 0} {$step <= 24} {incr step} {
+        set worst [dict get [size::at_tail ss_cold_low [expr {1e-6 * pow(400, $step / 24.0)}] 30] worst]
+        if {$worst > $previous} {
+            set falling 0
+        }
+        set previous $worst
+    }
+    set falling
+}
+harness::test "the need defaults to the chosen width" {
+    set chosen [size::need]
+    expr {[dict get $chosen width] == [dict get [size::choose] chosen width] && [dict get $chosen width] == 30
+          && [dict get $chosen corner] eq "ss_cold_low" && [dict get $chosen target] == $size::target
+          && [dict get $chosen tail_current] == [dict get $need tail_current]}
+}
+
+# Settling errors planted as a function of gm alone, with eps_g and eps_o
+# unequal in both orders: the need must follow the larger.
+proc planted_need {scale_g scale_o} {
+    rename size::errors size::errors_kept
+    proc size::errors {gm io {cin 0} {cout 0}} [format {
+        return [dict create eps_g [expr {%s * 1e-7 / $gm}] eps_o [expr {%s * 1e-7 / $gm}]]
+    } $scale_g $scale_o]
+    size::forget
+    try {
+        return [dict get [size::need ss_cold_low 30 1e-3] tail_current]
+    } finally {
+        rename size::errors {}
+        rename size::errors_kept size::errors
+        size::forget
+    }
+}
+harness::test "the need follows eps_o when it is the larger, and eps_g when it is" {
+    set equal [planted_need 1.0 1.0]
+    set by_o [planted_need 1.0 -2.0]
+    set by_g [planted_need -2.0 1.0]
+    set doubled [planted_need 2.0 2.0]
+    expr {$by_o > 1.5 * $equal && abs($by_o / $doubled - 1) < 1e-9 && abs($by_g / $doubled - 1) < 1e-9}
+}
+harness::test_error "a target out of reach within the budget fails" "*miss the target of 1e-17 at ss_cold_low up to a tail of 400 uA*" {
+    size::need ss_cold_low 30 1e-17
+}
+harness::test_error "a target met at the least tail fails" "*meet the target of 2.0 at ss_cold_low already at a tail of 1 uA*" {
+    size::need ss_cold_low 30 2.0
+}
+harness::test_error "a garbled width fails" "*width is not a number ('3O')*" {
+    size::need ss_cold_low 3O
+}
+harness::test_error "an unknown corner fails" "*no corner sf_hot_high*" {
+    size::need sf_hot_high 30
+}
+harness::test_error "a tail current of zero fails" "*tail current must be positive (0)*" {
+    size::at_tail ss_cold_low 0 30
+}
+
+# ==============================================================================
 # Halved input pair
 # ==============================================================================
 

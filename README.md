@@ -34,7 +34,7 @@ The other targets are listed below.
 | `make test-model` | the nine evolution cases of the settling model against ngspice, one line each; fails on a miss that `signoff/pending` does not list |
 | `make check-rings` | ring continuity around every MOS device and poly resistor of every sample and block layout |
 | `make check-resistors` | resistor bodies (type, w, l) of the extracted `polyres` samples and `cgm_bias` against their schematics, dummies included, within 2.5 nm (run by `make test`). Signoff's LVS merges series segments and drops shorted dummies, so it judges only the merged resistance (`doc/res_bench.md`) |
-| `make check-bias-temperature` | extracted `cgm_bias` on the kit's `libs.tech/ngspice` library, whose resistor follows temperature, held within 20 % of the sizing's bias current and gm at `ss_cold_low` and both fast corners (run by `make test`, `doc/cgm_bias_layout.md`) |
+| `make check-bias-temperature` | extracted `cgm_bias` on the kit's `libs.tech/ngspice` library, whose resistor follows temperature, with the OTA tail taken as `Xtail` over `XP1` fingers times the branch current: the OTA gm at `ss_cold_low` held to the sizing's need, and OTA and bias current held within 400 uA at `ss_hot_high`, `sf_hot_high` and `ff_hot_high` (run by `make test`, `doc/cgm_bias_layout.md` Section 4) |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, then on `signoff/integrator.toml` |
 | `make bench-generators` | seconds and peak memory to draw the sample cells |
 | `make bench-model` | time of one `settle::cycle` against one ngspice run of the same case |

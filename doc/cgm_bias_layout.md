@@ -102,17 +102,58 @@ The branch current is 1.3 % to 4.1 % above the schematic's, and gm stays within 
 
 ## 4 Resistor temperature
 
-`signoff` loads the combined library, whose `res_xhigh_po` keeps its 27 C value in ngspice-45, so the bench of Section 3 sees neither the cold loss of gm nor the hot rise of current. This stays open as row `tool:res_xhigh_temperature` of `signoff/pending`. `make check-bias-temperature` (`tools/check_bias_temperature.tcl`, run by `tests/test_bias_temperature.tcl` in `make test`) stands in. It extracts the cell with `signoff extract`, runs the same bench on the kit's `libs.tech/ngspice` files at `ss_cold_low`, `ff_hot_high` and `ff_hot_low`, and holds the branch current and the gm of `XP1` within 20 % of the reference solution of the sizing (`doc/ota_sizing.md`, Section 3.1), whose table solution lies 8 % to 16 % above the simulated schematic. A missing netlist, a failed run, a missing or garbled figure, or a figure outside the band fails the check.
+`signoff` loads the combined library, whose `res_xhigh_po` keeps its 27 C value in ngspice-45, so the bench of Section 3 sees neither the cold loss of gm nor the hot rise of current. This stays open as row `tool:res_xhigh_temperature` of `signoff/pending`. `make check-bias-temperature` (`tools/check_bias_temperature.tcl`, run by `tests/test_bias_temperature.tcl` in `make test`) stands in. It extracts the cell with `signoff extract`, runs the bench of Section 3 on the kit's `libs.tech/ngspice` files at four corners, and holds the measured branch current and cell supply to what the settling and current rows of the OTA need.
 
-In `libs.tech/ngspice` the fixed-width subcircuit that Magic extracts (`sky130_fd_pr__res_xhigh_po_1p41`) keeps the typical sheet resistance at every resistor corner. A lone 1.41/10 um resistor at ss, -40 C and the high resistor corner reads 16344 Ohm in that form and 18907 Ohm as the generic `sky130_fd_pr__res_xhigh_po` with w = 1.41 um. The check therefore writes every fixed-width `res_xhigh_po` of the extracted netlist as the generic device with its width. Without that mapping the extracted cell gave 6.04 uA at `ss_cold_low` and 16.69 uA at `ff_hot_high`. The figures of the check are listed below (`make check-bias-temperature`).
+### 4.1 Method
 
-| corner | I extracted (uA) | I sizing (uA) | deviation | gm extracted (uS) | gm sizing (uS) | deviation |
-|---|---|---|---|---|---|---|
-| `ss_cold_low` | 4.871 | 5.223 | -6.7 % | 51.78 | 57.92 | -10.6 % |
-| `ff_hot_high` | 20.044 | 21.822 | -8.1 % | 91.32 | 90.79 | +0.6 % |
-| `ff_hot_low` | 11.330 | 12.600 | -10.1 % | 68.41 | 69.54 | -1.6 % |
+The tail of `fc_sre_cgm` is drawn as repeats of the 10/1 finger of `XP1`, so the check takes the OTA tail current as t x I_branch. The ratio t is the number of `Xtail` fingers in `blocks/fc_ota/candidates/fc_sre_cgm.spice` over the number of `XP1` fingers in `blocks/cgm_bias/cgm_bias.spice`, both parsed from the netlists, 52 / 4 = 13 today. Every finger of both devices and the replica `Xref` of the bench must be the same pfet with the same W and L and no other parameter, the fingers of one device must share gate, source and body, and `ref_fingers` of the bench must equal the count of `XP1`. The figures of the sizing come from `model/size.tcl`.
 
-The extracted current at `ss_cold_low` is 2.4 % above the schematic's 4.756 uA of `make study-bias` on the same library, as on the combined library in Section 3.
+- The gm need is `size::need`, the least tail current at `ss_cold_low` for which the chosen input devices (30/0.25) meet the settling target of 0.09 % on both eps_g and eps_o with the OTA's own capacitance. gm and Io follow the tail current through the calibrated model of `doc/ota_sizing.md` (Section 3.2), and a bisection of 40 steps in log current between 1 uA and 400 uA finds the current. The need is a tail of 38.33 uA, where the OTA gm is 0.5097 mS.
+- k_ota is the sizing's ratio of OTA supply current to tail current, 1.5464. It is calibrated at `ff_hot_high` on the old study of `make study-ota` (tail of 8 x 4/1, input devices 40/0.25), and a later sizing recalibrates it.
+
+The limits of each corner are listed below. The corners are those of `signoff/integrator.limits.toml`. Every fixed-width resistor is mapped as described in Section 4.2.
+
+| corner | fets, vdd, temperature, R and C | held |
+|---|---|---|
+| `ss_cold_low` | ss, 1.62 V, -40 C, res_high, cap_high | OTA gm at a tail of t x I_branch at least the gm need |
+| `ss_hot_high` | ss, 1.98 V, 125 C, res_low, cap_low | k_ota x t x I_branch + I_supply at most 400 uA |
+| `sf_hot_high` | sf, 1.98 V, 125 C, res_low, cap_low | k_ota x t x I_branch + I_supply at most 400 uA |
+| `ff_hot_high` | ff, 1.98 V, 125 C, res_low, cap_low | k_ota x t x I_branch + I_supply at most 400 uA |
+
+With t = 13 the need asks for a branch current of at least 2.949 uA at `ss_cold_low`. The gm of `XP1` is read and reported but not held. At each hot corner the check also reports the largest branch current that the budget allows, 400 uA x I_branch / (k_ota t I_branch + I_supply), which takes the cell supply to scale with the branch current. A missing netlist, bench or figure, a garbled finger line, unequal fingers, a failed run, a gm below the need or a total above the budget fails the check.
+
+### 4.2 Resistor mapping
+
+In `libs.tech/ngspice` the fixed-width subcircuit that Magic extracts (`sky130_fd_pr__res_xhigh_po_1p41`) keeps the typical sheet resistance at every resistor corner. A lone 1.41/10 um resistor at ss, -40 C and the high resistor corner reads 16344 Ohm in that form and 18907 Ohm as the generic `sky130_fd_pr__res_xhigh_po` with w = 1.41 um. The check therefore writes every fixed-width `res_xhigh_po` of the extracted netlist as the generic device with its width. A netlist that already holds the generic device, such as the schematic, is run unchanged, and one with another form of `res_xhigh_po` fails.
+
+### 4.3 Figures
+
+The layout is being redrawn for the 10/1 fingers. Until it is, `signoff extract signoff/integrator.toml cgm_bias` stops because the drawn cell does not match the schematic, so `make check-bias-temperature` stops before its runs and the extracted cell has not been run. The figures below were run by the same tool with the schematic in place of the extracted netlist (`tclsh tools/check_bias_temperature.tcl blocks/cgm_bias/cgm_bias.spice RUN_FOLDER blocks/cgm_bias/cgm_bias.spice blocks/fc_ota/candidates/fc_sre_cgm.spice`), which passes. The need at `ss_cold_low` is compared below.
+
+| corner | I branch (uA) | gm of `XP1` (uS) | tail, 13 I (uA) | tail need (uA) | OTA gm (mS) | gm need (mS) | gm margin |
+|---|---|---|---|---|---|---|---|
+| `ss_cold_low` | 3.292 | 69.30 | 42.80 | 38.33 | 0.5660 | 0.5097 | +11.1 % |
+
+The current at the hot corners is listed below.
+
+| corner | I branch (uA) | gm of `XP1` (uS) | cell supply (uA) | OTA, k_ota x 13 I (uA) | total (uA) | budget (uA) | largest I branch (uA) |
+|---|---|---|---|---|---|---|---|
+| `ss_hot_high` | 8.893 | 114.62 | 31.34 | 178.8 | 210.1 | 400 | 16.929 |
+| `sf_hot_high` | 8.746 | 114.64 | 30.85 | 175.8 | 206.7 | 400 | 16.927 |
+| `ff_hot_high` | 9.542 | 119.34 | 34.04 | 191.8 | 225.9 | 400 | 16.898 |
+
+### 4.4 Against the loaded cell
+
+Operating-point runs of the schematic cell with `fc_sre_cgm` attached were made on the same files, outside the check. The OTA kept its committed input devices of 40/0.25, its inputs sat at 0.3 V and its output was held at 0.9 V, with the OTA and the cell on separate supplies as in `benches/study/ota/ota_static.cir`. The tail current is the sum of the four input devices. The figures are listed below beside the check's prediction.
+
+| corner | I branch (uA) | tail, 13 I (uA) | tail, loaded (uA) | OTA, loaded (uA) | cell (uA) | total, loaded (uA) | total, predicted (uA) |
+|---|---|---|---|---|---|---|---|
+| `ss_cold_low` | 3.292 | 42.80 | 41.05 | 65.07 | 11.70 | 76.77 | 77.89 |
+| `ss_hot_high` | 8.893 | 115.61 | 115.48 | 206.81 | 31.34 | 238.15 | 210.1 |
+| `sf_hot_high` | 8.746 | 113.70 | 113.47 | 199.69 | 30.85 | 230.54 | 206.7 |
+| `ff_hot_high` | 9.542 | 124.05 | 124.59 | 215.50 | 34.04 | 249.54 | 225.9 |
+
+At fs, 125 C, 1.98 V and the low resistor corner, which the check does not run, the loaded total is 254.79 uA. At the hot corners the predicted total lies 9.5 % to 11.8 % below the loaded one. k_ota relates the OTA current to the table tail current of the old study, which lies 14 % above that study's simulated bias current at `ff_hot_high` (21.82 uA against 19.16 uA), and an understatement of that size is expected from it. The largest loaded total, 254.79 uA at fs, leaves 145 uA of the budget. At `ss_cold_low` the loaded tail carries 4.1 % less than 13 x I_branch, so the check's tail there is optimistic by that much. The loaded 41.05 uA is still 7.1 % above the 38.33 uA need.
 
 ## 5 Not done
 
