@@ -571,6 +571,8 @@ proc size::report {command} {
     append summary "With the OTA's own input and output capacitance, its worst predicted error is [percent [dict get $worst value]] % ([dict get $worst error] at `$worst_corner`), and [percent [dict get $plain value]] % without them. It draws [micro [dict get $point current]] uA with its bias at `$budget_corner` against [micro $budget 0] uA. The study drew a tail of $drawn_tail x 4/1 and input devices of $drawn_width/$pair_length."
     lappend text $summary
     lappend text ""
+    lappend text "The sizing and its calibration were made with the former `cgm_bias`, whose reference device was one 4/1 pfet drawn as four 1/1 fingers in moderate inversion. The bias cell now has a reference of four 10/1 fingers near weak inversion (`doc/bias_study.md`), and `blocks/fc_ota/candidates/$candidate.spice` draws its tail as 52 such fingers, which carry about the tail current of 8 x 4/1 on the former cell at `ss_cold_low`. The reference current of Section 3.1 and the tail counts of Sections 1, 2 and 4 to 6 belong to the former cell. The least tail current that meets the target (`size::need`) is given in amperes and does not depend on the bias cell, and `make check-bias-temperature` holds the new cell to it."
+    lappend text ""
 
     # sizes
     lappend text "## 1 Sizes"

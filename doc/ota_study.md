@@ -6,6 +6,8 @@
 
 The OTA of the integrator is a PMOS-input folded cascode. Three kinds were compared at schematic level: the plain folded cascode as the baseline, a recycling folded cascode, and a recycling folded cascode with a slew boost that adds output current only for a large input. Each was simulated at the four locked corners, and its measured gm and output current were put into the settling model. The slew-boosted candidate `fc_sre_cgm` on the constant-gm cell `cgm_bias` is chosen. By the model it settles to -0.030 % at `ss_cold_low` (-0.050 % with its own input capacitance) against the 0.09 % target, and it draws 346.4 uA with its bias at `ff_hot_high` against 400 uA. In a transient of the integrator at `ss_cold_low` it settles to eps_g = -0.028 % and eps_o = -0.006 %, and at the fast corners its finite gain takes eps_g to -0.099 % at most, within the 0.16 % that settling and finite gain share. Every current ratio of the chosen candidate is drawn as repeats of its reference device, as its layout will be. The sizing code (`doc/ota_sizing.md`) chooses the same tail of eight 4/1 units with input devices of 30/0.25. The recycling candidate without the boost meets the target by the model but not in the transient, because its output current while slewing is far below its static value.
 
+The figures of this study were run with the former `cgm_bias`, whose pfet reference was a 4/1 device of four 1/1 fingers in moderate inversion. The bias cell has since been redrawn with a reference of four 10/1 fingers near weak inversion (`doc/bias_study.md`). The tails of the `cgm_bias` candidates are now drawn as repeats of that finger, 91 for `fc_plain_cgm`, 58 for `fc_recycling_cgm` and 52 for `fc_sre_cgm`, which carry about the former tail current at `ss_cold_low`. The sinks of `fc_plain_cgm` still repeat the former 2/1 nfet on `vbn`. `make study-ota` therefore no longer reproduces the tables below, which stand for the former cell until the study is run again on the new one.
+
 ## 1 Candidates
 
 The candidates are schematics of kit devices (`sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8`) in `blocks/fc_ota/candidates/`. Their pins are `inp`, `inn`, `out`, `vdda`, `vss` and the bias inputs `vbp`, `vcn`, `vcp`, plus `vbn` for the plain folded cascode. `fc_plain` and `fc_recycling` are biased by a study stand-in (Section 2.1), and `fc_plain_cgm`, `fc_recycling_cgm` and `fc_sre_cgm` by `cgm_bias` (Section 2.2). `fc_plain_cgm` is the plain folded cascode with its tail and sinks built from the cell's reference devices, and 48/0.5 pfets above the output, because ngspice found no model bin for a 100/0.5 pfet in the `libs.tech/ngspice` ss file. Device sizes are listed below (W/L in um). A size given as "3 x" is that many repeats of the device.
