@@ -16,7 +16,7 @@ PASSIVE     := caps_14 caps_142
 
 .PHONY: all layouts test test-model check-rings check-bias-temperature check-resistors signoff check bench-generators bench-model \
         model-errors gmid-tables study-summing-node study-clamp study-bias study-ota \
-        study-ota-tran ota-sizing ota-sizing-check clean
+        study-ota-tran ota-sizing ota-sizing-check bias-mismatch bias-mismatch-hand clean
 
 all: layouts
 
@@ -198,6 +198,32 @@ study-ota-tran:
 # cgm_bias start-up at the locked corners and crossings, both kit libraries
 study-bias:
 	tclsh tools/study_bias.tcl $(BUILD)/study/bias
+
+# ==============================================================================
+# Mismatch
+# ==============================================================================
+
+# Branch current of cgm_bias over RUNS mismatch samples at tt, seeds 1 to
+# RUNS, PARALLEL runs at a time. The default netlist is the extracted cell,
+# which signoff writes first. NETLIST=blocks/cgm_bias/cgm_bias.spice runs
+# the schematic.
+RUNS     ?= 40
+PARALLEL ?= 2
+NETLIST  ?= $(BUILD)/extracted/cgm_bias.spice
+MISMATCH := $(BUILD)/mismatch/$(subst /,_,$(basename $(NETLIST)))_$(RUNS)
+
+bias-mismatch:
+	@if [ "$(NETLIST)" = "$(BUILD)/extracted/cgm_bias.spice" ]; then \
+	    $(MAKE) --no-print-directory layouts && signoff extract signoff/integrator.toml cgm_bias || exit 1; \
+	fi
+	@rm -rf $(MISMATCH)
+	tclsh tools/bias_mismatch.tcl -runs $(RUNS) -parallel $(PARALLEL) $(NETLIST) $(MISMATCH)
+
+# Expected sigma of that current from the kit's mismatch constants and the
+# loop's sensitivities, on the schematic
+bias-mismatch-hand:
+	@rm -rf $(BUILD)/mismatch/hand
+	tclsh tools/bias_mismatch_hand.tcl blocks/cgm_bias/cgm_bias.spice $(BUILD)/mismatch/hand
 
 clean:
 	rm -rf $(BUILD)
