@@ -47,6 +47,7 @@ The other targets are listed below.
 | `make study-ota` | OTA candidates at the locked corners, on the bias stand-in and on `cgm_bias`, `doc/ota_study.md` |
 | `make study-ota-tran` | one candidate in the integrator's transient at `ss_cold_low`, fitted against the settling model, after `make study-ota`, `doc/ota_study.md` |
 | `make study-bias` | `cgm_bias` start-up on both ramps at the locked corners and crossings, on both kit libraries and with the chosen OTA attached, `doc/bias_study.md` |
+| `make study-bias-impedance` | impedance of `vbp_tail`, `vbn_casc` and `vbp_casc` at 20 MHz with and without the MOS decoupling, tt on `libs.tech/ngspice`, `doc/bias_study.md` |
 | `make bias-mismatch` | branch current of `cgm_bias` over `RUNS` mismatch samples at tt (default 40, seeds 1 to `RUNS`), on `NETLIST` (default the extracted cell), `doc/bias_mismatch.md` (outside CI) |
 | `make bias-mismatch-hand` | expected sigma of that current from the kit's mismatch constants and the loop's sensitivities, on the schematic (outside CI) |
 
