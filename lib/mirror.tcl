@@ -60,6 +60,7 @@ proc wigsettle::mirror {args} {
         {l       length  -}
         {ratio   counts  -}
         {dummies dummies 1}
+        {fill    dummies 0}
         {gate    net     g}
         {source  net     -}
         {drains  nets    -}
@@ -78,7 +79,7 @@ proc wigsettle::mirror {args} {
     distinct_nets mirror $p {gate source drains supply} {{source supply}}
     set body [expr {$well eq "source" ? $source : $supply}]
 
-    set row [row mirror $type $w $l [mirror_order $ratio] $dummies $gate $source $drains]
+    set row [row mirror $type $w $l [mirror_order $ratio] $dummies $gate $source $drains $fill]
     set terminals [dict get $row terminals]
 
     # guard ring, strapped to the source bus when it taps the source

@@ -3,23 +3,27 @@
 # ------------------------------------------------------------------------------
 
 # Column and gate nets of a row of units (device index per unit, two fingers
-# around one drain) with dummy fingers at both ends tied to the source.
-proc wigsettle::unit_nets {order dummies gates source drains} {
+# around one drain) with dummy fingers at both ends tied to the source. Fill
+# fingers between the dummies and the units carry the first gate net with
+# both columns on the source.
+proc wigsettle::unit_nets {order dummies gates source drains {fill 0}} {
     set units [llength $order]
-    set columns [lrepeat [expr {2 * $dummies + 2 * $units + 1}] $source]
+    set columns [lrepeat [expr {2 * $dummies + 2 * $fill + 2 * $units + 1}] $source]
     set fingers [lrepeat $dummies $source]
+    lappend fingers {*}[lrepeat $fill [lindex $gates 0]]
     foreach device $order index [lsearch -all $order *] {
-        lset columns [expr {$dummies + 2 * $index + 1}] [lindex $drains $device]
+        lset columns [expr {$dummies + $fill + 2 * $index + 1}] [lindex $drains $device]
         set gate [lindex $gates [expr {[llength $gates] > 1 ? $device : 0}]]
         lappend fingers $gate $gate
     }
+    lappend fingers {*}[lrepeat $fill [lindex $gates 0]]
     lappend fingers {*}[lrepeat $dummies $source]
     return [list $columns $fingers]
 }
 
 # Mirror row: one gate strip across the active fingers.
-proc wigsettle::row {generator type w l order dummies gate source drains} {
-    lassign [unit_nets $order $dummies [list $gate] $source $drains] columns gates
+proc wigsettle::row {generator type w l order dummies gate source drains {fill 0}} {
+    lassign [unit_nets $order $dummies [list $gate] $source $drains $fill] columns gates
     set result [fingers $generator $type $w $l $columns $gates $source strip [concat [list $gate] $drains]]
     dict set result order $order
     return $result

@@ -42,6 +42,11 @@ namespace eval wigsettle {
         m2.via.dir      0.085
         m2.width        0.14
         m2.space        0.14
+        via2.size       0.2
+        m2.via2         0.04
+        m2.via2.dir     0.085
+        m3.via2         0.065
+        m3.width        0.3
         nwell.width     0.84
         nwell.space     1.27
         nwell.pdiff     0.18
@@ -93,6 +98,11 @@ namespace eval wigsettle {
         m2.via.dir      m2.5
         m2.width        m2.1
         m2.space        m2.2
+        via2.size       via2.1a
+        m2.via2         via2.4
+        m2.via2.dir     via2.4a
+        m3.via2         met3.4
+        m3.width        met3.1
         nwell.width     nwell.1
         nwell.space     nwell.2a
         nwell.pdiff     nwell.5

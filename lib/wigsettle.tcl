@@ -297,6 +297,17 @@ proc wigsettle::via1_at {x y} {
     paint metal2 [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
 }
 
+# Magic draws via2 as the cut with its metal2 enclosure, 0.28 um square;
+# metal2 and metal3 are grown to their own enclosures around it.
+proc wigsettle::via2_at {x y} {
+    set half [expr {[rule via2.size] / 2.0 + [rule m2.via2]}]
+    set along [expr {[rule via2.size] / 2.0 + [rule m2.via2.dir]}]
+    set cover [expr {[rule via2.size] / 2.0 + [rule m3.via2]}]
+    paint via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint metal2 [expr {$x - $along}] [expr {$y - $half}] [expr {$x + $along}] [expr {$y + $half}]
+    paint metal3 [expr {$x - $cover}] [expr {$y - $cover}] [expr {$x + $cover}] [expr {$y + $cover}]
+}
+
 proc wigsettle::terminal {net layer rect} {
     return [dict create net $net layer $layer box $rect]
 }
@@ -327,6 +338,7 @@ proc wigsettle::bounds {} {
 source [file join $wigsettle::here row.tcl]
 source [file join $wigsettle::here ring.tcl]
 source [file join $wigsettle::here mirror.tcl]
+source [file join $wigsettle::here decap.tcl]
 source [file join $wigsettle::here diffpair.tcl]
 source [file join $wigsettle::here caparray.tcl]
 source [file join $wigsettle::here tgate.tcl]
