@@ -21,6 +21,13 @@ proc wigsettle::decap {args} {
     size_check decap $type w $w l $l
     distinct_nets decap $p {gate rail}
 
+    # The gate strip is contacted between its ends, so a lone finger must be
+    # long enough to hold the contact inside its poly.
+    set least [expr {[rule licon.size] + 2 * [rule licon.poly.dir]}]
+    if {$fingers == 1 && $l < $least} {
+        error "wigsettle decap: parameter l = '$l' is below the $least um that the gate contact of a lone finger needs"
+    }
+
     set columns [lrepeat [expr {$fingers + 1}] $rail]
     set gates [lrepeat $fingers $gate]
     set row [fingers decap $type $w $l $columns $gates $rail strip [list $gate]]

@@ -56,6 +56,17 @@ harness::test "unit nets put each drain between its fingers and dummies on the t
     lassign [wigsettle::unit_nets {0 1} 1 {ga gb} t {da db}] columns gates
     expr {$columns eq {t t da t db t t} && $gates eq {t ga ga gb gb t}}
 }
+harness::test "unit nets put fill fingers on the gate between the dummies and the units" {
+    lassign [wigsettle::unit_nets {0} 1 {g} s {d} 2] columns gates
+    expr {$columns eq {s s s s d s s s s} && $gates eq {s g g g g g g s}}
+}
+harness::test "unit nets put fill fingers at the row ends with no dummies" {
+    lassign [wigsettle::unit_nets {0} 0 {g} s {d} 1] columns gates
+    expr {$columns eq {s s d s s} && $gates eq {g g g g}}
+}
+harness::test "unit nets with fill 0 are those without fill" {
+    expr {[wigsettle::unit_nets {1 0 0 1} 1 {g} s {da db} 0] eq [wigsettle::unit_nets {1 0 0 1} 1 {g} s {da db}]}
+}
 
 # ==============================================================================
 # Tap strips
@@ -94,10 +105,11 @@ harness::test_error "rows wider than the strips reach are refused" \
 set result [harness::magic [file join $harness::root tests cases generators bad_input.tcl]]
 set lines [harness::case_lines [lindex $result 1]]
 harness::test "bad input script ran" {
-    expr {[lindex $result 0] == 0 && [dict size $lines] == 56}
+    expr {[lindex $result 0] == 0 && [dict size $lines] == 77}
 }
 foreach name {mirror_good pair_good tgate_good mirror_ring_at ring_at_width ring_at_box
-              mirror_substrate mirror_well_supply tgate_n_wider tgate_p_wider} {
+              mirror_substrate mirror_well_supply tgate_n_wider tgate_p_wider
+              mirror_fill_good decap_good decap_at_w decap_lone_at} {
     harness::test "a good call draws ($name)" {
         lassign [dict get $lines $name] code empty message
         expr {$code == 0 && $empty == 0}
@@ -151,6 +163,118 @@ harness::expect_stops $lines {
     pair_tail_gate      "*diffpair: parameters gates and tail both name net ga"
     tgate_edge_wn       "*tgate: parameter wn = '0.415' is below 0.42 um"
     fingers_gate_low    "*case: gate track ga lies below a source or drain track"
+    mirror_fill_minus   "*mirror: parameter fill = '-1' must be at least 0"
+    mirror_fill_garbled "*mirror: parameter fill = 'two' is not an integer"
+    mirror_fill_half    "*mirror: parameter fill = '1.5' is not an integer"
+    decap_missing_gate  "*decap: parameter gate is missing"
+    decap_missing_count "*decap: parameter fingers is missing"
+    decap_zero_fingers  "*decap: parameter fingers = '0' must be at least 1"
+    decap_garbled_count "*decap: parameter fingers = '3x' is not an integer"
+    decap_same_nets     "*decap: parameters gate and rail both name net vss"
+    decap_edge_l        "*decap: parameter l = '0.145' is below 0.15 um"
+    decap_lone_short    "*decap: parameter l = '0.325' is below the 0.33 um that the gate contact of a lone finger needs"
+    decap_edge_w        "*decap: parameter w = '0.415' is below 0.42 um"
+    decap_offgrid_w     "*decap: parameter w = '1.003' is off the 0.005 um grid"
+    decap_nokit_type    "*decap: parameter type = 'nokit_fd_pr__nfet_01v8' is not a known device*"
+    decap_resistor_type "*decap: parameter type = 'sky130_fd_pr__res_xhigh_po' is not a known device*"
+    decap_ring_edge     "*decap: parameter ring = '0.285' must be at least 0.290 um"
+    decap_unknown_key   "*decap: unknown parameter dummies*"
+    decap_bad_net       "*decap: parameter rail = '1v' is not a net name"
+}
+
+# ==============================================================================
+# Drawn rows
+# ==============================================================================
+
+# Devices of an extracted row, tallied by type, drain and source in sorted
+# order (extraction may swap them), gate, body, w and l
+proc row_devices {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set tally [dict create]
+    foreach line [split $text \n] {
+        if {![string match X* $line]} {
+            continue
+        }
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) .*\mw=(\S+) l=(\S+)$} $line -> \
+                drain gate source body type w l]} {
+            error "unparsed device line: $line"
+        }
+        dict incr tally [list $type [lsort [list $drain $source]] $gate $body $w $l]
+    }
+    return $tally
+}
+
+proc same_tally {tally expected} {
+    if {[dict size $tally] != [dict size $expected]} {
+        error "tally $tally"
+    }
+    dict for {key count} $expected {
+        if {![dict exists $tally $key] || [dict get $tally $key] != $count} {
+            error "tally $tally"
+        }
+    }
+    return 1
+}
+
+set rows [file join [harness::scratch] drawn_rows]
+set result [harness::magic [file join $harness::root tests cases generators drawn_rows.tcl] $rows]
+set row_lines [dict create]
+foreach line [split [lindex $result 1] \n] {
+    if {[regexp {^ROW (\S+) (.*)$} $line -> name fields]} {
+        dict set row_lines $name $fields
+    }
+}
+harness::test "drawn rows script ran" {
+    expr {[lindex $result 0] == 0 && [dict size $row_lines] == 6}
+}
+
+harness::test "mirror fill 2 draws four gate fingers on the source beside a two-finger unit" {
+    same_tally [row_devices [file join $rows mirror_fill_p.spice]] {
+        {pfet_01v8 {d vdd} g vdd 2 0.5}     2
+        {pfet_01v8 {vdd vdd} g vdd 2 0.5}   4
+        {pfet_01v8 {vdd vdd} vdd vdd 2 0.5} 2
+    }
+}
+harness::test "mirror fill 1 on a 1:1 nfet mirror adds one gate finger at each end" {
+    same_tally [row_devices [file join $rows mirror_fill_n.spice]] {
+        {nfet_01v8 {da vss} g vss 1 0.5}    4
+        {nfet_01v8 {db vss} g vss 1 0.5}    4
+        {nfet_01v8 {vss vss} g vss 1 0.5}   2
+        {nfet_01v8 {vss vss} vss vss 1 0.5} 2
+    }
+}
+harness::test "mirror returns its finger count with the fill" {
+    expr {[string match "fingers=8 ring=vdd nets=d g vdd" [dict get $row_lines mirror_fill_p]]
+          && [string match "fingers=12 ring=vss nets=da db g vss" [dict get $row_lines mirror_fill_n]]}
+}
+
+# fill 0 must leave the row exactly as drawn before the fill existed
+harness::test "mirror with fill 0 extracts as the mirror without fill" {
+    set devices {}
+    foreach name {mirror_fill_0 mirror_plain} {
+        set handle [open [file join $rows $name.spice]]
+        lappend devices [lsearch -all -inline [split [read $handle] \n] X*]
+        close $handle
+    }
+    expr {[llength [lindex $devices 0]] == 10 && [lindex $devices 0] eq [lindex $devices 1]
+          && [dict get $row_lines mirror_fill_0] eq [dict get $row_lines mirror_plain]}
+}
+
+harness::test "decap draws pfet fingers from the gate to the rail, well on the rail" {
+    same_tally [row_devices [file join $rows decap_p.spice]] {
+        {pfet_01v8 {vdd vdd} g vdd 2 1} 5
+    }
+}
+harness::test "decap draws nfet fingers from the gate to the rail" {
+    same_tally [row_devices [file join $rows decap_n.spice]] {
+        {nfet_01v8 {vss vss} g vss 1 0.5} 3
+    }
+}
+harness::test "decap returns its finger count and its ring on the rail" {
+    expr {[dict get $row_lines decap_p] eq "fingers=5 ring=vdd nets=g vdd"
+          && [dict get $row_lines decap_n] eq "fingers=3 ring=vss nets=g vss"}
 }
 
 # ==============================================================================

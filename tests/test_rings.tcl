@@ -145,7 +145,7 @@ harness::test "ring check passes the tied ring beside an untied one" {
 }
 
 # A copy of the cgm_bias layout script, drawn with and without the patch that
-# cuts 0.5 um from the metal2 branch tying the resistor's ring to vss.
+# cuts 0.5 um from the metal3 trunk tying the resistor's ring to vss.
 set block [file join [harness::scratch] cgm_bias_cut]
 foreach variant {whole cut} {
     file mkdir [file join $block $variant]

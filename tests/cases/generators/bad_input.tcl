@@ -61,6 +61,27 @@ set cases [list \
     tgate_n_wider       [list tgate wn 2 ln 0.15 wp 1 lp 0.15 fingers 2] \
     tgate_p_wider       [list tgate wn 1 ln 0.15 wp 2 lp 0.15 fingers 2] \
     tgate_edge_wn       [list tgate wn 0.415 ln 0.15 wp 2 lp 0.15 fingers 2] \
+    mirror_fill_good    [list mirror type $pfet w 2 l 1 ratio {1} fill 2] \
+    mirror_fill_minus   [list mirror type $pfet w 2 l 1 ratio {1} fill -1] \
+    mirror_fill_garbled [list mirror type $pfet w 2 l 1 ratio {1} fill two] \
+    mirror_fill_half    [list mirror type $pfet w 2 l 1 ratio {1} fill 1.5] \
+    decap_good          [list decap type $nfet w 2 l 1 fingers 4 gate g rail vss] \
+    decap_at_w          [list decap type $pfet w 0.42 l 0.15 fingers 2 gate g rail vdd] \
+    decap_lone_short    [list decap type $pfet w 1 l 0.325 fingers 1 gate g rail vdd] \
+    decap_lone_at       [list decap type $pfet w 1 l 0.33 fingers 1 gate g rail vdd] \
+    decap_missing_gate  [list decap type $nfet w 2 l 1 fingers 4 rail vss] \
+    decap_missing_count [list decap type $nfet w 2 l 1 gate g rail vss] \
+    decap_zero_fingers  [list decap type $nfet w 2 l 1 fingers 0 gate g rail vss] \
+    decap_garbled_count [list decap type $nfet w 2 l 1 fingers 3x gate g rail vss] \
+    decap_same_nets     [list decap type $nfet w 2 l 1 fingers 4 gate vss rail vss] \
+    decap_edge_l        [list decap type $pfet w 2 l 0.145 fingers 4 gate g rail vdd] \
+    decap_edge_w        [list decap type $pfet w 0.415 l 1 fingers 4 gate g rail vdd] \
+    decap_offgrid_w     [list decap type $pfet w 1.003 l 1 fingers 4 gate g rail vdd] \
+    decap_nokit_type    [list decap type nokit_fd_pr__nfet_01v8 w 2 l 1 fingers 4 gate g rail vss] \
+    decap_resistor_type [list decap type sky130_fd_pr__res_xhigh_po w 2 l 1 fingers 4 gate g rail vss] \
+    decap_ring_edge     [list decap type $nfet w 2 l 1 fingers 4 gate g rail vss ring 0.285] \
+    decap_unknown_key   [list decap type $nfet w 2 l 1 fingers 4 gate g rail vss dummies 1] \
+    decap_bad_net       [list decap type $nfet w 2 l 1 fingers 4 gate g rail 1v] \
 ]
 
 # gate track below a drain track, called on the row procedure directly
