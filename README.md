@@ -1,6 +1,6 @@
 # wigsettle-cells
 
-wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, a p+ poly resistor of segments in series, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, and extracted. Ten of the nineteen sample cells are also simulated on their extracted netlists at the locked corners, by the benches of `signoff/primitives.toml`: `mirror_n14`, `pair_p44`, `caps_14`, `caps_142`, `tgate_small`, `tgate_large` and the four `polyres` samples. The other samples are drawn, checked and extracted only.
+wigsettle-cells is a library of Magic Tcl layout generators for switched-capacitor front ends on SKY130A, and the blocks built from them. The generators draw matched devices from the kit's own layers (an interdigitated current mirror, a common-centroid differential pair, a common-centroid MIM capacitor array, a transmission gate with a half-size dummy, a row of MOS decoupling fingers, a p+ poly resistor of segments in series, and p+ and n-well guard rings; a bootstrapped switch follows), and each call returns its terminals and bounding box. The blocks to come are a single-ended SC integrator, whose folded-cascode OTA is sized by a two-phase settling model, and a four-channel analog input mux. The settling model (`model/settle.tcl`, plain Tcl) is written and checked against ngspice in all nine evolutions of the reference analysis (`doc/settling_model.md`). Every layout is built from source, checked for DRC and LVS against a schematic written apart from it, and extracted. Ten of the nineteen sample cells are also simulated on their extracted netlists at the locked corners, by the benches of `signoff/primitives.toml`: `mirror_n14`, `pair_p44`, `caps_14`, `caps_142`, `tgate_small`, `tgate_large` and the four `polyres` samples. The other samples are drawn, checked and extracted only.
 
 ## 1 Tools
 
@@ -79,7 +79,8 @@ Every generator checks all of its parameters before it draws, and stops with an 
 
 | generator | layout | sample cells |
 |---|---|---|
-| `mirror` | one row of two-finger units, ABBA for 1:1 and spread evenly for other ratios, shared source bus, dummy at each end, guard ring on the body net (a pfet's well on its source or a supply, an nfet's ring on the substrate net `vss`) | `mirror_n14`, `mirror_n12`, `mirror_p11` |
+| `mirror` | one row of two-finger units, ABBA for 1:1 and spread evenly for other ratios, shared source bus, dummy at each end, optional `fill` fingers at each side between the units and the dummies (gate on the mirror's gate, source and drain on its source), guard ring on the body net (a pfet's well on its source or a supply, an nfet's ring on the substrate net `vss`) | `mirror_n14`, `mirror_n12`, `mirror_p11` |
+| `decap` | one row of MOS capacitor fingers, gate on one net, source, drain and body on the rail, guard ring on the rail | none; drawn in `cgm_bias` |
 | `diffpair` | rows of two-finger units, ABBA over BAAB, a dummy row above and below and a dummy finger at each row end, tail bus, guard ring with the well tied to the tail or to a supply, tap strips between the rows where the pair is wider than the side rings reach (LU.2, LU.3) | `pair_p44`, `pair_p212`, `pair_p22`, `pair_n24` |
 | `caparray` | common-centroid grid of `cap_mim_m3_1` units with a dummy ring, bottom plates on metal3, top plates on metal4, equal stubs per unit, shield lines between the leads of different capacitors | `caps_14`, `caps_142` |
 | `tgate` | nfet and pfet rows in their own rings with shared metal2 tracks, each ending in a dummy of half the switch on the `b` side, drain and source shorted, gate on the opposite clock | `tgate_small`, `tgate_large` |

@@ -4,101 +4,137 @@
 
 # Constant-gm bias cell layout (`cgm_bias`)
 
-The layout of `cgm_bias` is drawn by `blocks/cgm_bias/layout.tcl` from the library's generators and matches the schematic `blocks/cgm_bias/cgm_bias.spice` of `doc/bias_study.md`. Matched groups are drawn with `mirror`, the resistor `XR1` with `polyres` as one 1.41/10 segment between two dummies, and the three lone devices `XS1`, `XN3` and `XS3` as single fingers from the row primitive with a ring from `wigsettle::guard`. Every part sits in its own closed tap ring. `make layouts` writes `build/mag/cgm_bias.mag` and `build/gds/cgm_bias.gds`, and `make check-rings` checks the cell with the samples.
+The layout of `cgm_bias` is drawn by `blocks/cgm_bias/layout.tcl` from the library's generators and matches the schematic `blocks/cgm_bias/cgm_bias.spice`, a beta multiplier whose K = 4 pfet pair runs in 10/1 um fingers near weak inversion. The pair and the `vbp_tail` decoupling share three matched rows on one vertical axis. The other matched groups are drawn with `mirror`, the MOS capacitors with `decap`, the resistor `XR1` with `polyres` as one 1.41/10 segment between two dummies, and the few-finger devices `XN3`, `XP4`, `XS1`, `XS2` and `XS3` as plain rows from the row primitive with a ring from `wigsettle::guard`. Every part sits in its own closed tap ring. `make` writes `build/mag/cgm_bias.mag` and `build/gds/cgm_bias.gds`, and `make check-rings` checks the cell with the samples.
 
-The cell is 33.09 um wide and 61.52 um high, 2039.8 um² as reported by signoff (`cgm_bias.area_um2`).
+The cell is 56.27 um wide and 66.18 um high, 3723.9 um² as reported by signoff (`cgm_bias.area_um2`). The earlier cell of 1/1 fingers without decoupling took 2039.8 um². The growth comes from the decoupling and from the 10 um fingers of the pair. The decoupling takes about 1110 um² of ring area, counting the two `cap_p` and three `cap_n` rows and the share of the `XC1` fingers in the pfet rows by their count. The rings of all parts cover 65 % of the cell.
 
 ## 1 Layout
 
 ### 1.1 Parts
 
-The parts are stacked from the bottom up in the order below, each centred on one vertical axis, 2 um apart from ring to ring. Sizes are those of the outer ring edge.
+The parts are listed below with the outer size of their rings. Every ring is 0.34 um wide and stands 0.34 um clear of its row (0.50 um from the resistor). Rows drawn by `mirror` end in one dummy finger at each end, on the source.
 
-| part | devices | generator | fingers | ring | ring size (um) |
+| part | devices | generator | fingers, left to right | ring | ring size (um) |
 |---|---|---|---|---|---|
-| `r` | `XR1` | `polyres` | one 1.41/10 segment, a dummy each side | p+ on `vss` | 6.91 x 15.84 |
-| `pb` | `XP2a` to `XP2d` | `mirror`, ratio 8 | 16 x 1/1, a dummy each end | n+ on `nres`, own n-well | 24.69 x 4.59 |
-| `pa` | `XP1`, `XP3` | `mirror`, ratio 1:1 | 4 x 1/1 each, ABBA, a dummy each end | n+ on `vdda` | 14.45 x 5.09 |
-| `pc` | `XP4` | `mirror`, ratio 1 | 2 x 0.5/1, a dummy each end | n+ on `vdda` | 6.77 x 4.09 |
-| `ps` | `XS1` | single finger | 1 x 0.42/20 | n+ on `vdda` | 21.93 x 4.01 |
-| `na` | `XN1`, `XN2`, `XN4`, `XS2` | `mirror`, ratio 1:1:1:1 | 4 x 0.5/1 each, a dummy each end | p+ on `vss` | 24.69 x 5.59 |
-| `nc` | `XN3` | single finger | 1 x 0.5/1 | p+ on `vss` | 2.93 x 3.59 |
-| `ns` | `XS3` | single finger | 1 x 1/0.5 | p+ on `vss` | 2.43 x 4.59 |
+| `top` | `XP1` (2 of 4), `XC1` (14) | `mirror`, ratio 1, fill 7 | dummy, 7 `XC1`, 2 `XP1`, 7 `XC1`, dummy, all 10/1 | n+ on `vdda` | 24.69 x 13.59 |
+| `middle` | `XP2` | `mirror`, ratio 8 | dummy, 16 `XP2`, dummy, all 10/1 | n+ on `nres`, own n-well | 24.69 x 13.59 |
+| `bottom` | `XP1` (2 of 4), `XC1` (14) | `mirror`, ratio 1, fill 7 | as `top` | n+ on `vdda` | 24.69 x 13.59 |
+| `casc_p` | `XP3`, `XC1` (4) | `mirror`, ratio 1, fill 2 | dummy, 2 `XC1`, 2 `XP3`, 2 `XC1`, dummy, all 10/1 | n+ on `vdda` | 11.89 x 13.59 |
+| `fold` | `XN1`, `XN2` | `mirror`, ratio 1:1 | dummy, 4 + 4 of 1/4 in ABBA, dummy | p+ on `vss` | 44.45 x 5.09 |
+| `casc_n` | `XN4` | `mirror`, ratio 2 | dummy, 4 of 1/4, dummy | p+ on `vss` | 27.33 x 4.59 |
+| `diode_n` | `XN3` | plain row | 2 of 0.42/5, gate on the drain track | p+ on `vss` | 12.21 x 3.51 |
+| `diode_p` | `XP4` | plain row | 2 of 0.7/2, gate on the drain track | n+ on `vdda` | 6.21 x 3.79 |
+| `start_p` | `XS1` | plain row | 1 of 0.42/20 | n+ on `vdda` | 21.93 x 4.59 |
+| `start_n` | `XS2` | plain row | 4 of 1/4, vss shield track | p+ on `vss` | 18.77 x 5.09 |
+| `inject` | `XS3` | plain row | 1 of 1/0.5, vss shield track | p+ on `vss` | 2.43 x 5.09 |
+| `cap_pa`, `cap_pb` | `XC3` (6 each) | `decap` | 6 of 5/2 | n+ on `vdda` | 15.33 x 8.09 |
+| `cap_na`, `cap_nb`, `cap_nc` | `XC2` (4 each) | `decap` | 4 of 5/2 | p+ on `vss` | 10.77 x 8.09 |
+| `res` | `XR1`, `XD1`, `XD2` | `polyres` | dummy, one 1.41/10 segment, dummy | p+ on `vss` | 6.91 x 15.84 |
 
-The wide side `XP2a` to `XP2d` and the reference device `XP1` use the same 1/1 finger, so K = 4 holds finger for finger. They cannot share a row, because the wide side has its own n-well on `nres`. The `mirror` generator draws each device of a group with more than one odd count as two units of two fingers, so the 2/1 nfets of `na` are four 0.5/1 fingers each. The gates of `XP1`, `XP4` and `XN2` are joined to their drains on the trunks of Section 1.2, because `mirror` does not accept a gate net equal to a drain. `XN3` has its gate and drain on one track of its row.
+The `XC1` fingers beside `XP1` and `XP3` are the `fill` fingers of `mirror`, gate on the mirror's gate and both diffusions on its source, so the decoupling also gives the pair's fingers regular neighbours. `mirror` takes no gate net equal to a drain, so the diode-connected `XP1` and `XN2` are drawn with their own gate nets (`top_gate`, `bottom_gate`, `fold_gate`), which the trunks of Section 1.3 join to their drains.
 
-### 1.2 Wiring
+### 1.2 Floorplan
 
-Every net leaves its row on the metal2 track that the generator draws and is carried to a vertical metal1 trunk outside the stack. The trunks of `vss`, `vdda` and `nres` stand on the left at a pitch of 1 um, those of `vbp_tail`, `vbn_fold`, `vbn_casc`, `vbp_casc` and `nstart` on the right. Each ring is joined to its trunk by a via1 at the left end of its bottom side, and the resistor heads by a via1 at their centres. Metal2 crosses the rings' metal1 sides. Metal3 and above are not used.
+The matched rows `top`, `middle` and `bottom` stand one above the other on one vertical axis, with equal lengths, the same 1.28 um finger pitch and their centres aligned. They stand 1.63 um apart from ring to ring, the least space at which the `vdda` wells of the outer rows keep the 1.27 um of nwell.2a from the `nres` well of the middle row, each well reaching 0.18 um beyond its ring. The row pitch, centre to centre, is therefore 15.22 um. The centroids of the four `XP1` fingers and of the sixteen `XP2` fingers were computed from the gate shapes of `build/mag/cgm_bias.mag` and are listed below, in the cell's coordinates.
 
-### 1.3 Pins
-
-The pins are labelled on their trunks in metal1, in the order of the schematic's subcircuit line, as listed below. `nres` and `nstart` carry plain labels, so that the testbench can probe them.
-
-| pin | kind | trunk |
+| devices | centroid x (um) | centroid y (um) |
 |---|---|---|
-| `vdda` | supply | left |
-| `vss` | supply, substrate | left |
-| `vbp_tail` | output | right |
-| `vbn_fold` | output | right |
-| `vbn_casc` | output | right |
-| `vbp_casc` | output | right |
+| `XP1` (two fingers in `top` at y = 57.69, two in `bottom` at y = 27.25) | 29.675 | 42.470 |
+| `XP2` (sixteen fingers in `middle`) | 29.675 | 42.470 |
+
+The two centroids coincide, because the outer rows are drawn alike and the middle row lies halfway between them.
+
+The left column holds `cap_pb` level with `bottom`, the resistor beside the middle row, `diode_p` above it and `cap_pa` level with `top`. The right column holds `casc_p` level with `top` and the three `cap_n` rows below it. Three tiers below the matched rows hold `fold`, then `casc_n` and `diode_n`, then the start-up tier `start_p`, `inject` and `start_n`. Parts of different kinds stand 2 um apart from ring to ring, and the `cap_n` rows 1 um apart.
+
+### 1.3 Wiring
+
+Every output and supply runs on a vertical metal3 trunk 0.40 um wide, which is joined by a via2 to each metal2 track it crosses on its own net, and by a via1 and via2 to the top or bottom side of each ring on its own net. The trunks are listed below, at their x positions in the cell.
+
+| trunk | x (um) | taps |
+|---|---|---|
+| `vdda` | 1.50 | rings of `cap_pa`, `diode_p`, `cap_pb` and `start_p` |
+| `vbp_casc` | 4.50 | gate tracks of `cap_pa` and `cap_pb`, the track of `diode_p`, the drain track of `casc_n` |
+| `vss` (left) | 14.73 | rings of `res`, `fold` and `casc_n` |
+| `vbp_tail` | 25.15 | gate and drain tracks of `top` and `bottom`, gate track of `middle`, drain track of `XN1` in `fold`, drain track of `inject` |
+| `vbn_fold` | 29.46 | drain track of `middle`, gate and `XN2` drain tracks of `fold`, gate tracks of `casc_n` and `start_n` |
+| `vbn_casc` | 47.34 | drain track of `casc_p`, gate tracks of the three `cap_n` rows, track of `diode_n` |
+| `vss` (right) | 54.41 | rings of the three `cap_n` rows and `diode_n` |
+
+The remaining joins are local. Metal1 straps across the 2 um spaces join the ring of `bottom` to `cap_pb`, `top` to `cap_pa` and `casc_p`, and the rings of `inject` and `start_n` to `casc_n` and `diode_n`, so that both `vss` trunks meet through the rings of the lower tiers. The gate track of `top` continues in metal2 into the gate track of `casc_p`, which lies at the same height. The resistor's `vdda` head drops in metal2 to the top side of the ring of `cap_pb`.
+
+The inner nets stay short and away from the trunks. `nres` runs 5.6 um in metal2 from the resistor's upper head to the left side of the middle row's ring, which carries the sources of `XP2` and the well, and crosses no trunk. `nstart` is one metal2 line through the lowest tracks of the start-up tier (`XS1` drain, `XS3` gate, `XS2` drain). A `vss` line, the gate track of `XS1` continued through shield tracks of `XS3` and `XS2` and tied to the ring of `inject`, runs between it and the `vbp_tail` and `vbn_fold` tracks above, which the trunks reach without crossing `nstart`.
+
+### 1.4 Pins
+
+The pins are metal3 squares of 0.40 um at the top ends of the trunks, made with `wigsettle::pin` in the order of the schematic's subcircuit line, so all six leave the cell on its top edge. `nres` and `nstart` carry plain labels on their metal2 wires, so that the testbench can probe them.
+
+| pin | kind | layer | x on the top edge (um) |
+|---|---|---|---|
+| `vdda` | supply | metal3 | 1.50 |
+| `vss` | supply, substrate | metal3 | 54.41 |
+| `vbp_tail` | output | metal3 | 25.15 |
+| `vbn_fold` | output | metal3 | 29.46 |
+| `vbn_casc` | output | metal3 | 47.34 |
+| `vbp_casc` | output | metal3 | 4.50 |
 
 ## 2 Verification
 
-`signoff run signoff/integrator.toml` gave the results below for the cell. The run ends `SIGNOFF OPEN`, with only the rows of `sc_integrator` and `fc_ota` open that `signoff/pending` lists.
+`signoff run signoff/integrator.toml` gave the results below for the cell. The run ends `SIGNOFF OPEN`, with only the spec rows of `sc_integrator` and `fc_ota` open that `signoff/pending` lists.
 
 | check | result |
 |---|---|
 | drc | pass, the kit's full rules in Magic and the KLayout deck, antenna rules not run |
-| lvs | pass, device kinds and sizes, 56 extracted devices (dummies included) against the 17 devices of the schematic (the two dummies of XR1 included) |
+| lvs | pass, 103 devices and 6 ports; 115 extracted devices, of which the 12 end dummies are shorted |
 | pex | pass, capacitance only |
-| ring check (`make check-rings`) | pass, 56 devices in p+ and n+ rings |
+| ring check (`make check-rings`) | pass, 115 devices in p+ and n+ rings |
+| resistor bodies (`make check-resistors`) | pass, 3 x `res_xhigh_po` w = 1.41 l = 10 |
 
-LVS merges the parallel fingers and drops the shorted dummies, so the schematic keeps its single transistors and carries no `m=`. It lists the two resistor dummies, because `make check-resistors` compares every resistor body of the extracted cell with the schematic (`doc/res_bench.md`).
+LVS merges the parallel fingers and drops the shorted dummies, so the schematic lists each finger as one device and carries no `m=`.
+
+The wiring capacitance of the extracted netlist (`signoff extract signoff/integrator.toml cgm_bias`, `build/extracted/cgm_bias.spice`) is listed below for each output, the sum of every capacitor on the net, beside its coupling to `nstart`. The netlist holds no capacitor between `nstart` and `vbn_casc` or `vbp_casc`. The gate capacitance of the decoupling fingers belongs to their device models and is not included.
+
+| output | coupling to `nstart` (fF) | total wiring capacitance (fF) |
+|---|---|---|
+| `vbp_tail` | 0.151 | 113.39 |
+| `vbn_fold` | 0.886 | 76.12 |
+| `vbn_casc` | none | 35.18 |
+| `vbp_casc` | none | 33.75 |
+
+Before the shield track was added to `XS2`, its `nstart` and `vbn_fold` tracks were neighbours and the coupling to `vbn_fold` was 2.54 fF. `nres` is the source net of the middle row, whose sources lie beside its drains and under its gates, and couples 15.85 fF to `vbp_tail` and 13.57 fF to `vbn_fold`.
 
 ## 3 Bench
 
 ### 3.1 Method
 
-The `bias` bench (`benches/bias.sp`) ramps the supply from 0 V to vdd in 100 ns with no `.nodeset` and no `.ic`, runs 20 us further and takes its figures 10 ns before the end. signoff runs it on the extracted netlist at the four locked corners, on the combined library. The devices of the extracted netlist are renumbered, so the bench reads `XP1` from a replica: one 1/1 pfet finger outside the cell, driven from copies of `vdda` and `vbp_tail`, whose current and gm are multiplied by the four fingers of `XP1`. `XS3` is read the same way from one 1/0.5 finger. On the extracted netlist, the replica's current and gm agreed with the sum of the four `XP1` fingers within 0.001 % at all four corners. The replica sizes must be written as numbers, because `w={...}` gave a finger 1.4 % less current at `ss_cold_low` than the same finger in the cell.
-
-`make study-bias` runs the same deck on the schematic and reads `XP1` and `XS3` by name in place of the replicas.
+The `bias` bench (`benches/bias.sp`) ramps the supply from 0 V to vdd in 100 ns with no `.nodeset` and no `.ic`, runs 20 us further and takes its figures 10 ns before the end. signoff runs it on the extracted netlist at the six corners of `signoff/integrator.limits.toml`, on the combined library. The devices of the extracted netlist are renumbered, so the bench reads `XP1` from a replica, one 10/1 pfet finger outside the cell driven from copies of `vdda` and `vbp_tail`, whose current and gm are multiplied by the four fingers of `XP1`. `XS3` is read the same way from one 1/0.5 finger.
 
 ### 3.2 Figures
 
-The figures of the extracted cell are listed below. The branch current was within 0.001 % of its value 5 us earlier at every corner, and the start-up injector `XS3` carried at most 0.029 nA.
+The figures of the extracted cell are listed below (`signoff run signoff/integrator.toml`, `build/signoff/integrator/spec/values.csv`, with the start-up current and `nstart` from `signoff sim signoff/integrator.toml bias`). At every corner the branch current equalled its value 5 us earlier to five digits, and the start-up injector `XS3` carried at most 0.044 nA.
 
 | corner | I branch (uA) | gm of `XP1` (uS) | supply (uA) | `vbp_tail` (V) | `vbn_fold` (V) | `vbn_casc` (V) | `vbp_casc` (V) | drop on `XR1` (V) | `nstart` (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| `tt` | 9.424 | 69.02 | 38.04 | 0.604 | 0.789 | 1.002 | 0.385 | 0.142 | 6.6 |
-| `ss_cold_low` | 5.329 | 57.58 | 21.69 | 0.382 | 0.796 | 0.934 | 0.233 | 0.096 | 4.7 |
-| `ff_hot_high` | 17.087 | 81.93 | 68.39 | 0.825 | 0.809 | 1.157 | 0.501 | 0.214 | 8.3 |
-| `ff_hot_low` | 9.738 | 61.05 | 39.02 | 0.568 | 0.731 | 0.979 | 0.334 | 0.168 | 5.7 |
+| `tt` | 5.468 | 90.16 | 19.57 | 0.777 | 0.774 | 0.946 | 0.386 | 0.081 | 11.6 |
+| `ss_cold_low` | 3.654 | 77.35 | 13.02 | 0.487 | 0.784 | 0.916 | 0.210 | 0.063 | 7.1 |
+| `ff_hot_high` | 8.080 | 104.72 | 28.92 | 1.108 | 0.775 | 1.016 | 0.565 | 0.101 | 17.1 |
+| `ff_hot_low` | 5.680 | 76.92 | 20.11 | 0.775 | 0.725 | 0.914 | 0.317 | 0.096 | 10.4 |
+| `ss_hot_high` | 8.057 | 103.95 | 28.60 | 1.082 | 0.831 | 1.128 | 0.501 | 0.101 | 13.1 |
+| `sf_hot_high` | 8.072 | 104.27 | 28.69 | 1.052 | 0.769 | 1.024 | 0.480 | 0.101 | 13.6 |
 
 ### 3.3 Against the schematic
 
-The schematic figures of `make study-bias` on the combined library (runs `combined_P_100n`) are listed below beside the extracted ones. The combined library keeps `res_xhigh_po` at its 27 C value, so neither column holds the resistor's temperature coefficient (`doc/bias_study.md` Section 3).
+The schematic figures below come from `signoff sim signoff/integrator.toml bias --schematic`, on the same library and bench. The combined library keeps `res_xhigh_po` at its 27 C value, so neither column holds the resistor's temperature coefficient (Section 4).
 
-| corner | I schematic (uA) | I extracted (uA) | gm schematic (uS) | gm extracted (uS) |
-|---|---|---|---|---|
-| `tt` | 9.138 | 9.424 | 68.73 | 69.02 |
-| `ss_cold_low` | 5.259 | 5.329 | 57.45 | 57.58 |
-| `ff_hot_high` | 16.489 | 17.087 | 81.40 | 81.93 |
-| `ff_hot_low` | 9.359 | 9.738 | 60.32 | 61.05 |
+| corner | I schematic (uA) | I extracted (uA) | gm schematic (uS) | gm extracted (uS) | `vbp_tail` schematic (V) | `vbp_tail` extracted (V) |
+|---|---|---|---|---|---|---|
+| `tt` | 5.468 | 5.468 | 90.16 | 90.16 | 0.777 | 0.777 |
+| `ss_cold_low` | 3.654 | 3.654 | 77.34 | 77.35 | 0.487 | 0.487 |
+| `ff_hot_high` | 8.079 | 8.080 | 104.71 | 104.72 | 1.108 | 1.108 |
+| `ff_hot_low` | 5.680 | 5.680 | 76.92 | 76.92 | 0.775 | 0.775 |
+| `ss_hot_high` | 8.057 | 8.057 | 103.95 | 103.95 | 1.082 | 1.082 |
+| `sf_hot_high` | 8.071 | 8.072 | 104.26 | 104.27 | 1.052 | 1.052 |
 
-At `tt` the remaining figures compare as listed below.
-
-| figure | schematic | extracted |
-|---|---|---|
-| supply current (uA) | 36.89 | 38.04 |
-| `vbp_tail` (V) | 0.555 | 0.604 |
-| `vbn_fold` (V) | 0.777 | 0.789 |
-| `vbn_casc` (V) | 0.994 | 1.002 |
-| `vbp_casc` (V) | 0.347 | 0.385 |
-| drop on `XR1` (V) | 0.138 | 0.142 |
-
-The branch current is 1.3 % to 4.1 % above the schematic's, and gm stays within 1.2 %. The gate voltages move more, because the drawn fingers are narrower than the schematic's single devices. A 1/1 pfet finger carries more current per width than one 4/1 finger at the same gate voltage, so `vbp_tail` rises by 49 mV at `tt`. At that `vbp_tail`, a single 4/1 pfet carries 6.10 uA where the four 1/1 fingers of `XP1` carry 9.42 uA (tt, extracted netlist, one added 4/1 device on the same gate and source). A device that mirrors `vbp_tail` must therefore be drawn in 1/1 fingers to carry its intended multiple of the branch current, and the devices on `vbn_fold` in 0.5/1 fingers. The OTA study assumed single 4/1 tail units.
+The extracted cell agrees with the schematic within 0.01 % in current and gm and within 0.1 mV on every output at all six corners, because the schematic lists the drawn fingers one by one and the wiring adds only capacitance.
 
 ## 4 Resistor temperature
 
@@ -120,5 +156,5 @@ The following was not done for the drawn cell:
 
 - a start-up run from the 100 us ramp and the crossings of `doc/bias_study.md` on the extracted cell
 - resistance extraction (`parasitics = "rc"`), mismatch and supply rejection
-- a placement that interleaves `XP1` with the wide side, which their separate n-wells prevent in one row
-- a denser floorplan, since the rings of the parts cover less than a third of the bounding box
+- a bench figure that reads the decoupling, such as the settling of the outputs after a step on the supply
+- a shorter `nstart`, whose line also runs the full length of the `XS1` row although only its right column is a drain
