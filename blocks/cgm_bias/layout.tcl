@@ -104,6 +104,7 @@ proc cgm_bias::draw {call} {
 drc off
 load cgm_bias_sizes -silent
 set size [dict create]
+set corner [dict create]
 foreach {name call} $cgm_bias::parts {
     set part [cgm_bias::draw $call]
     lassign [dict get $part bbox] x1 y1 x2 y2
@@ -159,7 +160,10 @@ dict set place cap_pa [list 0 [expr {$roof - [part_height cap_pa]}]]
 # vss over the right one, vbp_tail and vbn_fold over the matched rows. The
 # start-up tier below is laid out around the two core trunks, so that
 # vbp_tail lands on XS3 and vbn_fold on XS2 and on the cascode mirror.
-set inset [expr {$cgm_bias::ring_width + $cgm_bias::ring_width + 0.015 + 0.4}]
+# A track ends 0.695 um inside its ring's box (the ring, its clearance and
+# the 0.015 um by which the diffusion outruns the track), and a trunk near
+# the end of a track stands 0.4 um further in.
+set inset [expr {$cgm_bias::ring_width + $wigsettle::ring_gap + 0.015 + 0.4}]
 set trunk [dict create]
 dict set trunk vdda     1.5
 dict set trunk vbp_casc 4.5
@@ -180,6 +184,8 @@ dict set place start_n [list $start_x $tier3]
 dict set trunk vbn_fold [expr {$start_x + $inset}]
 dict set place casc_n [list [expr {[dict get $trunk vbp_casc] - $inset}] $tier2]
 dict set place diode_n [list [expr {$edge - [part_width diode_n]}] $tier2]
+# The nfet mirror stays clear of the vdda and vbp_casc trunks on its left
+# and of vbn_casc on its right.
 dict set place fold [list 2.5 $tier1]
 
 # ==============================================================================
@@ -229,6 +235,7 @@ foreach {name call} $cgm_bias::parts {
 dict for {name part} $placed {
     dict set placed $name [cgm_bias::moved $part [expr {-$away}] [expr {-$away}]]
 }
+
 # ==============================================================================
 # Wiring
 # ==============================================================================
