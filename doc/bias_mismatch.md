@@ -4,7 +4,7 @@
 
 # Mismatch spread of the cgm_bias branch current
 
-`cgm_bias` is a beta multiplier whose branch current sets every bias of the folded-cascode OTA. The reference side `XP1` and the wide side `XP2` are `pfet_01v8` fingers of 10/1 um in a ratio of K = 4, near weak inversion, and `XR1` degenerates the wide side. An nfet mirror returns the wide side's current to the reference side. At tt the branch current is 5.468 uA and the drop on `XR1` is 80.9 mV. Device mismatch moves that current by a sigma of 2.92 % (0.160 uA) in 200 fixed-seed samples of the schematic, against 2.92 % from the kit's mismatch constants by hand. The nfet mirror carries 60 % of the variance.
+`cgm_bias` is a beta multiplier whose branch current sets every bias of the folded-cascode OTA. The reference side `XP1` and the wide side `XP2` are `pfet_01v8` fingers of 10/1 um in a ratio of K = 4, near weak inversion, and `XR1` degenerates the wide side. An nfet mirror returns the wide side's current to the reference side. At tt the branch current is 5.468 uA and the drop on `XR1` is 80.9 mV. Device mismatch moves that current by a sigma of 2.68 % (0.147 uA, 3 sigma 8.0 %) in 40 fixed-seed samples of the extracted cell and 2.92 % in 200 samples of the schematic, against 2.92 % from the kit's mismatch constants by hand. The nfet mirror carries 60 % of the variance.
 
 ## 1 Case
 
@@ -72,7 +72,8 @@ The runs are listed below. `PARALLEL` (default 2) sets how many samples run at a
 | schematic, 40 samples | `make bias-mismatch NETLIST=blocks/cgm_bias/cgm_bias.spice` | `blocks/cgm_bias/cgm_bias.spice` | 31.5 s |
 | schematic, 200 samples | `make bias-mismatch NETLIST=blocks/cgm_bias/cgm_bias.spice RUNS=200` | `blocks/cgm_bias/cgm_bias.spice` | 2 min 41 s |
 | extracted form, 40 samples | `make bias-mismatch NETLIST=tests/cases/bias_mismatch/extracted_form.spice` | the schematic in the form of a Magic extraction | 30.3 s |
-| extracted cell, 40 samples | `make bias-mismatch` | `build/extracted/cgm_bias.spice` | not run |
+| extracted cell, 40 samples | `make bias-mismatch PARALLEL=4` | `build/extracted/cgm_bias.spice` | 17.6 s |
+| extracted cell, 200 samples | `make bias-mismatch PARALLEL=4 RUNS=200` | `build/extracted/cgm_bias.spice` | 1 min 29 s |
 | hand check | `make bias-mismatch-hand` | `blocks/cgm_bias/cgm_bias.spice` | 5.5 s |
 
 The runs used ngspice 45 on a shared 8-core machine with two samples at a time. ngspice draws the mismatch of the devices in the order of their instances, so a netlist that lists the devices in another order takes other draws from the same seeds. The 200-sample run repeats the 40 samples of the first run and adds 160.
@@ -102,11 +103,14 @@ With mismatch off the same netlist gives 5.4678 uA, against 5.4676 uA for the sc
 
 ### 3.3 Extracted cell
 
-**Not run yet.** The layout on this branch is the one drawn for the earlier schematic. `signoff extract signoff/integrator.toml cgm_bias` stops on it with a device mismatch against the present schematic and writes no netlist, so `make bias-mismatch` fails at its first step. The figures of the extracted cell belong in the table below once the new layout has landed.
+The extracted cell (`build/extracted/cgm_bias.spice`, written by `signoff extract signoff/integrator.toml cgm_bias` from the drawn layout of `doc/cgm_bias_layout.md`) gave the figures below (`build/mismatch/build_extracted_cgm_bias_40/summary.txt` and `..._200/summary.txt`). With mismatch off the extracted cell carries the schematic's current within 0.01 % (`doc/cgm_bias_layout.md`, Section 3.3).
 
-| samples | command | netlist | mean (uA) | sigma (uA) | sigma (%) | mean - 3 sigma (uA) | mean + 3 sigma (uA) | 95 % interval of sigma (uA) |
+| samples | command | mean (uA) | sigma (uA) | sigma (%) | mean - 3 sigma (uA) | mean + 3 sigma (uA) | least, greatest (uA) | 95 % interval of sigma (uA) |
 |---|---|---|---|---|---|---|---|---|
-| 40 | `make bias-mismatch` | `build/extracted/cgm_bias.spice` | not run | not run | not run | not run | not run | not run |
+| 40 | `make bias-mismatch PARALLEL=4` | 5.4838 | 0.14675 | 2.676 | 5.0435 (-8.03 %) | 5.9240 (+8.03 %) | 5.0616, 5.8888 | 0.12021 to 0.18843 |
+| 200 | `make bias-mismatch PARALLEL=4 RUNS=200` | 5.4640 | 0.14636 | 2.679 | 5.0249 (-8.04 %) | 5.9031 (+8.04 %) | 5.0616, 5.8888 | 0.13329 to 0.16230 |
+
+The 3-sigma spread of the branch current on the extracted cell is therefore 8.0 % on either side of the mean over 40 samples. The extracted netlist lists its devices in another order, so the same seeds give other draws than on the schematic.
 
 ## 4 Hand check
 
@@ -176,12 +180,14 @@ The comparison with the samples is listed below.
 | schematic, 40 samples | 0.16534 | 1.03 | 0.13544 to 0.21230 |
 | schematic, 200 samples | 0.15998 | 1.00 | 0.14569 to 0.17741 |
 | extracted form, 40 samples | 0.17263 | 1.08 | 0.14141 to 0.22166 |
+| extracted cell, 40 samples | 0.14675 | 0.92 | 0.12021 to 0.18843 |
+| extracted cell, 200 samples | 0.14636 | 0.92 | 0.13329 to 0.16230 |
 
 The hand value lies inside every interval. Half of it (0.080 uA) and twice it (0.320 uA) lie outside the 40-sample interval, so a factor of 2 in the spread or in the hand value shows plainly. Leaving out the mirror would give 1.84 % (0.101 uA), outside both schematic intervals, and leaving out the resistor 2.63 % (0.144 uA), just below the lower edge of the 200-sample interval.
 
 ## 5 Left open
 
-The figures of the extracted cell are missing until the new layout lands (Section 3.3). Its wiring is extracted as capacitance, so a drop along the source buses of `XP1`, `XN1` and `XN2` would not show.
+The extracted cell is extracted as capacitance only, so a drop along the source buses of `XP1`, `XN1` and `XN2` would not show.
 
 Mismatch was sampled at tt only. The process spread (`MC_PR_SWITCH`) moves the current of every sample together and is not included.
 

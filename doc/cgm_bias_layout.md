@@ -164,7 +164,7 @@ In `libs.tech/ngspice` the fixed-width subcircuit that Magic extracts (`sky130_f
 
 ### 4.3 Figures
 
-The layout is being redrawn for the 10/1 fingers. Until it is, `signoff extract signoff/integrator.toml cgm_bias` stops because the drawn cell does not match the schematic, so `make check-bias-temperature` stops before its runs and the extracted cell has not been run. The figures below were run by the same tool with the schematic in place of the extracted netlist (`tclsh tools/check_bias_temperature.tcl blocks/cgm_bias/cgm_bias.spice RUN_FOLDER blocks/cgm_bias/cgm_bias.spice blocks/fc_ota/candidates/fc_sre_cgm.spice`), which passes. The need at `ss_cold_low` is compared below.
+The figures of `make check-bias-temperature` on the extracted cell are listed below. A run of the same tool with the schematic in place of the extracted netlist (`tclsh tools/check_bias_temperature.tcl blocks/cgm_bias/cgm_bias.spice RUN_FOLDER blocks/cgm_bias/cgm_bias.spice blocks/fc_ota/candidates/fc_sre_cgm.spice`) gave the same figures within 0.001 uA. The need at `ss_cold_low` is compared below.
 
 | corner | I branch (uA) | gm of `XP1` (uS) | tail, 13 I (uA) | tail need (uA) | OTA gm (mS) | gm need (mS) | gm margin |
 |---|---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ The current at the hot corners is listed below.
 |---|---|---|---|---|---|---|---|
 | `ss_hot_high` | 8.893 | 114.62 | 31.34 | 178.8 | 210.1 | 400 | 16.929 |
 | `sf_hot_high` | 8.746 | 114.64 | 30.85 | 175.8 | 206.7 | 400 | 16.927 |
-| `ff_hot_high` | 9.542 | 119.34 | 34.04 | 191.8 | 225.9 | 400 | 16.898 |
+| `ff_hot_high` | 9.543 | 119.34 | 34.04 | 191.8 | 225.9 | 400 | 16.899 |
 
 ### 4.4 Against the loaded cell
 
@@ -196,6 +196,6 @@ At fs, 125 C, 1.98 V and the low resistor corner, which the check does not run, 
 The following was not done for the drawn cell:
 
 - a start-up run from the 100 us ramp and the crossings of `doc/bias_study.md` on the extracted cell
-- resistance extraction (`parasitics = "rc"`), mismatch and supply rejection
+- resistance extraction (`parasitics = "rc"`) and supply rejection (mismatch of the extracted cell is in `doc/bias_mismatch.md`)
 - a bench figure that reads the decoupling, such as the settling of the outputs after a step on the supply
 - a shorter `nstart`, whose line also runs the full length of the `XS1` row although only its right column is a drain
