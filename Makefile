@@ -195,9 +195,12 @@ study-ota-tran:
 	@rm -rf $(OTA_TRAN)
 	tclsh tools/study_ota_tran.tcl $(BUILD)/study/ota $(OTA_TRAN) $(OTA_CANDIDATE) $(OTA_CORNER)
 
-# cgm_bias start-up at the locked corners and crossings, both kit libraries
+# cgm_bias start-up over the corner grid, both kit libraries and loaded,
+# BIAS_PARALLEL runs at a time
+BIAS_PARALLEL ?= 3
+
 study-bias:
-	tclsh tools/study_bias.tcl $(BUILD)/study/bias
+	tclsh tools/study_bias.tcl $(BUILD)/study/bias $(BIAS_PARALLEL)
 
 clean:
 	rm -rf $(BUILD)

@@ -24,5 +24,6 @@ set temp = 125
 op
 let r_hot_ohm = -v(nres) / i(Vr)
 print r_hot_ohm
+echo "end of figures"
 .endc
 .end
