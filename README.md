@@ -46,7 +46,7 @@ The other targets are listed below.
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
 | `make study-ota` | OTA candidates at the locked corners, on the bias stand-in and on `cgm_bias`, `doc/ota_study.md` |
 | `make study-ota-tran` | one candidate in the integrator's transient at `ss_cold_low`, fitted against the settling model, after `make study-ota`, `doc/ota_study.md` |
-| `make study-bias` | `cgm_bias` start-up on both ramps at the locked corners and crossings, on both kit libraries and with the chosen OTA attached, `doc/bias_study.md` |
+| `make study-bias` | `cgm_bias` start-up on both ramps over the grid of process, supply, temperature and resistor corner, on both kit libraries and with the chosen OTA attached, `BIAS_PARALLEL` runs at a time (3 unless set), `doc/bias_study.md` |
 
 `signoff/integrator.toml` lists `sc_integrator` and `fc_ota`, which are not drawn yet, so their rows stand in `signoff/pending` and its run ends in `SIGNOFF OPEN`. It also lists the drawn bias cell `cgm_bias` with its `bias` bench (`doc/cgm_bias_layout.md`). It already carries the fault `drop_sampling_jump`, which removes the sampling-phase jump from the model and must make `make test-model` fail.
 
