@@ -28,6 +28,7 @@ file mkdir $runs_scratch
 #   infinite             nan, edited: gm_ref_us printed as inf
 #   garbled              good, edited: i_branch_ua printed as 4.8x
 #   no_figure            good, edited: the gm_ref_us line removed
+#   blank_meas           good, edited: the value of the gm_ref meas line removed
 #   no_end               good, edited: "end of figures" removed
 #   status_1, status_2   good with that exit status
 #   status_empty         good with an empty status file
@@ -126,6 +127,12 @@ harness::test_error "the meas form fails a missing figure" "*no figure v_none" {
 }
 harness::test_error "the meas form fails a figure printed twice" "*figure i_branch_ua printed 2 times" {
     study::read_figures [file join $runs_cases listings printed_twice] {i_branch_ua} meas
+}
+harness::test_error "the meas form fails a meas line without its value" "*figure gm_ref is not a number ('')" {
+    study::read_figures [file join $runs_cases listings blank_meas] {i_branch gm_ref} meas
+}
+harness::test "the meas form reads the line after a blank value as its own figure" {
+    expr {[dict get [study::read_figures [file join $runs_cases listings blank_meas] {i_branch i_branch_early} meas] i_branch_early] == 4.871384e-06}
 }
 harness::test_error "the meas form fails a failed measure" "*ngspice printed*" {
     study::read_figures [file join $runs_cases listings failed_measure_only] {i_branch} meas

@@ -138,7 +138,7 @@ proc study::read_figures {folder names {form echo}} {
         if {$form eq "echo"} {
             set found [regexp -all -inline -line "^$name = (\\S*)\[ \t\]*\$" $text]
         } elseif {$form eq "meas"} {
-            set found [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)" $text]
+            set found [regexp -all -inline -line "^$name\[ \t\]+=\[ \t\]*(\\S*)" $text]
         } else {
             error "study::read_figures: unknown form '$form'"
         }
