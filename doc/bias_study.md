@@ -196,7 +196,7 @@ The bias voltages, the drop on `XR1` and the voltage of `nstart` after the 100 u
 | `ss_hot_high` | 1.082 / 1.050 | 0.831 / 0.865 | 1.128 / 1.208 | 0.501 / 0.406 | 0.1006 / 0.0984 | 0.0131 / 0.0114 |
 | `sf_hot_high` | 1.052 / 1.036 | 0.769 / 0.765 | 1.024 / 0.995 | 0.480 / 0.390 | 0.1006 / 0.0965 | 0.0137 / 0.0104 |
 
-At `ss_cold_low`, `vbp_casc` falls to 0.196 V on `libs.tech/ngspice`. This is the drain voltage of `XN4`, whose gate sits at 0.783 V, so that device may work close to the edge of saturation there (Section 8).
+At `ss_cold_low`, `vbp_casc` falls to 0.196 V on `libs.tech/ngspice`. This is the drain voltage of `XN4`, whose gate sits at 0.783 V, so that device may work close to the edge of saturation there (Section 10).
 
 ## 5 Start-up
 
@@ -216,7 +216,7 @@ Every point was also run on `libs.tech/ngspice` with the chosen OTA on the bias 
 
 The highest supply current of OTA and bias is 254.77 uA, at `fs_hot_high` (run `loaded_fs_hot_high_100n`, and the same to 0.01 uA after the 100 us ramp), against the budget of 400 uA. The highest at a locked corner is 249.54 uA at `ff_hot_high`. The tail carries 12.4 to 13.1 times the branch current over the grid, against 13 for its finger count, because its Vsd differs from that of the diode `XP1` (`doc/ota_sizing.md`, Section 3.2).
 
-At `ss_cold_low` the tail carries 41.05 uA (run `loaded_ss_cold_low_100u`), 1.8 % below the 41.8 uA of the sizing (8 x 5.223 uA, `doc/ota_sizing.md`), for which the sizing gives gm = 0.553 mS. The input devices run at gm/Id = 19.7 1/V there, where gm/Id changes little with current, so gm scales with the tail current to about 0.543 mS, and the lower current density raises gm/Id slightly, which makes that estimate the low side. With gm = 0.5431 mS and Io = 152.4 uA (the sizing's 155.2 uA scaled by the same 1.8 %), and the sizing's own capacitances of 30/0.25 input devices, `size::errors 0.5431e-3 152.4e-6 48.74e-15 25.29e-15` of `model/size.tcl` gives eps_g = -0.0568 % and eps_o = -0.0561 %, against -0.0496 % and -0.0490 % for `size::errors 0.553e-3 155.2e-6 48.74e-15 25.29e-15` and the settling target of 0.09 %. This is a model estimate, not a simulation of the integrator (Section 8). `make check-bias-temperature` holds the extracted cell to the same need: with the sizing's calibrated model, the least tail current at `ss_cold_low` that meets the target with 30/0.25 input devices is 38.33 uA, where the OTA gm is 0.5097 mS (`size::need`). The extracted cell gives a branch current of 3.292 uA there, 42.80 uA for 13 branch currents and a predicted gm of 0.5660 mS, 11.1 % above the need (`doc/cgm_bias_layout.md`, Section 4). The loaded tail of 41.05 uA lies 7.1 % above the need, and the 3-sigma mismatch spread of the branch current is 8.0 % (`doc/bias_mismatch.md`).
+At `ss_cold_low` the tail carries 41.05 uA (run `loaded_ss_cold_low_100u`), 1.8 % below the 41.8 uA of the sizing (8 x 5.223 uA, `doc/ota_sizing.md`), for which the sizing gives gm = 0.553 mS. The input devices run at gm/Id = 19.7 1/V there, where gm/Id changes little with current, so gm scales with the tail current to about 0.543 mS, and the lower current density raises gm/Id slightly, which makes that estimate the low side. With gm = 0.5431 mS and Io = 152.4 uA (the sizing's 155.2 uA scaled by the same 1.8 %), and the sizing's own capacitances of 30/0.25 input devices, `size::errors 0.5431e-3 152.4e-6 48.74e-15 25.29e-15` of `model/size.tcl` gives eps_g = -0.0568 % and eps_o = -0.0561 %, against -0.0496 % and -0.0490 % for `size::errors 0.553e-3 155.2e-6 48.74e-15 25.29e-15` and the settling target of 0.09 %. This is a model estimate, not a simulation of the integrator (Section 10). `make check-bias-temperature` holds the extracted cell to the same need: with the sizing's calibrated model, the least tail current at `ss_cold_low` that meets the target with 30/0.25 input devices is 38.33 uA, where the OTA gm is 0.5097 mS (`size::need`). The extracted cell gives a branch current of 3.292 uA there, 42.80 uA for 13 branch currents and a predicted gm of 0.5660 mS, 11.1 % above the need (`doc/cgm_bias_layout.md`, Section 4). The loaded tail of 41.05 uA lies 7.1 % above the need, and the 3-sigma mismatch spread of the branch current is 8.0 % (`doc/bias_mismatch.md`).
 
 ## 6 Spread
 
@@ -251,7 +251,19 @@ The hand check uses one 10/1 finger of the reference pfet and the resistor alone
 
 The Vsg difference of the lone finger between the two finger currents is 81.1 mV, against the simulated drop of 80.9 mV on `XR1`, so the lone finger describes the pair well. The lone finger's gm/Id reaches 30.47 1/V at the lowest Vsg of the sweep, a slope factor of 1.27. With that slope factor the weak-inversion form would give 3.073 uA, 44 % below the simulation, outside the band of the check.
 
-## 8 Decoupling
+## 8 Mismatch
+
+Device mismatch moves the branch current of the extracted cell by a sigma of 2.68 % at tt over 40 fixed-seed samples (`make bias-mismatch`, run `build/mismatch/build_extracted_cgm_bias_40`), so its 3-sigma spread is 8.0 % on either side of the mean. The kit's mismatch constants and the loop's sensitivities give 2.92 % by hand (`make bias-mismatch-hand`), inside the 95 % interval of 2.19 % to 3.44 % that 40 samples allow. The figures are listed below. The method, the hand calculation and 200-sample runs are in `doc/bias_mismatch.md`.
+
+| source | sigma (%) | mean - 3 sigma (%) | mean + 3 sigma (%) |
+|---|---|---|---|
+| extracted cell, 40 samples | 2.676 | -8.03 | +8.03 |
+| schematic, 40 samples | 3.008 | -9.02 | +9.02 |
+| hand | 2.924 | | |
+
+The pair gives 1.33 % of the hand value, the nfet mirror `XN1` and `XN2` 2.27 % and the resistor 1.28 %, added in quadrature. 1 mV on the gates of `XP1` moves the current by 1.26 % (1.29 % by hand), because the resistor drop is only 80.9 mV, so the pair is drawn large (20 fingers of 10 um2) and in matched rows to keep its share small. At `ss_cold_low` a branch current 8.0 % low leaves a tail of 39.4 uA, still above the 38.33 uA that the sizing needs (Section 5.1).
+
+## 9 Decoupling
 
 The OTA's switched nodes couple into the bias lines through the gate-drain and gate-source capacitance of its tail, cascode and mirror devices. The MOS capacitors `XC1`, `XC2` and `XC3` lower the impedance of `vbp_tail`, `vbn_casc` and `vbp_casc` at the 20 MHz clock. `make study-bias-impedance` (`benches/study/bias_impedance.sp`, tt on `libs.tech/ngspice`) drives a 1 A AC current into one line of a cell at a time and reads the impedance at 20 MHz, on the cell and on a copy without the `XC` devices. The figures are listed below, with the capacitance that the impedance stands for, 1/(2 pi f |Z|).
 
@@ -263,12 +275,12 @@ The OTA's switched nodes couple into the bias lines through the gate-drain and g
 
 The oxide capacitance is the gate area times 8.33 fF/um2 for the nfet and 8.16 fF/um2 for the pfet, the capacitance of the 4.148 nm and 4.23 nm of `toxe` in the kit's tt models. The cascode lines gain 74 % to 84 % of it, because their capacitors are inverted (1.41 V and 0.95 V of gate drive against thresholds near 1.0 V and 0.6 V). `XC1` sits at the gate voltage of `XP1`, close to weak inversion, and gains 57 %. Without decoupling `vbp_tail` keeps 1.02 pF of its own, the gates of `XP1`, `XP2` and `XP3`, and the impedance of the diode `XP1` (1/gm = 11.1 kOhm at tt) holds it low. With the OTA's 52 tail fingers on the line its capacitance grows further. The cascode lines are set by diodes of a few uA and have no low impedance without the capacitors, so the capacitors lower their impedance at 20 MHz by 9.1 and 5.0 times.
 
-## 9 Not run
+## 10 Not run
 
 The following was not done:
 
 - noise, supply rejection and loop stability (ac) of the loop (mismatch is in `doc/bias_mismatch.md`)
-- the settling of the bias lines after a load step from the OTA, and the decoupling at corners other than tt (Section 8)
+- the settling of the bias lines after a load step from the OTA, and the decoupling at corners other than tt (Section 9)
 - the supply current at which `XS3` turns off, and ramps outside 100 ns to 100 us
 - the saturation margin of `XN4` at the cold 1.62 V points
 - the integrator's transient at `ss_cold_low` with the 52-finger tail, whose settling at 0.543 mS is given in Section 5.1 by the model only
