@@ -29,7 +29,11 @@ harness::test "the check runs the sizing's corners with the gm/Id tables' proces
 # Cell copy
 # ==============================================================================
 
-set candidate [study::read_text $sizecheck::source]
+# The committed candidate's tail repeats the 10/1 finger of the redrawn bias
+# cell, which the sizing's 4/1 unit does not describe, so the copy is tested
+# on the candidate as it stood with the former bias cell.
+set former [file join $sizing_cases former_candidate.spice]
+set candidate [study::read_text $former]
 set candidate_lines [split $candidate \n]
 set tail_rest [lrange [lsearch -inline -regexp $candidate_lines {^Xtail}] 1 end]
 
@@ -46,7 +50,7 @@ proc kept_lines {lines} {
 
 foreach {tail width} {3 30 12 55} {
     set target [file join $check_scratch resized_${tail}_$width.spice]
-    sizecheck::resize $sizecheck::source $target $tail $width
+    sizecheck::resize $former $target $tail $width
     set lines [split [study::read_text $target] \n]
 
     harness::test "the candidate with tail $tail gets exactly $tail tail devices, each the 4/1 unit" {
@@ -91,6 +95,24 @@ foreach {name pattern} {
                 error "$target written"
             }
         }
+    }
+}
+harness::test_error "the committed candidate with its 10/1 tail fingers is refused" "*tail finger Xtail is 10/1, not the sizing's 4/1 unit" {
+    sizecheck::resize $sizecheck::source [file join $check_scratch committed.spice] 8 30
+}
+foreach {name change pattern} {
+    wide_finger   {s/^(Xtail05 .*) w=4 /\1 w=4.1 /}   "*tail finger Xtail05 is 4.1/1, not the sizing's 4/1 unit"
+    long_finger   {s/^(Xtail08 .*) l=1$/\1 l=0.9/}   "*tail finger Xtail08 is 4/0.9, not the sizing's 4/1 unit"
+    garbled_width {s/^(Xtail02 .*) w=4 /\1 w=4x /}   "*tail finger Xtail02 has no plain w and l*"
+} {
+    set netlist [file join $check_scratch $name.spice]
+    set lines [lmap line [split $candidate \n] {
+        regexp {^s/(.*)/(.*)/$} $change -> from to
+        regsub $from $line $to
+    }]
+    study::write_text $netlist [join $lines \n]
+    harness::test_error "a tail finger edited to $name is refused" $pattern {
+        sizecheck::resize $netlist [file join $check_scratch ${name}_copy.spice] 8 30
     }
 }
 harness::test_error "a missing netlist fails" "*couldn't open*none.spice*" {

@@ -28,6 +28,19 @@ namespace eval sizecheck {
 # Cell copy
 # ==============================================================================
 
+# A tail finger must be the sizing's reference unit. The candidate's tail
+# now repeats the 10/1 finger of the redrawn bias cell, which the sizing does
+# not model yet, so the check refuses it rather than label it 4/1.
+proc sizecheck::unit {source name rest} {
+    if {![regexp {\sw=(\S+)\s+l=(\S+)\s*$} " $rest" -> w l]
+        || ![string is double -strict $w] || ![string is double -strict $l]} {
+        error "$source: tail finger $name has no plain w and l: $rest"
+    }
+    if {$w != $size::reference_width || $l != $size::reference_length} {
+        error "$source: tail finger $name is $w/$l, not the sizing's $size::reference_width/$size::reference_length unit"
+    }
+}
+
 # The tail is TAIL repeats of the 4/1 unit, as the study draws it.
 proc sizecheck::resize {source target tail width} {
     set lines {}
@@ -39,7 +52,8 @@ proc sizecheck::resize {source target tail width} {
                 error "$source: input device without a width: $line"
             }
             incr inputs
-        } elseif {[regexp {^Xtail\S*\s+(.*)$} $line -> rest]} {
+        } elseif {[regexp {^(Xtail\S*)\s+(.*)$} $line -> name rest]} {
+            unit $source $name $rest
             if {[incr tails] == 1} {
                 for {set unit 1} {$unit <= $tail} {incr unit} {
                     lappend lines [format "%-7s %s" [expr {$unit == 1 ? "Xtail" : [format "Xtail%02d" $unit]}] $rest]
