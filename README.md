@@ -41,10 +41,10 @@ The other targets are listed below.
 | `make model-errors CASE=FILE` | fitted and compact eps_o, eps_g and eps_off of a case's OTA and loads |
 | `make gmid-tables` | rewrites the gm/Id tables `model/gmid/*.tbl` from ngspice sweeps at the locked corners, `doc/gmid_tables.md` (outside CI) |
 | `make ota-sizing` | tail and input devices of `fc_sre_cgm` from the gm/Id tables and the settling model, rewrites `doc/ota_sizing.md` (outside CI) |
-| `make ota-sizing-check TAIL=N WIDTH=W` | one size of `fc_sre_cgm` (tail N x 4/1, input devices W/0.25) simulated at the locked corners beside the sizing's prediction (outside CI) |
+| `make ota-sizing-check TAIL=N WIDTH=W` | one size of `fc_sre_cgm` (tail N x 4/1, input devices W/0.25) simulated at the locked corners beside the sizing's prediction (outside CI); it refuses the committed candidate, whose tail repeats the 10/1 finger of the redrawn bias cell, until the sizing models that finger |
 | `make study-summing-node` | charge lost through the off summing-node switches, `doc/summing_node_study.md` |
 | `make study-clamp` | pad clamp diode currents at ff, 125 C on the kit's `libs.tech/ngspice` library, `doc/design_review.rst` Section 2 |
-| `make study-ota` | OTA candidates at the locked corners, on the bias stand-in and on `cgm_bias`, `doc/ota_study.md` |
+| `make study-ota` | OTA candidates at the locked corners, on the bias stand-in and on `cgm_bias`, `doc/ota_study.md` (whose tables belong to the former bias cell) |
 | `make study-ota-tran` | one candidate in the integrator's transient at `ss_cold_low`, fitted against the settling model, after `make study-ota`, `doc/ota_study.md` |
 | `make study-bias` | `cgm_bias` start-up on both ramps over the grid of process, supply, temperature and resistor corner, on both kit libraries and with the chosen OTA attached, `BIAS_PARALLEL` runs at a time (3 unless set), `doc/bias_study.md` |
 | `make study-bias-impedance` | impedance of `vbp_tail`, `vbn_casc` and `vbp_casc` at 20 MHz with and without the MOS decoupling, tt on `libs.tech/ngspice`, `doc/bias_study.md` |
