@@ -675,15 +675,124 @@ Flattening drops the port flags of subcells, so a ring in a subcell is held
 to the subcell's own labels and not to the parent's wiring. Deep n-well is
 not counted as n-well.
 
-8 Left open
+8 Bias cell redesign
+====================
+
+The OTA review found the current row broken at crossings that no locked
+corner held, and the bias cell's pair, outputs and own check too loose for
+the rows. The cell was redesigned and redrawn (doc/bias_study.md,
+doc/cgm_bias_layout.md, doc/bias_mismatch.md). The cases and their state
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - With its 4/1 reference in moderate inversion the cell's current
+       spread by 3.96 between ss_cold_low and ff_hot_high on
+       libs.tech/ngspice, against 2.91 for a current proportional to T/R,
+       and the chosen OTA with its bias drew 433 uA (ss) and 454 uA (sf) at
+       125 C, 1.98 V, resistor low, against 400 uA.
+     - blocks current
+     - K = 4 pair of 10/1 fingers (4 and 16) near weak inversion, so the
+       current follows T/R. Over 61 points the spread is 2.933 on
+       libs.tech/ngspice (T/R hand value 2.908) and 2.211 on the combined
+       library (2.313). With a 52-finger tail the OTA and bias draw at
+       most 254.77 uA (fs, 125 C, 1.98 V, resistor low).
+     - ``make study-bias`` (doc/bias_study.md, Sections 4 to 6);
+       ``make check-bias-temperature``.
+   * - B2
+     - XP1 and XP2 sat in two rows 6.59 um apart with 10 and 18 gates, and
+       1 mV between them moved the current by 1.07 %. In weak inversion
+       the resistor drop falls to 80.9 mV at tt, so 1 mV now moves it by
+       1.26 %.
+     - costs margin
+     - XP1 in two rows of 18 positions above and below XP2's row of 18,
+       equal lengths, one axis, dummies at the ends and vbp_tail
+       decoupling fingers as neighbours. The centroids of XP1 and XP2
+       coincide. The 3-sigma spread of the extracted cell's current over
+       40 samples is 8.0 % (hand value of sigma 2.92 %, simulated 2.68 %).
+     - ``make bias-mismatch``, ``make bias-mismatch-hand``
+       (doc/bias_mismatch.md); doc/cgm_bias_layout.md, Section 1.2.
+   * - B3
+     - The nfet mirror XN1 and XN2 (4 x 1/4 each, gm/Id 8.70 /V) carries
+       60 % of the current's variance, 2.27 % of the 2.92 % sigma. Mirrors
+       of 2 x 2/8 gave 2.12 % over 40 samples (``make bias-mismatch`` on
+       an uncommitted copy of the schematic), but the one-row ``mirror``
+       needs four fingers of each device for its ABBA order, and fingers
+       of l = 8 make that row an estimated 90 um long, wider than the
+       cell.
+     - costs margin
+     - None yet. A branch current 8.0 % low at ss_cold_low leaves a tail
+       of 39.4 uA, 2.7 % above the 38.33 uA that the sizing needs.
+     - ``make bias-mismatch-hand``, budget table of doc/bias_mismatch.md.
+   * - B4
+     - The outputs left the cell past the start-up node (3.5 fF from
+       nstart to vbp_casc), with no decoupling against the OTA's switching.
+     - costs margin
+     - All pins in metal3 on the top edge, nstart in the bottom tier
+       behind a vss track (at most 0.886 fF to any output). MOS capacitors
+       XC1, XC2 and XC3 lower the impedance of vbp_tail, vbn_casc and
+       vbp_casc at 20 MHz from 7.78, 76.4 and 43.7 kOhm to 3.15, 8.43 and
+       8.77 kOhm at tt.
+     - ``make study-bias-impedance`` (doc/bias_study.md, Section 9);
+       extracted netlist, doc/cgm_bias_layout.md, Section 2.
+   * - B5
+     - The own temperature check held the current and gm within 20 % of
+       the sizing's table solution, which is wider than the current row's
+       margin, so it passed where the row failed.
+     - wrong result
+     - The check holds the OTA gm at ss_cold_low to the sizing's need
+       (``size::need``, a tail of 38.33 uA, 0.5097 mS) and the OTA and
+       bias within 400 uA at ss_hot_high, sf_hot_high and ff_hot_high,
+       with the tail as Xtail fingers over XP1 fingers times the branch
+       current.
+     - ``make check-bias-temperature``; tests/test_bias_temperature.tcl
+       and tests/test_size.tcl.
+   * - B6
+     - The sizing's k_ota (1.5464) was calibrated at ff_hot_high on the
+       former study, so the check predicts the hot totals 9.5 % to 11.8 %
+       below the loaded runs (210.1 uA against 238.15 uA at
+       ss_hot_high).
+     - flatters the check
+     - None yet. The loaded runs leave 145 uA of the budget. The OTA's
+       sizing on the new cell recalibrates k_ota.
+     - Loaded runs of ``make study-bias``; doc/cgm_bias_layout.md,
+       Section 4.4.
+   * - B7
+     - The sizing models a tail of 4/1 units on the former cell, and the
+       sizing check repeated whatever tail line the candidate held. With
+       the candidate's tail redrawn in 10/1 fingers it would have run 8 x
+       10/1 on the new cell and labelled it 8 x 4/1.
+     - wrong result
+     - The sizing check refuses a tail finger that is not the sizing's
+       4/1 unit. doc/ota_sizing.md and doc/ota_study.md say that their
+       figures belong to the former cell.
+     - tests/test_check_sizing.tcl (committed candidate refused, edited
+       fingers refused, copy tested on the former candidate).
+   * - B8
+     - vbn_casc is still a diode stack. At ss_hot_high it reads 1.208 V on
+       libs.tech/ngspice (1.442 V with the former cell), and at
+       ss_cold_low vbp_casc falls to 0.196 V, the drain of XN4.
+     - costs margin
+     - None in the bias cell yet. The replica of one cascode over one
+       recycling-sink unit belongs to the corrected OTA.
+     - ``make study-bias`` (doc/bias_study.md, Section 4.2).
+
+9 Left open
 ===========
 
-Start-up of the bias loop at each corner and the first clock cycles after
-power-up were not worked through, and no bench tests them yet. The mirror
-bench ramps its supply but feeds the mirror from an ideal 20 uA source, so it
-has no bias loop that could fail to start (doc/mirror_bench.md). The pair and
-caps benches feed ideal sources too, and the tgate bench holds its supply at
-DC. Start-up needs the bias cell, which is not drawn yet. Its bench and every
-bench of the OTA and the integrator must start from a supply ramp with no
+Start-up of the bias loop is run from both supply ramps at the 61 points of
+``make study-bias`` on both libraries and with the OTA attached, and by the
+``bias`` bench of signoff/integrator.toml at the six locked corners on the
+extracted cell. The first clock cycles of the OTA and the integrator after
+power-up were not worked through, and no bench tests them yet. Every bench
+of the OTA and the integrator must start from a supply ramp with no
 ``.nodeset`` or ``.ic`` on bias nodes, so that a start-up failure fails a
 row.
