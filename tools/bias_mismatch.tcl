@@ -32,28 +32,7 @@ namespace eval biasmc {
 
 # Logical lines of a SPICE file, lower case, as {line_number text}
 proc biasmc::lines {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no netlist $path"
-    }
-    set lines {}
-    set number 0
-    foreach raw [split [study::read_text $path] \n] {
-        incr number
-        set line [string tolower [string trim $raw]]
-        regsub {\s\$.*$} $line {} line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path:$number: continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
+    return [study::spice_lines $path]
 }
 
 # Net of a terminal. With parasitics "rc" Magic splits a net into pieces
@@ -68,39 +47,14 @@ proc biasmc::net {node} {
 # because a finger inside one would go uncounted.
 proc biasmc::cell {path} {
     variable cell
-    set ports {}
     set devices {}
-    set inside 0
-    set found 0
-    foreach entry [lines $path] {
+    set subcircuit [study::spice_subcircuit $path $cell]
+    set ports [dict get $subcircuit ports]
+    foreach entry [dict get $subcircuit body] {
         lassign $entry number line
         regsub -all {\s*=\s*} $line {=} line
         set words [regexp -all -inline {\S+} $line]
         set keyword [lindex $words 0]
-        if {$keyword eq ".subckt"} {
-            if {$inside} {
-                error "$path:$number: .subckt inside .subckt $cell"
-            }
-            if {[lindex $words 1] eq $cell} {
-                if {$found} {
-                    error "$path:$number: second .subckt $cell"
-                }
-                set inside 1
-                set found 1
-                set ports [lmap word [lrange $words 2 end] {
-                    if {[string match *=* $word]} continue
-                    set word
-                }]
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
         if {[string index $keyword 0] ne "x"} {
             continue
         }
@@ -120,12 +74,6 @@ proc biasmc::cell {path} {
             dict set params $key $value
         }
         lappend devices [list $keyword $model [lmap node [lrange $words 1 $first-2] {net $node}] $params]
-    }
-    if {!$found} {
-        error "$path holds no .subckt $cell"
-    }
-    if {$inside} {
-        error "$path: .subckt $cell has no .ends"
     }
     foreach port {vdda vss vbp_tail} {
         if {$port ni $ports} {

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh tools/check_resistors.tcl CELL EXTRACTED SCHEMATIC [CELL EXTRACTED SCHEMATIC ...]
 
+source [file join [file dirname [file normalize [info script]]] study_runs.tcl]
+
 namespace eval resistors {
     # Half the 5 nm grid, in um. A schematic value that the generator snapped
     # still matches, and one grid step does not. The small extra absorbs the
@@ -21,68 +23,12 @@ namespace eval resistors {
 
 # Logical lines of a SPICE file, lower case, as {line_number text}
 proc resistors::lines {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set lines {}
-    set number 0
-    foreach raw [split $text \n] {
-        incr number
-        set line [string tolower [string trim $raw]]
-        regsub {\s\$.*$} $line {} line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "$path:$number: continuation with no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
+    return [study::spice_lines $path]
 }
 
 # Lines of one subcircuit, without its .subckt and .ends lines
 proc resistors::subcircuit {path cell} {
-    set cell [string tolower $cell]
-    set inside 0
-    set found 0
-    set body {}
-    foreach entry [lines $path] {
-        lassign $entry number line
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        if {$keyword eq ".subckt"} {
-            if {$inside} {
-                error "$path:$number: .subckt inside .subckt $cell"
-            }
-            if {[lindex $words 1] eq $cell} {
-                if {$found} {
-                    error "$path:$number: second .subckt $cell"
-                }
-                set inside 1
-                set found 1
-            }
-        } elseif {$keyword eq ".ends" && $inside} {
-            set inside 0
-        } elseif {$inside} {
-            lappend body $entry
-        }
-    }
-    if {!$found} {
-        error "$path holds no .subckt $cell"
-    }
-    if {$inside} {
-        error "$path: .subckt $cell has no .ends"
-    }
-    return $body
+    return [dict get [study::spice_subcircuit $path $cell] body]
 }
 
 # A length in um, written as a plain decimal. A unit suffix is refused,

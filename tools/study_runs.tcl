@@ -104,6 +104,75 @@ proc study::failure_line {text} {
     return ""
 }
 
+# Logical lines of a SPICE file, lower case, as {line_number text}
+proc study::spice_lines {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no netlist $path"
+    }
+    set lines {}
+    set number 0
+    foreach raw [split [study::read_text $path] \n] {
+        incr number
+        set line [string tolower [string trim $raw]]
+        regsub {\s\$.*$} $line {} line
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path:$number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# Ports and logical lines of one subcircuit of a SPICE file, as a dict of
+# ports and body, without its .subckt and .ends lines
+proc study::spice_subcircuit {path cell} {
+    set cell [string tolower $cell]
+    set inside 0
+    set found 0
+    set ports {}
+    set body {}
+    foreach entry [spice_lines $path] {
+        lassign $entry number line
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt"} {
+            if {$inside} {
+                error "$path:$number: .subckt inside .subckt $cell"
+            }
+            if {[lindex $words 1] eq $cell} {
+                if {$found} {
+                    error "$path:$number: second .subckt $cell"
+                }
+                set inside 1
+                set found 1
+                regsub -all {\s*=\s*} $line {=} line
+                set ports [lmap word [lrange [regexp -all -inline {\S+} $line] 2 end] {
+                    if {[string match *=* $word]} continue
+                    set word
+                }]
+            }
+        } elseif {$keyword eq ".ends" && $inside} {
+            set inside 0
+        } elseif {$inside} {
+            lappend body $entry
+        }
+    }
+    if {!$found} {
+        error "$path holds no .subckt $cell"
+    }
+    if {$inside} {
+        error "$path: .subckt $cell has no .ends"
+    }
+    return [dict create ports $ports body $body]
+}
+
 # Figures of a finished run, each printed exactly once, in a listing that
 # reaches "end of figures". Form echo reads "name = value" lines alone, form
 # meas the padded lines that ngspice's meas prints. Anything else is an error
