@@ -208,18 +208,7 @@ study-bias:
 IMPEDANCE := $(BUILD)/study/bias_impedance
 
 study-bias-impedance:
-	@rm -rf $(IMPEDANCE); mkdir -p $(IMPEDANCE)
-	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > $(IMPEDANCE)/.spiceinit
-	@cp blocks/cgm_bias/cgm_bias.spice $(IMPEDANCE)/
-	@sed -e '/^XC/d' -e 's/^\.subckt cgm_bias /.subckt cgm_bias_bare /' blocks/cgm_bias/cgm_bias.spice \
-	    > $(IMPEDANCE)/cgm_bias_bare.spice
-	@cd $(IMPEDANCE) && ngspice -b $(CURDIR)/benches/study/bias_impedance.sp > run.out 2>&1 || { tail -20 run.out; exit 1; }
-	@if grep -qi 'error' $(IMPEDANCE)/run.out || ! grep -qx 'end of figures' $(IMPEDANCE)/run.out \
-	    || ! grep -q '^XC' blocks/cgm_bias/cgm_bias.spice \
-	    || grep -qiE '^[a-z0-9_]+ = .*(nan|inf)' $(IMPEDANCE)/run.out \
-	    || ! grep -E '^(z|c)_[a-z0-9_]+ += ' $(IMPEDANCE)/run.out; then \
-	    tail -20 $(IMPEDANCE)/run.out; echo "study-bias-impedance: failed"; exit 1; \
-	fi
+	tclsh tools/study_bias_impedance.tcl $(IMPEDANCE)
 
 # ==============================================================================
 # Mismatch

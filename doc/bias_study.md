@@ -265,7 +265,7 @@ The pair gives 1.33 % of the hand value, the nfet mirror `XN1` and `XN2` 2.27 % 
 
 ## 9 Decoupling
 
-The OTA's switched nodes couple into the bias lines through the gate-drain and gate-source capacitance of its tail, cascode and mirror devices. The MOS capacitors `XC1`, `XC2` and `XC3` lower the impedance of `vbp_tail`, `vbn_casc` and `vbp_casc` at the 20 MHz clock. `make study-bias-impedance` (`benches/study/bias_impedance.sp`, tt on `libs.tech/ngspice`) drives a 1 A AC current into one line of a cell at a time and reads the impedance at 20 MHz, on the cell and on a copy without the `XC` devices. The figures are listed below, with the capacitance that the impedance stands for, 1/(2 pi f |Z|).
+The OTA's switched nodes couple into the bias lines through the gate-drain and gate-source capacitance of its tail, cascode and mirror devices. The MOS capacitors `XC1`, `XC2` and `XC3` lower the impedance of `vbp_tail`, `vbn_casc` and `vbp_casc` at the 20 MHz clock. `make study-bias-impedance` (`tools/study_bias_impedance.tcl` with `benches/study/bias_impedance.sp`, tt on `libs.tech/ngspice`) drives a 1 A AC current into one line of a cell at a time and reads the impedance at 20 MHz, on the cell and on a copy without the `XC` devices. It fails on a failed run or an unreadable figure, and where a line's decoupling adds no capacitance. Its reading and judging are tested by `tests/test_bias_impedance.tcl`. The figures are listed below, with the capacitance that the impedance stands for, 1/(2 pi f |Z|).
 
 | line | impedance with decoupling (kOhm) | impedance without (kOhm) | C with (pF) | C without (pF) | added (pF) | decoupling | oxide capacitance (pF) |
 |---|---|---|---|---|---|---|---|
