@@ -198,16 +198,21 @@ proc size::reference {corner {resistance ""}} {
 # Table figures before calibration: tail current, input-half current and
 # density, and (1 + K) gm of one input half.
 proc size::table {corner tail width} {
+    positive tail $tail
+    set reference [dict get [reference $corner] current]
+    return [dict merge [dict create reference $reference] \
+        [pair $corner [expr {$tail * $reference}] $width]]
+}
+
+# Table figures of the input devices at a tail current in A
+proc size::pair {corner tail_current width} {
     variable recycling
     variable pair_length
-    positive tail $tail
     positive width $width
-    set reference [dict get [reference $corner] current]
-    set tail_current [expr {$tail * $reference}]
     set half [expr {$tail_current / 4.0}]
     set density [expr {$half / $width}]
     set gm_id [gmid::lookup pfet_01v8 $corner $pair_length id_w $density gm_id]
-    return [dict create reference $reference tail_current $tail_current half $half \
+    return [dict create tail_current $tail_current half $half \
         density $density gm_id $gm_id gm_table [expr {(1 + $recycling) * $gm_id * $half}]]
 }
 
@@ -418,24 +423,18 @@ proc size::choose {{tails ""} {widths ""} {target ""}} {
 # OTA's own capacitance: the model of predict with the tail current free of
 # the reference device count.
 proc size::at_tail {corner tail_current width} {
-    variable recycling
-    variable pair_length
     corner $corner
     positive "tail current" $tail_current
-    positive width $width
     set factors [calibration]
-    set half [expr {$tail_current / 4.0}]
-    set density [expr {$half / $width}]
-    set gm_id [gmid::lookup pfet_01v8 $corner $pair_length id_w $density gm_id]
-    set gm [expr {[dict get $factors gm] * (1 + $recycling) * $gm_id * $half}]
+    set table [pair $corner $tail_current $width]
+    set gm [expr {[dict get $factors gm] * [dict get $table gm_table]}]
     set io [expr {[dict get $factors io] * $tail_current}]
     lassign [capacitance $width] cin cout
     set errors [errors $gm $io $cin $cout]
     set eps_g [dict get $errors eps_g]
     set eps_o [dict get $errors eps_o]
-    return [dict create tail_current $tail_current half $half density $density gm_id $gm_id \
-        gm $gm io $io cin $cin cout $cout eps_g $eps_g eps_o $eps_o \
-        worst [expr {max(abs($eps_g), abs($eps_o))}]]
+    return [dict merge [dict remove $table gm_table] [dict create gm $gm io $io cin $cin cout $cout \
+        eps_g $eps_g eps_o $eps_o worst [expr {max(abs($eps_g), abs($eps_o))}]]]
 }
 
 # Least tail current at a corner for which input devices of width W meet the
